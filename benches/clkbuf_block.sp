@@ -1,0 +1,58 @@
+clkbuf block: delay, skew between the comparator clocks, supply current at 64 MHz
+.param tclk=15.625n
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* CLOCK FROM 50 OHM WITH 100 PS EDGES
+vclk clks 0 pulse(0 {vdd} 2n 100p 100p {tclk/2-100p} {tclk})
+rclk clks clk 50
+x1 clk clki clkq vddb 0 clkbuf
+
+* BOTH COMPARATORS AS LOADS, ONE AT 1 MV AND ONE AT 300 MV
+vip ip 0 {vdd/2+0.5m}
+vin in 0 {vdd/2-0.5m}
+vqp qp 0 {vdd/2-150m}
+vqn qn 0 {vdd/2+150m}
+xi ip in clki qi qbi vdd 0 comparator
+xq qp qn clkq qq qbq vdd 0 comparator
+cqi qi 0 15f
+cqbi qbi 0 15f
+cqq qq 0 15f
+cqbq qbq 0 15f
+
+.control
+set num_threads=1
+save v(vdd) v(clk) v(clki) v(clkq) i(vddb)
+tran 5p 70n
+
+let half = v(vdd)[0]/2
+let delay_worst = 0
+let skew_worst = 0
+foreach edge rise fall
+  foreach k 2 3 4
+    let tin = 1
+    let ti = 1
+    let tq = 1
+    meas tran tin when v(clk)=$&half $edge=$k
+    meas tran ti when v(clki)=$&half $edge=$k
+    meas tran tq when v(clkq)=$&half $edge=$k
+    if ti - tin > delay_worst
+      let delay_worst = ti - tin
+    end
+    if abs(ti - tq) > skew_worst
+      let skew_worst = abs(ti - tq)
+    end
+  end
+end
+
+meas tran iavg avg i(vddb) from=2n to=64.5n
+let delay_ns = 1e9*delay_worst
+let skew_ps = 1e12*skew_worst
+let idd_ua = -1e6*iavg
+echo "delay_ns = $&delay_ns"
+echo "skew_ps = $&skew_ps"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

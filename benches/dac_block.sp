@@ -1,0 +1,96 @@
+dac block: port currents, driver on-resistance and delay
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vrefp refp 0 {vrefp}
+vrefn refn 0 {vrefn}
+rrefp refp vrefp 1
+rrefn refn vrefn 1
+
+* DATA, ONE HIGH BIT THEN LOW
+vd d 0 pulse(0 {vdd} 2n 100p 100p 7.9n 16n)
+vdb db 0 pulse({vdd} 0 2n 100p 100p 7.9n 16n)
+
+* VIRTUAL GROUNDS HELD AT COMMON MODE
+v1p vg1p 0 {vcm}
+v1n vg1n 0 {vcm}
+v2p vg2p 0 {vcm}
+v2n vg2n 0 {vcm}
+
+x1 d db vg1p vg1n vg2p vg2n vrefp vrefn vdd 0 dac
+
+.control
+set num_threads=1
+save v(d) v(vdd) v(vrefp) v(vrefn) i(v1p) i(v1n) i(v2p) i(v2n) i(vdd)
++ v(x1.drive1p) v(x1.drive1n) v(x1.drive2p) v(x1.drive2n)
+tran 2p 19.6n
+
+* LEVELS AT THE END OF EACH BIT
+let half = v(vdd)[0]/2
+let ron_worst = 0
+let mismatch_worst = 0
+let delay_worst = 0
+let settle_worst = 0
+foreach port 1p 1n 2p 2n
+  meas tran ihigh find i(v$port) at=9.5n
+  meas tran ilow find i(v$port) at=17.5n
+  meas tran dhigh find v(x1.drive$port) at=9.5n
+  meas tran dlow find v(x1.drive$port) at=17.5n
+  meas tran refp find v(vrefp) at=9.5n
+  meas tran refn find v(vrefn) at=9.5n
+  let ihigh_ua = 1e6*ihigh
+  let ilow_ua = 1e6*ilow
+  echo "i_high_ua_$port = $&ihigh_ua"
+  echo "i_low_ua_$port = $&ilow_ua"
+
+  * the port sits high on d high for the p side and low for the n side
+  if ihigh > 0
+    let ron_high = (refp - dhigh)/ihigh
+    let ron_low = (dlow - refn)/abs(ilow)
+  else
+    let ron_high = (dhigh - refn)/abs(ihigh)
+    let ron_low = (refp - dlow)/ilow
+  end
+  let rdac = abs(dhigh - dlow)/abs(ihigh - ilow)
+  echo "rdac_ohm_$port = $&rdac"
+  let ratio = 100*max(ron_high, ron_low)/rdac
+  if ratio > ron_worst
+    let ron_worst = ratio
+  end
+  let mismatch = 200*(abs(ihigh) - abs(ilow))/(abs(ihigh) + abs(ilow))
+  if abs(mismatch) > abs(mismatch_worst)
+    let mismatch_worst = mismatch
+  end
+
+  * delay to the midpoint and settling to 1 % of the step, both edges
+  let mid = (ihigh + ilow)/2
+  let band_high = ihigh - 0.01*(ihigh - ilow)
+  let band_low = ilow + 0.01*(ihigh - ilow)
+  let mid_rise = 1
+  let mid_fall = 1
+  let end_rise = 1
+  let end_fall = 1
+  meas tran trig_rise when v(d)=$&half rise=1
+  meas tran trig_fall when v(d)=$&half fall=1
+  meas tran mid_rise when i(v$port)=$&mid from=2n to=9.9n cross=1
+  meas tran mid_fall when i(v$port)=$&mid from=9.9n to=17.9n cross=1
+  meas tran end_rise when i(v$port)=$&band_high from=2n to=9.9n cross=last
+  meas tran end_fall when i(v$port)=$&band_low from=9.9n to=17.9n cross=last
+  let delay = max(mid_rise - trig_rise, mid_fall - trig_fall)
+  let settle = max(end_rise - trig_rise, end_fall - trig_fall)
+  if delay > delay_worst
+    let delay_worst = delay
+  end
+  if settle > settle_worst
+    let settle_worst = settle
+  end
+end
+
+let delay_ns = 1e9*delay_worst
+let settle_ns = 1e9*settle_worst
+echo "ron_ratio_pct = $&ron_worst"
+echo "level_mismatch_pct = $&mismatch_worst"
+echo "delay_ns = $&delay_ns"
+echo "settle_ns = $&settle_ns"
+.endc
+.end

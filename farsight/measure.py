@@ -1,0 +1,165 @@
+"""Figures taken from ngspice results: OTA gain, bandwidth and margins, noise, headroom and power."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A result that can't give the figure: missing, garbled or out of the swept range."""
+
+
+# DATA FILES
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file (x y pairs, one pair per vector); complex as re, im pairs."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from error
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    widths = {len(row) for row in rows}
+    if len(widths) != 1 or widths.pop() < columns:
+        raise MeasureError(f"{path}: rows of unequal width or fewer than {columns} columns")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed value ({error})") from error
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    return data
+
+
+def read_ac(path, vectors):
+    """Frequency and complex vectors of an .ac run written by wrdata with wr_singlescale."""
+    data = read_wrdata(path, 1 + 2 * vectors)
+    return data[:, 0], [data[:, 1 + 2 * n] + 1j * data[:, 2 + 2 * n] for n in range(vectors)]
+
+
+# AMPLIFIER FIGURES
+
+def _check_sweep(freq, values):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values)
+    if freq.ndim != 1 or freq.size < 3 or freq.shape != values.shape:
+        raise MeasureError("a sweep needs at least three points and matching vectors")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise")
+    return freq, values
+
+
+def dc_gain_db(freq, gain, flatness_db=0.1):
+    """Gain at the lowest swept frequency, which must lie on the flat part of the response."""
+    freq, gain = _check_sweep(freq, gain)
+    first, second = 20 * np.log10(np.abs(gain[:2]))
+    if abs(first - second) > flatness_db:
+        raise MeasureError(f"gain not flat at {freq[0]:g} Hz ({first:.2f} then {second:.2f} dB)")
+    return float(first)
+
+
+def unity_crossing(freq, gain):
+    """Highest frequency at which |gain| falls through 1, interpolated on log axes."""
+    freq, gain = _check_sweep(freq, gain)
+    magnitude = np.log10(np.abs(gain))
+    falls = np.nonzero((magnitude[:-1] >= 0) & (magnitude[1:] < 0))[0]
+    if falls.size == 0:
+        raise MeasureError("|gain| never falls through 1 in the sweep")
+    n = falls[-1]
+    share = magnitude[n] / (magnitude[n] - magnitude[n + 1])
+    return float(10 ** (np.log10(freq[n]) + share * (np.log10(freq[n + 1]) - np.log10(freq[n]))))
+
+
+def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain from a Tian probe.
+
+    The probe is a voltage source in series with the loop (positive terminal on the return side)
+    and a current source into the driven side. Run one excites the voltage source and run two the
+    current source; v_ is the voltage of the driven side and i_ the current of the voltage source
+    as ngspice reports it. T is positive for negative feedback at low frequency.
+    """
+    a, b, c, d = (np.asarray(x, dtype=complex) for x in (v_voltage, i_voltage, v_current, i_current))
+    cross = 2 * (a * d - b * c) + a + d
+    return -cross / (cross + 1)
+
+
+def phase_margin(freq, loop):
+    """Phase margin at the highest frequency where |T| falls through 1, in degrees.
+
+    The phase at the crossing is taken in (-360, 0] degrees and interpolated on the wrapped
+    vector near the crossing only, because the coupled I/Q loop has a resonance at a few MHz
+    that no practical sweep resolves, and unwrapping through it can add a whole turn. A phase
+    lead at the crossing reads as a negative margin, which fails.
+    """
+    freq, loop = _check_sweep(freq, loop)
+    crossing = unity_crossing(freq, loop)
+    n = int(np.searchsorted(freq, crossing))
+    below, above = (np.angle(loop[n - 1], deg=True), np.angle(loop[n], deg=True))
+    if above - below > 180:
+        above -= 360
+    elif below - above > 180:
+        above += 360
+    share = (np.log10(crossing) - np.log10(freq[n - 1])) / (np.log10(freq[n]) - np.log10(freq[n - 1]))
+    phase = below + share * (above - below)
+    phase = -((-phase) % 360)
+    return float(180 + phase)
+
+
+# NOISE
+
+def refer_noise(output_psd, gain_from_i, gain_from_q):
+    """Input-referred density squared for equal, independent noise at the I and Q inputs.
+
+    Both inputs reach the I output, so their powers add: the output noise is divided by
+    |H_I|^2 + |H_Q|^2, not by the complex (positive-frequency) gain.
+    """
+    power = np.abs(np.asarray(gain_from_i)) ** 2 + np.abs(np.asarray(gain_from_q)) ** 2
+    if np.any(power <= 0):
+        raise MeasureError("zero gain from the inputs")
+    return np.asarray(output_psd, dtype=float) / power
+
+
+def band_density(freq, psd, low, high):
+    """Power average of a density over [low, high], linear in frequency; returns V/rtHz."""
+    freq, psd = _check_sweep(freq, psd)
+    if freq[0] > low or freq[-1] < high:
+        raise MeasureError(f"sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    if np.any(psd < 0):
+        raise MeasureError("negative noise density")
+    grid = np.linspace(low, high, 4001)
+    values = np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(psd, 1e-300))))
+    return float(math.sqrt(np.trapezoid(values, grid) / (high - low)))
+
+
+# TRANSIENT FIGURES
+
+def headroom_mv(waves, vdd):
+    """Least distance of any of the waves from either rail, in mV."""
+    if not waves:
+        raise MeasureError("no waves")
+    worst = math.inf
+    for wave in waves:
+        wave = np.asarray(wave, dtype=float)
+        if wave.size == 0 or not np.all(np.isfinite(wave)):
+            raise MeasureError("empty or non-finite wave")
+        worst = min(worst, wave.min(), vdd - wave.max())
+    return 1000 * worst
+
+
+def average_power(time, supplies, start=None):
+    """Mean power delivered by supplies, each (volts, current out of the source), over [start, end]."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time must rise and hold two points")
+    keep = time >= (time[0] if start is None else start)
+    if keep.sum() < 2:
+        raise MeasureError("no samples after the start time")
+    span = time[keep][-1] - time[keep][0]
+    total = 0.0
+    for volts, current in supplies:
+        current = np.asarray(current, dtype=float)
+        if current.shape != time.shape:
+            raise MeasureError("current and time differ in length")
+        total += volts * np.trapezoid(current[keep], time[keep]) / span
+    return total

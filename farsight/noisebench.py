@@ -1,0 +1,107 @@
+"""Input noise of the first integrator, estimated from .noise with the clock held."""
+
+import sys
+
+import numpy as np
+
+from farsight import held, measure, spice
+
+BAND = (10e3, 2e6)
+SWEEP = "dec 40 1k 10meg"
+OFFSET_LIMIT = 0.1
+
+JOINED = """lbip oip pip 0
+lbin oin pin 0
+lbqp oqp pqp 0
+lbqn oqn pqn 0
+vcmi cmfbi cmci 0
+vcmq cmfbq cmcq 0
+"""
+
+# ngspice has no periodic noise analysis and its devices are silent in transient, so the clock is
+# held and the noise of the linearised loop filter is taken as the estimate.
+NOISE = """* first-integrator noise at {corner}
+{held}
+{joined}
+.control
+set num_threads=1
+op
+let op_oip = v(oip) - v(xcore.vcm)
+let op_oin = v(oin) - v(xcore.vcm)
+let op_oqp = v(oqp) - v(xcore.vcm)
+let op_oqn = v(oqn) - v(xcore.vcm)
+echo "op_oip = $&op_oip"
+echo "op_oin = $&op_oin"
+echo "op_oqp = $&op_oqp"
+echo "op_oqn = $&op_oqn"
+noise v(oip, oin) vip {sweep}
+setplot noise1
+set wr_singlescale
+wrdata noise.txt onoise_spectrum
+.endc
+.end
+"""
+
+GAIN = """* first-integrator gain at {corner}
+{held}
+{joined}
+.control
+set num_threads=1
+op
+ac {sweep}
+set wr_singlescale
+wrdata gain.txt v(oip, oin)
+.endc
+.end
+"""
+
+
+def offset(log):
+    """Largest distance of an OTA1 output from the common-mode reference at the operating point."""
+    values = {}
+    for line in log.splitlines():
+        if line.startswith("op_o"):
+            name, value = line.split("=", 1)
+            values[name.strip()] = abs(float(value))
+    if len(values) != 4:
+        raise spice.SimulationError(f"operating point of {4 - len(values)} OTA1 outputs missing from the log")
+    return max(values.values())
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    common = dict(corner=corner.name, sweep=SWEEP, joined=JOINED)
+
+    log = spice.run(NOISE.format(held=held.held_modulator(corner), **common), corner.folder / "noise", "noise")
+    worst = offset(log)
+    if worst > OFFSET_LIMIT:
+        raise spice.SimulationError(f"an OTA1 output sits {worst * 1e3:.0f} mV from the common mode "
+                                    f"(limit {OFFSET_LIMIT * 1e3:.0f} mV): the held loop is not balanced")
+    data = measure.read_wrdata(corner.folder / "noise" / "noise.txt", 2)
+    freq, output = data[:, 0], data[:, 1] ** 2
+
+    # each input leg is driven with half a volt, so the gains are per volt of differential input
+    spice.run(GAIN.format(held=held.held_modulator(corner, ac_i=0.5), **common), corner.folder / "gain_i", "gain")
+    freq_i, (gain_i,) = measure.read_ac(corner.folder / "gain_i" / "gain.txt", 1)
+    spice.run(GAIN.format(held=held.held_modulator(corner, ac_q=0.5), **common), corner.folder / "gain_q", "gain")
+    freq_q, (gain_q,) = measure.read_ac(corner.folder / "gain_q" / "gain.txt", 1)
+    if not (np.allclose(freq, freq_i) and np.allclose(freq, freq_q)):
+        raise measure.MeasureError("noise and gain sweeps differ")
+
+    referred = measure.refer_noise(output, gain_i, gain_q)
+    figures = {
+        "vn_nv": measure.band_density(freq, referred, *BAND) * 1e9,
+        "vn_1mhz_nv": float(np.sqrt(np.interp(1e6, freq, referred))) * 1e9,
+        "offset_mv": worst * 1e3,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,62 @@
+"""Running ngspice decks from signoff's command benches."""
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE_LEVELS = ("spice/cint2.spice", "spice/qdsm.spice")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or left out a result that a figure needs."""
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    vrefp: float
+    vrefn: float
+    vcm: float
+    header: str
+    netlist: str
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        """The corner that signoff sets for a command bench; every variable must be there."""
+        names = ("CORNER", "VDD", "TEMP", "VREFP", "VREFN", "VCM", "HEADER", "NETLIST", "DIR")
+        missing = [n for n in names if not os.environ.get(f"SIGNOFF_{n}")]
+        if missing:
+            raise SimulationError("not run by signoff: missing " + ", ".join(f"SIGNOFF_{n}" for n in missing))
+        get = lambda n: os.environ[f"SIGNOFF_{n}"]
+        return cls(get("CORNER"), float(get("VDD")), float(get("TEMP")), float(get("VREFP")),
+                   float(get("VREFN")), float(get("VCM")), get("HEADER"), get("NETLIST"), Path(get("DIR")))
+
+    def preamble(self):
+        """Model, corner and cell lines that open every deck of a command bench."""
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / level}" for level in SPICE_LEVELS]
+        lines.append(".options method=gear reltol=1e-4")
+        return "\n".join(lines)
+
+
+def run(deck, folder, name):
+    """Writes DECK as NAME.sp in FOLDER, runs ngspice in batch and returns its log.
+
+    No time limit is set here: signoff's own bench time-out ends a run that hangs.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "Error" in log or "error:" in log.lower():
+        tail = "\n".join(log.splitlines()[-15:])
+        raise SimulationError(f"{name}: ngspice failed (exit {result.returncode})\n{tail}")
+    return log

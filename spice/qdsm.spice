@@ -1,0 +1,63 @@
+* quadrature bandpass modulator, analog top
+
+* CORE
+* The loop-break pairs of the first integrator stay apart here: the benches open them there.
+.subckt qdsm_core VDD VSS VREFP VREFN CLK INIP ININ INQP INQN DOUTI DOUTQ
++ c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
++ oip oin oqp oqn pip pin pqp pqn cmfbi cmfbq cmci cmcq
+
+* INPUT RESISTORS
+* 3.3 kOhm, the same geometry as Rdac1 so that full scale is the reference span
+xrinip INIP vg1ip VSS rppd w=2u l=25.27u b=0 m=1
+xrinin ININ vg1in VSS rppd w=2u l=25.27u b=0 m=1
+xrinqp INQP vg1qp VSS rppd w=2u l=25.27u b=0 m=1
+xrinqn INQN vg1qn VSS rppd w=2u l=25.27u b=0 m=1
+
+* INTEGRATORS
+xcint1 vg1ip vg1in vg1qp vg1qn oip oin oqp oqn pip pin pqp pqn cmfbi cmfbq cmci cmcq
++ c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 nbias vcm VDD VSS cint1
+xcint2 vg2ip vg2in vg2qp vg2qn o2ip o2in o2qp o2qn
++ c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 nbias vcm VDD VSS cint2
+
+* COUPLING RESISTORS
+* 2.71 kOhm sets k2 = 0.347/Ts with C2 = 16.6 pF
+xrcip oip vg2ip VSS rppd w=2u l=20.7u b=0 m=1
+xrcin oin vg2in VSS rppd w=2u l=20.7u b=0 m=1
+xrcqp oqp vg2qp VSS rppd w=2u l=20.7u b=0 m=1
+xrcqn oqn vg2qn VSS rppd w=2u l=20.7u b=0 m=1
+
+* QUANTISERS
+* The first integrator inverts, so DAC1 feeds the opposite virtual grounds to subtract.
+xclk CLK clki clkq VDD VSS clkbuf
+xcmpi o2ip o2in clki DOUTI doutbi VDD VSS comparator
+xcmpq o2qp o2qn clkq DOUTQ doutbq VDD VSS comparator
+xdaci DOUTI doutbi vg1in vg1ip vg2ip vg2in VREFP VREFN VDD VSS dac
+xdacq DOUTQ doutbq vg1qn vg1qp vg2qp vg2qn VREFP VREFN VDD VSS dac
+
+* BIAS AND COMMON MODE
+xbias nbias VDD VSS bias
+xrvcmt VDD vcm VSS rppd w=0.5u l=77.6u b=0 m=1
+xrvcmb vcm VSS VSS rppd w=0.5u l=77.6u b=0 m=1
+xcvcm vcm VSS cap_cmim w=36.5u l=36.5u
+
+* REFERENCE DECOUPLING
+xcrefp VREFP VSS cap_cmim w=81.6u l=81.6u
+xcrefn VREFN VSS cap_cmim w=81.6u l=81.6u
+
+* WIRE LOADS
+* estimates, schematic only
+cwvg2ip vg2ip VSS 25f
+cwvg2in vg2in VSS 25f
+cwvg2qp vg2qp VSS 25f
+cwvg2qn vg2qn VSS 25f
+cwclki clki VSS 10f
+cwclkq clkq VSS 10f
+.ends qdsm_core
+
+* TOP
+.subckt qdsm VDD VSS VREFP VREFN CLK INIP ININ INQP INQN DOUTI DOUTQ
++ c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
+xcore VDD VSS VREFP VREFN CLK INIP ININ INQP INQN DOUTI DOUTQ
++ c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
++ oip oin oqp oqn oip oin oqp oqn cmfbi cmfbq cmfbi cmfbq qdsm_core
+.ends qdsm
