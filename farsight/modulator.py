@@ -12,8 +12,8 @@ from farsight import coeffs, demod, measure, spice
 TONE_HZ = 1e6
 FS = coeffs.FS
 PERIOD = 1 / FS
-SETTLE = 2e-6
-RECORD = 10e-6
+SETTLE = 1e-6
+RECORD = 4e-6
 FIRST_EDGE = 1e-9
 AMPLITUDE_DBFS = -6.0
 C1_SIZE = "w=105.15u l=105.15u"
@@ -45,8 +45,11 @@ echo "c1_f = $&c1"
 .end
 """
 
+# At reltol 1e-4 the record took 300 s of CPU a microsecond. Gear at 1e-3 stopped on a timestep
+# too small at the reference node, so the transient runs trapezoidal at 1e-3.
 TRAN_DECK = """* modulator at {corner}
 {preamble}
+.options reltol=1e-3 method=trap
 vvdd VDD 0 {vdd}
 vvrefp refp 0 {vrefp}
 rrefp refp VREFP 1

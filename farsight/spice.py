@@ -40,7 +40,8 @@ class Corner:
         """Model, corner and cell lines that open every deck of a command bench."""
         lines = [f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {ROOT / level}" for level in SPICE_LEVELS]
-        lines.append(".options method=gear reltol=1e-4")
+        # the held operating points converge at ss, -40 C only with the default reltol
+        lines.append(".options method=gear reltol=1e-3")
         return "\n".join(lines)
 
 
