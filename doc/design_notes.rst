@@ -60,3 +60,25 @@ Benches
   near 2.5 MHz that a sweep of 20 points a decade doesn't resolve, and unwrapping through it added
   a turn. The phase at the crossing is now read from the two nearest points and taken in
   (-360, 0] degrees.
+* The ota bench's operating point failed at ss, -40 C (gmin and source stepping gave up) with
+  reltol 1e-4. The command benches now run at reltol 1e-3, which is ample for .ac and .noise.
+* The modulator transient at reltol 1e-4 took 300 s of CPU for each microsecond, so the planned
+  12 us record would have taken an hour. The record was cut to 0.5 us of settling and four tone
+  periods (4 us), at reltol 1e-3. In the ideal loop, four periods against ten cost an amplitude
+  spread of 0.003 dB instead of 0.001 dB, and a spread of the Q lag of 0.64 degrees (worst
+  1.55 degrees) instead of 0.24 degrees (52 to 63 windows of one bitstream).
+* At reltol 1e-3 the transient stopped on a timestep too small at the reference node (gear at
+  2.17 us at tt, trapezoidal at 1.48 us at fast). Its 10 pF decoupling cap_cmim has a 55 mOhm
+  internal series resistor, a 0.55 ps node. Without the decoupling the run went through, and a
+  damping resistor in series did not help. The decoupling stays, and the transient runs gear
+  with vntol 1e-5 and abstol 1e-10.
+
+OTA unity-gain frequency
+------------------------
+
+* The first full ota run read 187.8 MHz at ss, -40 C against the specification's 200 MHz, where
+  the block bench had shown 385 MHz. The block bench held Iref at 20 uA, but the self-biased
+  reference gives 12.5 uA there. The pair's weak-inversion gm (about ln K / R of the reference) fell
+  20 % with the wcs resistors, and Cc rose 10 % with the wcs capacitors. Cc was cut from 1.2 to
+  1.0 pF: the least unity-gain frequency is then 210 MHz (ss, -40 C) and the least phase margin
+  61.2 degrees (ff, 85 C), from the ota bench at all three corners at -40 and 85 C.

@@ -2,21 +2,18 @@
 
 import math
 import os
-import sys
-import time
 
 import numpy as np
 
-from farsight import coeffs, demod, measure, spice
+from farsight import coeffs, demod, held, measure, spice
 
 TONE_HZ = 1e6
 FS = coeffs.FS
 PERIOD = 1 / FS
-SETTLE = 1e-6
+SETTLE = 0.5e-6
 RECORD = 4e-6
 FIRST_EDGE = 1e-9
 AMPLITUDE_DBFS = -6.0
-C1_SIZE = "w=105.15u l=105.15u"
 BITS = coeffs.CODE_BITS
 
 BANK_DECK = """* bank conductance against C1
@@ -45,11 +42,12 @@ echo "c1_f = $&c1"
 .end
 """
 
-# At reltol 1e-4 the record took 300 s of CPU a microsecond. Gear at 1e-3 stopped on a timestep
-# too small at the reference node, so the transient runs trapezoidal at 1e-3.
+# At reltol 1e-4 the record took 300 s of CPU a microsecond. At 1e-3 both gear and trapezoidal
+# integration stopped on a timestep too small at the reference node, whose decoupling cap_cmim
+# has a 0.55 ps internal node, unless vntol and abstol are tightened.
 TRAN_DECK = """* modulator at {corner}
 {preamble}
-.options reltol=1e-3 method=trap
+.options reltol=1e-3 method=gear vntol=1e-5 abstol=1e-10
 vvdd VDD 0 {vdd}
 vvrefp refp 0 {vrefp}
 rrefp refp VREFP 1
@@ -87,13 +85,6 @@ OUTPUTS = ["xdut.oip", "xdut.oin", "xdut.oqp", "xdut.oqn",
            "xdut.xcore.o2ip", "xdut.xcore.o2in", "xdut.xcore.o2qp", "xdut.xcore.o2qn"]
 
 
-def code_pins(prefix, code, vdd):
-    names = [f"{prefix}_{bit}" for bit in range(BITS - 1, -1, -1)]
-    sources = [f"v{name} {name} 0 {vdd if code >> bit & 1 else 0}"
-               for name, bit in zip(names, range(BITS - 1, -1, -1))]
-    return " ".join(names), "\n".join(sources)
-
-
 def parse_figure(log, name):
     for line in log.splitlines():
         if line.startswith(f"{name} = "):
@@ -104,9 +95,10 @@ def parse_figure(log, name):
 def bank_lsb(corner):
     """LSB pole frequency of the bank, with its switches, against C1 at this corner."""
     top = 2 ** BITS - 1
-    names, sources = code_pins("c", top, corner.vdd)
+    names, sources = held.code_pins("c", top, corner.vdd)
     deck = BANK_DECK.format(preamble=corner.preamble(), vdd=corner.vdd, vcm=corner.vcm,
-                            high=corner.vcm + 0.01, codes=names, code_sources=sources, c1_size=C1_SIZE)
+                            high=corner.vcm + 0.01, codes=names, code_sources="\n".join(sources),
+                            c1_size=held.C1_SIZE)
     log = spice.run(deck, corner.folder, "bank")
     conductance = parse_figure(log, "bank_g") / 0.01
     c1 = parse_figure(log, "c1_f")
@@ -116,21 +108,22 @@ def bank_lsb(corner):
 
 
 def transient(corner, codes):
-    names1, sources1 = code_pins("c1", codes[0], corner.vdd)
-    names2, sources2 = code_pins("c2", codes[1], corner.vdd)
+    names1, sources1 = held.code_pins("c1", codes[0], corner.vdd)
+    names2, sources2 = held.code_pins("c2", codes[1], corner.vdd)
     full_scale = corner.vrefp - corner.vrefn
     leg = full_scale * 10 ** (AMPLITUDE_DBFS / 20) / 2
     deck = TRAN_DECK.format(
         corner=corner.name, preamble=corner.preamble(), vdd=corner.vdd, vrefp=corner.vrefp,
         vrefn=corner.vrefn, vcm=corner.vcm, first_edge=FIRST_EDGE, high_time=PERIOD / 2 - 100e-12,
         period=PERIOD, leg=leg, tone=TONE_HZ, codes1=names1, codes2=names2,
-        code_sources=sources1 + "\n" + sources2, outputs=" ".join(f"v({n})" for n in OUTPUTS),
+        code_sources="\n".join(sources1 + sources2), outputs=" ".join(f"v({n})" for n in OUTPUTS),
         stop=SETTLE + RECORD + PERIOD)
-    started = time.process_time()
+    before = os.times()
     spice.run(deck, corner.folder, "tran")
-    children = os.times()
+    after = os.times()
     data = measure.read_wrdata(corner.folder / "tran.txt", 3 + len(OUTPUTS) + 3)
-    return data, children.children_user + children.children_system, started
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    return data, cpu
 
 
 def figures(data, corner, codes, lsb_hz):
@@ -168,17 +161,12 @@ def main():
     corner = spice.Corner.from_environment()
     lsb_hz, c1 = bank_lsb(corner)
     design = coeffs.design(TONE_HZ, 2e6, lsb_hz=lsb_hz, count=2048)
-    data, cpu_s, _ = transient(corner, design.codes)
+    data, cpu_s = transient(corner, design.codes)
     result = figures(data, corner, design.codes, lsb_hz)
     result["tran_cpu_s"] = cpu_s
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(result)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, demod.BitstreamError, measure.MeasureError) as error:
-        print(f"modulator bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, "modulator")

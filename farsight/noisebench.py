@@ -1,6 +1,5 @@
 """Input noise of the first integrator, estimated from .noise with the clock held."""
 
-import sys
 
 import numpy as np
 
@@ -94,14 +93,9 @@ def main():
         "vn_1mhz_nv": float(np.sqrt(np.interp(1e6, freq, referred))) * 1e9,
         "offset_mv": worst * 1e3,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"noise bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, "noise")

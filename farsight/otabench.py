@@ -1,9 +1,5 @@
 """OTA bench: OTA1 of the I path inside cint1, with the whole held modulator as its load."""
 
-import sys
-
-import numpy as np
-
 from farsight import held, measure, spice
 
 SWEEP = "dec 40 10 10g"
@@ -120,14 +116,9 @@ def main():
         "cm_pm_deg": measure.phase_margin(freq_cm, loop_cm),
         "loop_crossing_mhz": measure.unity_crossing(freq_dm, loop_dm) / 1e6,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as error:
-        print(f"ota bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, "ota")

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -61,3 +62,17 @@ def run(deck, folder, name):
         tail = "\n".join(log.splitlines()[-15:])
         raise SimulationError(f"{name}: ngspice failed (exit {result.returncode})\n{tail}")
     return log
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def bench_entry(main, bench):
+    """Runs a command bench's main; a simulation or measurement that fails exits non-zero."""
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError) as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,18 +1,11 @@
 import numpy as np
 import pytest
 
+from tests.synthetic import first_order
+
 from farsight.demod import BitstreamError, demodulate, levels_to_bits
 
 FS = 64e6
-
-
-def first_order(signal):
-    """Plain first-order 1-bit modulator: its STF is one sample of delay."""
-    state, bits = 0.0, np.empty(len(signal))
-    for n, x in enumerate(signal):
-        bits[n] = 1.0 if state >= 0 else -1.0
-        state += x - bits[n]
-    return bits
 
 
 def stream(amplitude, tone, count=64 * 40, lag_deg=90.0):

@@ -111,20 +111,20 @@ C {lab_pin.sym} 1800 250 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1520 -120 0 0 {name=R1 w=2e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -150 0 1 {name=l69 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 1520 -90 0 1 {name=l70 sig_type=std_logic lab=zp}
-C {sg13g2_pr/cap_cmim.sym} 1520 0 0 0 {name=C1 model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1520 0 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l71 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1520 30 0 1 {name=l72 sig_type=std_logic lab=outp}
 C {sg13g2_pr/rppd.sym} 1680 -120 0 0 {name=R2 w=2e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -150 0 1 {name=l73 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 1680 -90 0 1 {name=l74 sig_type=std_logic lab=zn}
-C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C2 model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 1 {name=l75 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 1680 30 0 1 {name=l76 sig_type=std_logic lab=outn}
 T {M14 M15 W/L 300/0.3: gm 9 mS at 0.7 mA into about 2.9 kOhm,} 1320 -440 0 0 0.25 0.25 {}
 T {Vdsat 0.18 V for outputs up to 0.9 V} 1320 -415 0 0 0.25 0.25 {}
 T {M16 M17 32 units: 0.64 mA, Vdsat 0.15 V for outputs down to 0.3 V} 1320 330 0 0 0.25 0.25 {}
 T {R1 R2 about 420 Ohm: zero near the output pole} 1880 -130 0 0 0.25 0.25 {}
-T {C1 C2 1.2 pF: gm1/Cc near 300 MHz} 1880 -10 0 0 0.25 0.25 {}
+T {C1 C2 1.0 pF: gm1/Cc near 350 MHz at tt, so that 200 MHz holds at ss with wcs caps} 1880 -10 0 0 0.25 0.25 {}
 T {Cw1-Cw4: wire-load estimates} -560 520 0 0 0.25 0.25 {}
 C {capa.sym} -520 600 0 0 {name=Cw1 m=1 value=3f}
 C {lab_pin.sym} -520 570 0 1 {name=l77 sig_type=std_logic lab=firstp}

@@ -1,0 +1,85 @@
+import math
+
+import numpy as np
+import pytest
+
+from farsight import demod, held, modulator
+from farsight.spice import Corner
+from tests.synthetic import first_order
+
+FS = modulator.FS
+
+
+def corner(vdd=1.2):
+    return Corner("tt", vdd, 27, 0.9, 0.3, 0.6, "", "", None)
+
+
+def transient(amplitude=0.5, lag_deg=90.0, low=0.35, high=0.85, supply_ma=5.0):
+    """A fake tran.txt record: comparator levels that change on each clock, outputs and currents."""
+    count = int(round((modulator.SETTLE + modulator.RECORD) / modulator.PERIOD)) + 1
+    n = np.arange(count)
+    i_bits = first_order(amplitude * np.cos(2 * np.pi * modulator.TONE_HZ * n / FS))
+    q_bits = first_order(amplitude * np.cos(2 * np.pi * modulator.TONE_HZ * n / FS - np.radians(lag_deg)))
+    t = np.linspace(0, modulator.FIRST_EDGE + count * modulator.PERIOD, 40 * count)
+    index = np.clip(((t - modulator.FIRST_EDGE) // modulator.PERIOD).astype(int), 0, count - 1)
+    data = np.zeros((t.size, 3 + len(modulator.OUTPUTS) + 3))
+    data[:, 0] = t
+    data[:, 1] = np.where(i_bits[index] > 0, 1.2, 0.0)
+    data[:, 2] = np.where(q_bits[index] > 0, 1.2, 0.0)
+    for k in range(len(modulator.OUTPUTS)):
+        data[:, 3 + k] = 0.6 + 0.1 * np.sin(2 * np.pi * 3e6 * t + k)
+    data[:, 3] = np.where(t > modulator.SETTLE, 0.6 + (0.6 - low) * np.sin(2 * np.pi * 1e6 * t), 0.6)
+    data[:, 4] = np.where(t > modulator.SETTLE, 0.6 + (high - 0.6) * np.sin(2 * np.pi * 1e6 * t), 0.6)
+    data[:, -3] = -supply_ma * 1e-3
+    data[:, -2] = -1e-4
+    data[:, -1] = 1e-4
+    return data
+
+
+def test_figures_of_a_known_record():
+    figures = modulator.figures(transient(), corner(), (9, 33), 50e3)
+    assert figures["amp_err_db"] == pytest.approx(0, abs=0.15)
+    assert figures["q_lag_deg"] == pytest.approx(90, abs=2)
+    assert figures["headroom_mv"] == pytest.approx(350, abs=2)
+    assert figures["power_mw"] == pytest.approx(1.2 * 5 + 0.9 * 0.1 - 0.3 * 0.1, rel=1e-3)
+
+
+def test_half_amplitude_reads_six_db_low():
+    figures = modulator.figures(transient(amplitude=0.25), corner(), (9, 33), 50e3)
+    assert figures["amp_err_db"] == pytest.approx(-6.02, abs=0.2)
+
+
+def test_swapped_paths_read_as_the_image():
+    # Q leading I puts the tone at -1 MHz: nothing is left at +1 MHz
+    figures = modulator.figures(transient(lag_deg=-90), corner(), (9, 33), 50e3)
+    assert figures["q_lag_deg"] == pytest.approx(-90, abs=2)
+    assert figures["tone_sign"] == -1
+    assert figures["amp_err_db"] < -20
+
+
+def test_headroom_near_either_rail():
+    low = modulator.figures(transient(low=0.08, high=0.9), corner(), (9, 33), 50e3)
+    high = modulator.figures(transient(low=0.3, high=1.1), corner(), (9, 33), 50e3)
+    assert low["headroom_mv"] == pytest.approx(80, abs=2)
+    assert high["headroom_mv"] == pytest.approx(100, abs=2)
+
+
+def test_truncated_transient_fails():
+    data = transient()
+    with pytest.raises(demod.BitstreamError, match="truncated"):
+        modulator.figures(data[: data.shape[0] * 9 // 10], corner(), (9, 33), 50e3)
+
+
+def test_undecided_comparator_fails():
+    data = transient()
+    data[data.shape[0] // 2:, 1] = 0.6
+    with pytest.raises(demod.BitstreamError):
+        modulator.figures(data, corner(), (9, 33), 50e3)
+
+
+def test_code_pins():
+    names, sources = held.code_pins("c1", 9, 1.2)
+    assert names.split() == ["c1_6", "c1_5", "c1_4", "c1_3", "c1_2", "c1_1", "c1_0"]
+    assert sources[3] == "vc1_3 c1_3 0 1.2"
+    assert sources[4] == "vc1_2 c1_2 0 0"
+    assert sources[6] == "vc1_0 c1_0 0 1.2"
