@@ -8,9 +8,16 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FC ?= 1e6
 BW ?= 2e6
 
-.PHONY: all netlists coeffs typ corners noise layout model datasheet test signoff check clean
+.PHONY: all setup netlists coeffs typ corners noise layout model datasheet test signoff check clean
 
 all: netlists
+
+setup: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -21,29 +28,29 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-coeffs:
+coeffs: setup
 	$(PYTHON) -m farsight.coeffs --fc $(FC) --bw $(BW)
 
-typ: netlists
+typ: setup netlists
 	signoff sim signoff/qdsm.toml modulator --corner tt
 
-corners: netlists
+corners: setup netlists
 	for corner in tt slow fast; do \
 	  signoff sim signoff/qdsm.toml modulator --corner $$corner || exit 1; \
 	  signoff sim signoff/qdsm.toml ota --corner $$corner --at temp=-40,85 || exit 1; \
 	  signoff sim signoff/qdsm.toml startup --corner $$corner --at temp=-40,85 || exit 1; \
 	done
 
-noise: netlists
+noise: setup netlists
 	signoff sim signoff/qdsm.toml noise --corner tt --at temp=85
 
 layout model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: setup netlists
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -89,9 +89,12 @@ covers it. A status of *open* means the covering part is not built yet, and the 
      - ``qdsm_cfg`` sits between CLK, RST_N, LOAD, CODE1, CODE2 and the top's code inputs.
      - open: the logic is not built.
    * - D1
-     - ``ugb_mhz`` read as v(out)/v(in) in the closed integrator includes C1's current into the
-       OTA's finite output resistance (48 Ohm at 200 MHz), so the figure can pass or fail on the
-       capacitor and not on the OTA.
+     - ``ugb_mhz`` read as v(out)/v(in) in the closed integrator includes C1's current (48 Ohm at
+       200 MHz) into the OTA's finite output resistance, so the figure passes or fails on the
+       capacitor and not on the OTA. The case held in part: in our two-stage model of a 120 MHz
+       OTA the joined ratio stays more than 10 % away from the OTA's own gain at 200 MHz and
+       crosses unity 30 % away from it. With the phases of the two currents kept, that model
+       read low rather than high, so the error can go either way.
      - serious
      - The ota bench closes the capacitor loop at DC only (1 GH) and loads each OTA output with a
        separate copy of C1 into a copy of its virtual-ground network.

@@ -7,6 +7,8 @@ import numpy as np
 
 from farsight import coeffs, demod, held, measure, spice
 
+CENTRE_HZ = 1e6
+BANDWIDTH_HZ = 2e6
 TONE_HZ = 1e6
 FS = coeffs.FS
 PERIOD = 1 / FS
@@ -160,9 +162,10 @@ def figures(data, corner, codes, lsb_hz):
 def main():
     corner = spice.Corner.from_environment()
     lsb_hz, c1 = bank_lsb(corner)
-    design = coeffs.design(TONE_HZ, 2e6, lsb_hz=lsb_hz, count=2048)
+    design = coeffs.design(CENTRE_HZ, BANDWIDTH_HZ, lsb_hz=lsb_hz, count=2048)
     data, cpu_s = transient(corner, design.codes)
     result = figures(data, corner, design.codes, lsb_hz)
+    result["c1_pf"] = c1 * 1e12
     result["tran_cpu_s"] = cpu_s
     spice.print_figures(result)
     return 0

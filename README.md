@@ -25,12 +25,43 @@ self-biased reference with start-up feeds every OTA. Capacitors are cap_cmim and
 ## Results
 
 Transistor-level figures are from the schematic (the first integrator is not drawn yet), with
-estimated wire loads. Each names the bench and corner that printed it, through
-`signoff sim signoff/qdsm.toml BENCH --corner CORNER`.
+estimated wire loads. They were printed by `signoff run signoff/qdsm.toml` in `make check` (tt:
+1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). Worst
+is over every corner and, for the block rows, over -40 and 85 C at each corner.
 
-| Figure | Value | Limit | Bench, corner |
-|---|---|---|---|
-RESULTS_TABLE
+| Row | Worst | Where | Limit | Bench |
+|---|---|---|---|---|
+| Tone amplitude error, -6 dBFS at +1 MHz | -0.237 dB | slow | ±1.5 dB | modulator |
+| Tone amplitude error, typical | -0.189 dB | tt | ±0.75 dB | modulator |
+| Q lag behind I | 89.45 deg | slow | 84 to 96 deg | modulator |
+| Q lag behind I, typical | 89.83 deg | tt | 87 to 93 deg | modulator |
+| Integrator headroom, typical | 387 mV | tt | at least 100 mV | modulator |
+| Power, typical (supply and reference) | 8.52 mW | tt | at most 11 mW | modulator |
+| OTA DC gain | 47.2 dB | slow, 85 C | at least 45 dB | ota |
+| OTA unity-gain frequency | 210 MHz | slow, -40 C | at least 200 MHz | ota |
+| OTA differential phase margin | 61.2 deg | fast, 85 C | at least 55 deg | ota |
+| Common-mode loop phase margin | 57.5 deg | fast, -40 C | at least 45 deg | ota |
+| Reference current after a 1 ms ramp | 12.0 uA | slow, -40 C | at least 5 uA | startup |
+| First-integrator input noise at 85 C (estimate from .noise, clock held) | 23.2 nV/rtHz | slow | at most 25 nV/rtHz | noise |
+| Bank switch Ron as a share of its resistor | 4.37 % | slow, -40 C | at most 5 % | xbank_block |
+| OTA tail drain-source voltage | 256 mV | slow, -40 C | at least 100 mV | ota_block |
+
+At each corner the modulator bench also printed:
+
+| Corner | Codes | Bank LSB | Amplitude I, Q | Image | Power | Transient CPU |
+|---|---|---|---|---|---|---|
+| tt | 9, 33 | 49.4 kHz | -6.16, -6.22 dBFS | -48.0 dBc | 8.52 mW | 660 s |
+| slow | 11, 41 | 40.0 kHz | -6.23, -6.25 dBFS | -46.1 dBc | 4.71 mW | 680 s |
+| fast | 7, 27 | 60.6 kHz | -6.24, -6.17 dBFS | -45.1 dBc | 13.9 mW | 656 s |
+
+The image here is that of the transistors without mismatch over four tone periods, not the image
+rejection row, which is judged on the model with mismatch. The transient covers 0.5 us of
+settling and four tone periods (4 us) at 64 MHz. It took 543 s of CPU at tt when run alone
+(`signoff sim signoff/qdsm.toml modulator --corner tt`), and 660 s inside the whole run with
+eight benches sharing eight cores. The 12 us record first budgeted would have taken about an
+hour. In the ideal loop, four periods instead of ten widen the spread of the demodulated
+amplitude from 0.001 to 0.003 dB, and that of the Q lag from 0.24 to 0.64 degrees (worst
+1.55 degrees).
 
 Not built yet, and listed in `signoff/pending`: the layout of the first integrator, the
 real-number SystemVerilog model (and so model SNDR, image rejection and the model's agreement with
@@ -45,10 +76,13 @@ the benches against the specification's limits. Only a last line of `SIGNOFF PAS
 `signoff run` is signed off.
 
 ```
-python3 -m pip install -r requirements.txt
 make typ          # whole modulator on transistors, complex 1 MHz tone, both bitstreams demodulated
 make check        # netlists, pytest, signoff run on every configuration, then the pending list
 ```
+
+Each installs the Python packages of `requirements.txt` first. `make typ` prints both demodulated
+amplitudes (`amp_i_dbfs`, `amp_q_dbfs`), the lag of Q behind I (`q_lag_deg`) and the codes that it
+chose for the corner.
 
 Other targets:
 
