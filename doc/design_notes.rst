@@ -45,8 +45,21 @@ Leaf cells
   output through C1 and lowers the second pole. The pair is now 300/0.75, with Cc = 1.2 pF and
   about 420 Ohm in series.
 
+* The first comparator (6 um input pair) took 2.9 ns at slow for 1 mV, because inputs at Vth
+  give about 30 uA. The pair was widened to 96/0.13 and the inner-node reset to VDD left out,
+  which gives 0.785 ns (``comparator_block``, slow).
+* Without that reset the inner nodes kept 12 mV of a 100 mV decision to the next edge, and the
+  following -1 mV decision came out wrong. A 2 um pMOS now equalises them while the clock is low.
+* Predrivers of 90 um in one finger nearly doubled the DAC delay (0.60 ns at slow). Fingers of
+  4 to 5 um give 0.35 ns, still above the 0.2 ns of the delay budget, so the loop delay at slow is
+  1.13 ns against the 1 ns that the coefficient tool assumes.
+
 Benches
 -------
+
+* The startup bench first sensed Iref with the mirror's drain at VDD, where an l = 1 um mirror
+  reads 40 % high (27.5 against 19.5 uA at tt). The sense drain is now held at 0.33 V, near the
+  reference diode's own Vds.
 
 * At the held operating point of the ota and noise benches both SR latches came out metastable
   (0.505 V on q and qb), so the DACs sat at mid level and every OTA1 output railed. The latches are
