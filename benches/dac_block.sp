@@ -1,4 +1,5 @@
 dac block: port currents, driver on-resistance and delay
+.param tclk=15.625n first=4n
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -7,9 +8,21 @@ vrefn refn 0 {vrefn}
 rrefp refp vrefp 1
 rrefn refn vrefn 1
 
-* DATA, ONE HIGH BIT THEN LOW
-vd d 0 pulse(0 {vdd} 2n 100p 100p 7.9n 16n)
-vdb db 0 pulse({vdd} 0 2n 100p 100p 7.9n 16n)
+* DATA FROM THE COMPARATOR
+* Clock from 50 Ohm with 100 ps edges through the clock buffer. The comparator sees +-50 mV from
+* 1 kOhm per leg, the sign changing every period, so d is high after even edges and low after odd
+* ones. A second comparator loads clkq.
+vclk clks 0 pulse(0 {vdd} {first} 100p 100p {tclk/2-100p} {tclk})
+rclk clks clk 50
+xclk clk clki clkq vdd 0 clkbuf
+vip ips 0 pulse({vcm-25m} {vcm+25m} {first-tclk/4} 100p 100p {tclk-100p} {2*tclk})
+vin ins 0 pulse({vcm+25m} {vcm-25m} {first-tclk/4} 100p 100p {tclk-100p} {2*tclk})
+rip ips inp 1k
+rin ins inn 1k
+xcmp inp inn clki d db vdd 0 comparator
+vloadp loadp 0 {vcm+10m}
+vloadn loadn 0 {vcm-10m}
+xload loadp loadn clkq qload qbload vdd 0 comparator
 
 * VIRTUAL GROUNDS HELD AT COMMON MODE
 v1p vg1p 0 {vcm}
@@ -23,21 +36,23 @@ x1 d db vg1p vg1n vg2p vg2n vrefp vrefn vdd 0 dac
 set num_threads=1
 save v(d) v(vdd) v(vrefp) v(vrefn) i(v1p) i(v1n) i(v2p) i(v2n) i(vdd)
 + v(x1.drive1p) v(x1.drive1n) v(x1.drive2p) v(x1.drive2n)
-tran 2p 19.6n
+tran 2p 68n
 
 * LEVELS AT THE END OF EACH BIT
+* d rises on the clock edge at 35.25 ns and falls on the one at 50.875 ns; the first edges are left
+* to the latch, which starts metastable
 let half = v(vdd)[0]/2
 let ron_worst = 0
 let mismatch_worst = 0
 let delay_worst = 0
 let settle_worst = 0
 foreach port 1p 1n 2p 2n
-  meas tran ihigh find i(v$port) at=9.5n
-  meas tran ilow find i(v$port) at=17.5n
-  meas tran dhigh find v(x1.drive$port) at=9.5n
-  meas tran dlow find v(x1.drive$port) at=17.5n
-  meas tran refp find v(vrefp) at=9.5n
-  meas tran refn find v(vrefn) at=9.5n
+  meas tran ihigh find i(v$port) at=50.4n
+  meas tran ilow find i(v$port) at=66n
+  meas tran dhigh find v(x1.drive$port) at=50.4n
+  meas tran dlow find v(x1.drive$port) at=66n
+  meas tran refp find v(vrefp) at=50.4n
+  meas tran refn find v(vrefn) at=50.4n
   let ihigh_ua = 1e6*ihigh
   let ilow_ua = 1e6*ilow
   echo "i_high_ua_$port = $&ihigh_ua"
@@ -70,12 +85,12 @@ foreach port 1p 1n 2p 2n
   let mid_fall = 1
   let end_rise = 1
   let end_fall = 1
-  meas tran trig_rise when v(d)=$&half rise=1
-  meas tran trig_fall when v(d)=$&half fall=1
-  meas tran mid_rise when i(v$port)=$&mid from=2n to=9.9n cross=1
-  meas tran mid_fall when i(v$port)=$&mid from=9.9n to=17.9n cross=1
-  meas tran end_rise when i(v$port)=$&band_high from=2n to=9.9n cross=last
-  meas tran end_fall when i(v$port)=$&band_low from=9.9n to=17.9n cross=last
+  meas tran trig_rise when v(d)=$&half td=34n rise=1
+  meas tran trig_fall when v(d)=$&half td=49n fall=1
+  meas tran mid_rise when i(v$port)=$&mid from=35n to=50.8n cross=1
+  meas tran mid_fall when i(v$port)=$&mid from=50.8n to=66.4n cross=1
+  meas tran end_rise when i(v$port)=$&band_high from=35n to=50.8n cross=last
+  meas tran end_fall when i(v$port)=$&band_low from=50.8n to=66.4n cross=last
   let delay = max(mid_rise - trig_rise, mid_fall - trig_fall)
   let settle = max(end_rise - trig_rise, end_fall - trig_fall)
   if delay > delay_worst

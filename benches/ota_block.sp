@@ -1,10 +1,9 @@
 * ota and cmfb in the first integrator, with its loads
 
 * BIAS
-ibias vdd nbias_a 20u
-xbias_a nbias_a nbias_a 0 0 sg13_lv_nmos w=10u l=1u ng=2
-ibias_b vdd nbias_b 20u
-xbias_b nbias_b nbias_b 0 0 sg13_lv_nmos w=10u l=1u ng=2
+* the core's own reference, one for each copy, so the tail sees the current of the corner
+xbias_a nbias_a vdd 0 bias
+xbias_b nbias_b vdd 0 bias
 vdd vdd 0 {vdd}
 vdd_a vdd_a 0 {vdd}
 vcm vcm 0 {vcm}
@@ -75,6 +74,8 @@ let out_cm_v = (v(outp) + v(outn))/2
 let out_diff_mv = (v(outp) - v(outn))*1e3
 let tail_vds_mv = @n.xota.xm3.nsg13_lv_nmos[vds]*1e3
 let tail_margin_mv = tail_vds_mv - @n.xota.xm3.nsg13_lv_nmos[vdss]*1e3
+let iref_ua = @n.xbias_a.xm1.nsg13_lv_nmos[ids]*1e6
+echo "iref_ua = $&iref_ua"
 echo "idd_ma = $&idd_ma"
 echo "out_cm_v = $&out_cm_v"
 echo "out_diff_mv = $&out_diff_mv"

@@ -35,17 +35,18 @@ save ip in qp qn vgip vgin vgqp vgqn vgip#branch vgqn#branch
 + x1.tap_qp0 x1.tap_qp1 x1.tap_qp2 x1.tap_qp3 x1.tap_qp4 x1.tap_qp5 x1.tap_qp6
 + x1.tap_qn0 x1.tap_qn1 x1.tap_qn2 x1.tap_qn3 x1.tap_qn4 x1.tap_qn5 x1.tap_qn6
 
-* SWITCH SHARE, ALL BITS ON
+* SWITCH RON AGAINST ITS RESISTOR, ALL BITS ON
+* each string carries one current, so Ron/R is the switch's voltage over the resistor's
 op
 let worst = 0
 let k = 0
 while k < 7
-  let share_ip = 100*(v(x1.tap_ip{$&k}) - v(vgip))/(v(qp) - v(vgip))
-  let share_in = 100*(v(x1.tap_in{$&k}) - v(vgin))/(v(qn) - v(vgin))
-  let share_qp = 100*(v(x1.tap_qp{$&k}) - v(vgqp))/(v(in) - v(vgqp))
-  let share_qn = 100*(v(x1.tap_qn{$&k}) - v(vgqn))/(v(ip) - v(vgqn))
-  echo "ron_ratio_b$&k = $&share_ip"
-  let worst = max(worst, max(share_ip, max(share_in, max(share_qp, share_qn))))
+  let ratio_ip = 100*(v(x1.tap_ip{$&k}) - v(vgip))/(v(qp) - v(x1.tap_ip{$&k}))
+  let ratio_in = 100*(v(x1.tap_in{$&k}) - v(vgin))/(v(qn) - v(x1.tap_in{$&k}))
+  let ratio_qp = 100*(v(x1.tap_qp{$&k}) - v(vgqp))/(v(in) - v(x1.tap_qp{$&k}))
+  let ratio_qn = 100*(v(x1.tap_qn{$&k}) - v(vgqn))/(v(ip) - v(x1.tap_qn{$&k}))
+  echo "ron_ratio_b$&k = $&ratio_ip"
+  let worst = max(worst, max(ratio_ip, max(ratio_in, max(ratio_qp, ratio_qn))))
   let k = k + 1
 end
 echo "ron_ratio_max_pct = $&worst"

@@ -95,3 +95,106 @@ OTA unity-gain frequency
   20 % with the wcs resistors, and Cc rose 10 % with the wcs capacitors. Cc was cut from 1.2 to
   1.0 pF: the least unity-gain frequency is then 210 MHz (ss, -40 C) and the least phase margin
   61.2 degrees (ff, 85 C), from the ota bench at all three corners at -40 and 85 C.
+
+OTA against its real load
+-------------------------
+
+* With a real copy of the virtual ground (the input pair copied from the OTA's own netlist, a bank
+  at the code in use, Rin and Rdac1 in rppd), OTA1 read 199 MHz at code 9 and 174 MHz at code 89
+  at slow, -40 C, against the 210 MHz that the 0.5 pF stand-in had given. These figures and the
+  attempts below come from a deck of cint1 alone with Rin, Rdac1 and Rc to a held common mode,
+  which was not kept. The bank at code 89 adds 1.5 pF to each virtual ground, which lowers the
+  output pole through C1.
+* The first redesign raised the tail current by 1.4 times and cut Cc to 0.9 pF. It reached
+  254 MHz at code 89 (slow, -40 C), but at fast, -40 C the common-mode margin fell to 15 degrees
+  and the differential margin to 52 degrees. More tail current strengthens the common-mode loop
+  through C1 and the tail's output conductance, and the reference gives 2.4 times the slow
+  current at fast, so the unity-gain frequency spread 1.8 times over the corners.
+* A longer nulling resistor (5 and 7 um of rppd) lifted the slow unity-gain frequency to 308 and
+  367 MHz, but put the differential margin at fast, -40 C at 43 and 32 degrees.
+* The first OTA to pass every corner had a pair of 160/0.75, 1.2 times the tail current, 1.25
+  times the second-stage current, Cc of 1.1 pF with a 650 Ohm nulling resistor, short cmc devices
+  (2/0.5) and cross-coupled loads of 2.6/0.3, and cmfb sense capacitors of 0.38 pF, which put a
+  zero near 5 MHz in the common-mode loop. A smaller pair takes gate capacitance off the virtual
+  ground, which helps the margin at fast more than it costs in gm, since the pair is in weak
+  inversion. With OTA1 at code 89 at slow, -40 C and at code 9 at fast, -40 C, pairs of 240, 200
+  and 160 um gave 228, 235 and 234 MHz with 59, 60 and 62.5 degrees. Cross-coupled loads of
+  3.2/0.3 gave 69 to 82 dB at slow, -40 C, too near latching, and were taken back to 2.6/0.3.
+* With the extracted first integrator that OTA read 25.2 nV/rtHz of input noise at slow, 85 C
+  (``noise``) against the specification's 25, up from 23.2. The pair's flicker noise grows as its
+  area shrinks, and the OTA alone (``ota_block``, slow, 85 C) went from 6.8 to 8.1 nV/rtHz
+  between pairs of 300 and 160 um. A pair of 200/0.75 gives 24.4 nV/rtHz.
+* With that pair and the extracted first integrator the differential margin at fast was 55.3 and
+  55.8 degrees at -40 and 85 C (``ota``), since the virtual grounds extract at 0.62 pF against the
+  25 fF estimate. Cc went to 1.2 pF.
+* In the held modulator DAC2's held current can only leave each second-integrator virtual ground
+  through bank 2, which put OTA2's outputs 0.37 V off the common mode at code 33. At ff, 1.08 V,
+  85 C its gain then read 39 dB (``make crossed``). The ota bench now cancels that current with a
+  copy of Rdac2 from the opposite reference, so that OTA2 is measured about its common mode.
+* At ss, -40 C and the top codes the ota decks did not converge from the held modulator's
+  nodesets once the latch-hold sources were taken out, and gmin stepping then left an OTA1 output
+  474 mV off its common mode. The ota bench keeps the hold sources and fails unless each carries
+  under 1 uA.
+
+Held benches
+------------
+
+* A nodeset on the SR latch outputs alone was lost when the held operating point fell back on
+  gmin stepping, and both latches came out metastable at 0.49 V, with the OTA1 outputs 0.58 V off
+  their common mode (``noise``, tt, 85 C). A first operating point now holds both latch outputs
+  with sources, which carry 2.4 nA at tt, and every node voltage of it becomes a nodeset of the
+  bench's own deck. The noise bench's own operating point then converges directly, 23 mV off.
+* The balance check's own control section renamed the bench's plots (``noise1`` became
+  ``noise2``). It now ends with ``destroy all``.
+
+Loop delay
+----------
+
+* With a 10 mV comparator input the loop-delay bench missed a decision in one mismatch sample at
+  tt, since the comparator offset reaches 12.6 mV there. The input is now 50 mV.
+* Trapezoidal integration stopped the loop-delay deck on a timestep too small at 25 ns at tt.
+  It runs with gear, as every signoff deck does.
+* Clock to DAC1 current is 0.61 ns at tt, 0.98 ns at slow and 0.45 ns at fast (``loop_delay``),
+  and the modulator bench hands its own corner's figure to the coefficient tool.
+* Scaling k2 and k3 with k1 in the tool's robustness search changes no figure, because with a
+  1-bit quantiser a common scale on the second integrator only scales the quantiser input.
+
+Long record
+-----------
+
+* The 16 us record at tt ran through with 100 Newton iterations a time point (``itl4=100``) and
+  took 161 s of CPU a simulated microsecond (``make long``). No run of the same netlist without
+  that option was made, so the cause of the earlier stop is likely but not shown.
+
+First integrator layout
+-----------------------
+
+* The pole bench's operating point failed at tt with a singular matrix at the dummy capacitors,
+  whose shorted plates floated. The dummies now sit on a Metal5 ring tied to VSS.
+* The rppd resistors were not recognised in the first LVS, because Magic's GDS carries no
+  EXTBlock. ``layout/fix_gds.py`` adds it over each rppd cell's SalBlock.
+* Each virtual ground first extracted at 0.82 pF, 0.24 pF of it to its partner, because the
+  tracks were placed in name order and the four virtual grounds ran side by side in every
+  channel. With 1.5 um of extra space on each side of every virtual-ground track and trunk they
+  carry 0.62 pF, 69 fF of it to the partner, at a cost of about 0.028 mm².
+* The block is 0.29 mm², twice the plan's 0.14 mm², because every net has its own Metal4 track
+  in every row's channel.
+
+Mismatch
+--------
+
+* The I/Q gain error of Rin against DAC1 (``iq_match``, tt, ten samples) read -1.15 / +1.00 %
+  (mean plus and minus three sigma) against the 1 % budget of the image, with Rin at sigma 0.22 %
+  and DAC1 with its drivers at 0.27 %. Rin and Rdac1 went from rppd 2/25.27 to 2.83/35.8, twice
+  the area at the same 3.3 kOhm, which gives -0.81 / +0.68 % and an implied image rejection of at
+  least 52.4 dB over the ten samples.
+* The comparator offset (``comparator_offset``, tt, ten samples) reads sigma 5.9 mV, 3 sigma
+  -19.4 / +16.2 mV against the 15 mV row, where the input pair's threshold mismatch alone would
+  give about 1.1 mV. With mismatch on some devices only, two seeds gave 0.45 and 2.3 mV from the
+  pair and 0.53 and -3.7 mV from the latch and reset devices. Every device is at the minimum
+  length of 0.13 um, where the kit's length mismatch adds current-factor mismatch. Longer pair and
+  latch devices at about twice the area should reach sigma 4.5 mV, at the cost of delay. This is
+  the first recorded attempt, and the row stays in ``signoff/pending``.
+* The OTA's input offset (``ota_match``, tt, ten samples) rose from 3 sigma 1.95 mV to 2.15 mV
+  at the pins when the pair shrank from 300/0.75 to 160/0.75. The row holds it to 1 % of full
+  scale at the input (2.7 mV at the pins).

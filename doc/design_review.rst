@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. They worked concrete cases through it by hand and with small numerical models of the ideal
 loop, and reported faults that they could show. A second reading of the plan later added the cases
-D1 and D2. The table keeps each failing case, its severity, the fix, and the test or run that
+D1 and D2. The cases F1 to F8 and L1 to L3 come from a review of the first landing, in which single
+blocks were simulated at one corner each, and of the plan for the corners, the layout, the model
+and the logic. The table keeps each failing case, its severity, the fix, and the test or run that
 covers it. A status of *open* means the covering part is not built yet, and the part stands in
 ``signoff/pending``.
 
@@ -106,3 +108,91 @@ covers it. A status of *open* means the covering part is not built yet, and the 
      - serious
      - The output noise power is divided by abs(H_I)^2 + abs(H_Q)^2 from two .ac runs.
      - ``test_independent_input_noise_reads_back``.
+   * - F1
+     - The ota bench's copy of the virtual ground carried 0.5 pF, while the real node carries the
+       input pair and the bank at its code (0.41 pF at code 9, 1.49 pF at code 127). With the real
+       load the unity-gain frequency at ss, wcs, 1.08 V, -40 C fell to 202 MHz at code 9 and
+       190 MHz at code 127.
+     - serious
+     - The copy now carries a copy of the input pair read from the OTA's own netlist, a bank at the
+       code in use, Rin and Rdac1 (or Rc and Rdac2) in rppd and the wire load. The OTA was
+       redesigned (see the design notes) and is measured at the typical codes and at the highest
+       codes in use.
+     - ``ota`` and ``ota_top`` benches, every corner at -40 and 85 C; ``test_pair_copy_takes_every_size_from_the_ota``.
+   * - F2
+     - The bank's Ron/R passes 5 % at ss transistors with bcs passives, 1.08 V, -40 C (5.28 %).
+     - serious
+     - Listed, not mended. Switches 1.2 times wider would bring Ron/R under 5 % there, but they
+       add about 0.3 pF to each virtual ground at code 127, which the top-code OTA rows pay for.
+       The case runs as the ``bank_switch_ratio`` row of the crossed configuration.
+     - ``make crossed`` (corner ss_bcs_cold); missed there (5.57 %) and listed in the design notes.
+   * - F3
+     - No bench read the kit's mismatch sections, so the image rejection had no mismatch source.
+       The eight Rin and Rdac1 resistors alone give 0.30 % of I/Q gain error (sigma).
+     - serious
+     - Block benches with ten fixed-seed samples print every I/Q ratio that sets the image and the
+       image rejection that they imply.
+     - ``iq_gain_mismatch``, ``iq_c1_mismatch``, ``iq_bank_mismatch``, ``iq_image_implied``
+       and ``iq_delay_skew`` (ten samples each); the model's ``image_rejection`` is open.
+   * - F4
+     - The common-mode loop's nodes carried no wire load (cmc none, sense 2 fF). With 40 fF on each
+       the common-mode margin fell to 44.3 degrees at ff, bcs, 1.32 V, -40 C.
+     - serious
+     - 40 fF on cmc in cint2 and 20 fF on sense in the cmfb cell until extraction; cint1 is
+       simulated extracted. The cmfb sense capacitors were raised to 0.38 pF, which places a zero
+       near 5 MHz in the common-mode loop.
+     - ``cm_phase_margin`` and ``ota2_cm_phase_margin`` rows, and their top-code rows.
+   * - F5
+     - The loop delay was 1.13 ns at slow against the 1 ns of the coefficient tool, and the DAC was
+       measured with ideal 100 ps data edges.
+     - serious
+     - The loop-delay bench measures clock to DAC1 current through the clock buffer, both
+       comparators and both DACs at each corner. The modulator bench hands its own corner's delay
+       and the netlist's Rc and Rdac2 to the coefficient tool. A0 and GBW are still the tool's
+       50 dB and 250 MHz.
+     - ``loop_delay`` bench; ``test_measured_delay_reaches_the_fit``,
+       ``test_built_resistors_move_code2`` and ``test_loop_delay_of_both_paths``; the modulator
+       bench prints ``delay_ns``.
+   * - F6
+     - The start-up bench loaded nbias with 9 units against the core's real load, and a transient
+       that ended early would still print a figure.
+     - minor
+     - The bench loads nbias with every gate that the core hangs on it and fails a short run.
+     - ``bias_startup``; the fault ``bias_resistor_length``.
+   * - F7
+     - The held benches forced the latch outputs with sources, and a NaN passed the balance check.
+     - minor
+     - A first operating point holds both latch outputs with sources whose currents must stay
+       under 1 uA, and every node voltage of it becomes a nodeset of the bench's own deck, which
+       has no source on a latch output. The ota bench keeps the sources, because its decks do not
+       converge from the nodesets at ss, -40 C and the top codes, and fails unless they carry
+       under 1 uA. Every held deck fails unless its first integrator is balanced, and a NaN fails.
+     - ``test_balance_not_a_number_fails``, ``test_held_deck_drives_no_latch_output``,
+       ``test_hold_current_read_once`` and ``test_held_run_fails_an_unbalanced_log``.
+   * - F8
+     - The coefficient tool's robustness search scaled k1 only.
+     - minor
+     - Every integrator gain is scaled by 0.8 and 1.25.
+     - ``test_robust_search_scales_every_integrator_gain``. With a 1-bit quantiser a common
+       scale on k2 and k3 changes no bit, so no figure moved.
+   * - L1
+     - The bank is a DC load on every OTA output (21 kOhm per side at code 9, 2.2 kOhm at code 86),
+       and no row checked the gain there.
+     - serious
+     - Gain, unity gain and both margins are own rows at codes 89 and 119 (FC = 4 MHz at slow).
+     - ``ota_gain_top`` to ``cm_phase_margin_top`` and the ``ota2_*_top`` rows.
+   * - L2
+     - OTA2 is the same cell under C2, the comparator, Rdac2 and bank 2, and had no stability rows.
+       In the held modulator DAC2's held current also set OTA2's outputs 0.37 V off the common
+       mode at code 33, so that at ff, 1.08 V, 85 C its gain read 39 dB.
+     - serious
+     - OTA2's gain, unity gain and both margins are own rows at codes 33 and 119. The ota bench
+       cancels DAC2's held current at DC only, through a copy of Rdac2 behind 1 GH, so that OTA2 is
+       measured at the common mode about which it swings.
+     - ``ota2_*`` rows.
+   * - L3
+     - The transient costs 120 s of CPU a microsecond on the schematic, and extraction adds to it.
+     - serious
+     - CI keeps the 4.5 us record; the CPU of a microsecond was measured at slow before and after
+       extraction.
+     - CPU_COVER

@@ -161,11 +161,12 @@ def robust_feedback_scale(k, zeros_hz, fc, bw, fs=FS, delay=LOOP_DELAY, count=81
 
     The least-squares fit to the DT target leaves the loop near its stability edge, so the
     inner feedback is raised until the loop keeps its SQNR at both ends of the gain spread.
+    Every integrator gain moves with RC, so k1, k2 and k3 are scaled together.
     """
     tone = fc if fc > 0 else bw / 4
     best, best_scale = -np.inf, 1.0
     for scale in scales:
-        worst = min(sqnr_db(simulate(k * np.array([gain, 1, scale]), zeros_hz, 0.5, tone, count,
+        worst = min(sqnr_db(simulate(k * gain * np.array([1, 1, scale]), zeros_hz, 0.5, tone, count,
                                      fs, delay)[0], tone, fc, bw, fs) for gain in spread)
         if worst > best:
             best, best_scale = worst, scale
@@ -187,6 +188,7 @@ class Design:
     r_dac2: float
     codes: tuple
     notes: list = field(default_factory=list)
+    delay: float = LOOP_DELAY
 
 
 def effective_pole_factor(a0_db, gbw_hz, g_total, c):
@@ -213,12 +215,21 @@ def choose_code(pole_hz, lsb_hz, a0_db, gbw_hz, g_fixed, c, notes, name):
 
 
 def design(fc=1e6, bw=2e6, fs=FS, delay=LOOP_DELAY, obg=2.5, lsb_hz=LSB_HZ,
-           a0_db=50.0, gbw_hz=250e6, swing=(1.0, 0.5), count=8192):
-    """Whole design: zeros, CT coefficients, component values and both codes."""
+           a0_db=50.0, gbw_hz=250e6, swing=(1.0, 0.5), count=8192, rc_ohm=None, r_dac2_ohm=None):
+    """Whole design: zeros, CT coefficients, component values and both codes.
+
+    rc_ohm and r_dac2_ohm are the second integrator's resistors as built; when given, bank 2's
+    code is corrected for them instead of for the values computed here.
+    """
     if not 0 < bw < fs / 8:
         raise RangeError(f"bandwidth {bw:g} Hz is outside (0, fs/8)")
     if not 0 < fc < fs / 8:
         raise RangeError(f"centre frequency {fc:g} Hz is outside (0, fs/8)")
+    if not 0 <= delay < 1 / fs:
+        raise RangeError(f"loop delay {delay:g} s is outside [0, Ts)")
+    for name, value in (("a0_db", a0_db), ("gbw_hz", gbw_hz), ("rc_ohm", rc_ohm), ("r_dac2_ohm", r_dac2_ohm)):
+        if value is not None and not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} = {value!r} is not a positive number")
     notes = []
     zeros_hz = fc + optimal_zero_offsets(2, bw)
 
@@ -234,12 +245,13 @@ def design(fc=1e6, bw=2e6, fs=FS, delay=LOOP_DELAY, obg=2.5, lsb_hz=LSB_HZ,
     k = k * np.array([1, swing[1] / peak[1], swing[1] / peak[1]])
     rc = 1 / (k[1] * C_INT)
     r_dac2 = 1 / (k[2] * C_INT)
+    g_second = 1 / (rc_ohm or rc) + 1 / (r_dac2_ohm or r_dac2)
 
     codes = (
         choose_code(zeros_hz[0], lsb_hz, a0_db, gbw_hz, 1 / R_IN + 1 / R_DAC1, C_INT, notes, "bank 1"),
-        choose_code(zeros_hz[1], lsb_hz, a0_db, gbw_hz, 1 / rc + 1 / r_dac2, C_INT, notes, "bank 2"),
+        choose_code(zeros_hz[1], lsb_hz, a0_db, gbw_hz, g_second, C_INT, notes, "bank 2"),
     )
-    return Design(fc, bw, zeros_hz, k, R_IN, C_INT, rc, C_INT, r_dac2, codes, notes)
+    return Design(fc, bw, zeros_hz, k, R_IN, C_INT, rc, C_INT, r_dac2, codes, notes, delay)
 
 
 def report(d, fs=FS):
@@ -247,6 +259,7 @@ def report(d, fs=FS):
     lines = [
         f"zero1_hz = {d.zeros_hz[0]:.6g}",
         f"zero2_hz = {d.zeros_hz[1]:.6g}",
+        f"delay_ns = {d.delay * 1e9:.4g}",
         f"k1_ts = {d.k[0] * period:.4f}",
         f"k2_ts = {d.k[1] * period:.4f}",
         f"k3_ts = {d.k[2] * period:.4f}",
@@ -268,11 +281,13 @@ def main(argv=None):
     parser.add_argument("--lsb-hz", type=float, default=LSB_HZ, help="measured bank LSB pole frequency")
     parser.add_argument("--a0-db", type=float, default=50.0)
     parser.add_argument("--gbw-hz", type=float, default=250e6)
-    parser.add_argument("--delay", type=float, default=LOOP_DELAY)
+    parser.add_argument("--delay", type=float, default=LOOP_DELAY, help="measured clock-to-DAC delay in s")
+    parser.add_argument("--rc-ohm", type=float, help="Rc as built, for bank 2's code")
+    parser.add_argument("--r-dac2-ohm", type=float, help="Rdac2 as built, for bank 2's code")
     args = parser.parse_args(argv)
     try:
-        d = design(args.fc, args.bw, delay=args.delay, lsb_hz=args.lsb_hz,
-                   a0_db=args.a0_db, gbw_hz=args.gbw_hz)
+        d = design(args.fc, args.bw, delay=args.delay, lsb_hz=args.lsb_hz, a0_db=args.a0_db,
+                   gbw_hz=args.gbw_hz, rc_ohm=args.rc_ohm, r_dac2_ohm=args.r_dac2_ohm)
     except RangeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

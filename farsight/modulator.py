@@ -1,7 +1,12 @@
 """Whole-modulator bench: the transistor deck at one corner, then demodulation of both bitstreams."""
 
+import argparse
 import math
 import os
+import re
+import sys
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
@@ -17,6 +22,17 @@ RECORD = 4e-6
 FIRST_EDGE = 1e-9
 AMPLITUDE_DBFS = -6.0
 BITS = coeffs.CODE_BITS
+LOOP_DELAY_DECK = spice.ROOT / "benches" / "loop_delay.sp"
+TOP_NETLIST = spice.ROOT / "spice" / "qdsm.spice"
+
+# The 32 us record stopped at 8.5 us on a timestep too small at VREFP with ten Newton iterations a
+# time point. With a hundred the 16 us record runs through at tt (161 s of CPU a simulated us), and
+# the bench's own record takes the same option.
+TRAN_OPTIONS = "itl4=100"
+
+# OTA figures for the code choice until the bench measures them at its corner
+A0_DB = 50.0
+GBW_HZ = 250e6
 
 BANK_DECK = """* bank conductance against C1
 {preamble}
@@ -44,12 +60,39 @@ echo "c1_f = $&c1"
 .end
 """
 
+# Small-signal conductance of Rc (the top level's geometry) and of the DAC's second-integrator port
+# with the DAC driving one, both at the common mode
+LOADS_DECK = """* second-integrator resistors as built
+{preamble}
+vvdd VDD 0 {vdd}
+vvrefp VREFP 0 {vrefp}
+vvrefn VREFN 0 {vrefn}
+xrc rca rcb 0 rppd {rc_geometry}
+vrca rca 0 dc {vcm} ac 1
+vrcb rcb 0 {vcm}
+xdac VDD 0 vg1p vg1n vg2p vg2n VREFP VREFN VDD 0 dac
+vvg1p vg1p 0 {vcm}
+vvg1n vg1n 0 {vcm}
+vvg2p vg2p 0 dc {vcm} ac 1
+vvg2n vg2n 0 {vcm}
+.control
+set num_threads=1
+op
+ac lin 1 1e3 1e3
+let rc = -1 / real(i(vrca))
+let rdac2 = -1 / real(i(vvg2p))
+echo "rc_ohm = $&rc"
+echo "r_dac2_ohm = $&rdac2"
+.endc
+.end
+"""
+
 # At reltol 1e-4 the record took 300 s of CPU a microsecond. At 1e-3 both gear and trapezoidal
 # integration stopped on a timestep too small at the reference node, whose decoupling cap_cmim
 # has a 0.55 ps internal node, unless vntol and abstol are tightened.
 TRAN_DECK = """* modulator at {corner}
 {preamble}
-.options reltol=1e-3 method=gear vntol=1e-5 abstol=1e-10
+.options reltol=1e-3 method=gear vntol=1e-5 abstol=1e-10 {options}
 vvdd VDD 0 {vdd}
 vvrefp refp 0 {vrefp}
 rrefp refp VREFP 1
@@ -84,7 +127,7 @@ wrdata tran.txt v(douti) v(doutq) {outputs} i(vvdd) i(vvrefp) i(vvrefn)
 """
 
 OUTPUTS = ["xdut.oip", "xdut.oin", "xdut.oqp", "xdut.oqn",
-           "xdut.xcore.o2ip", "xdut.xcore.o2in", "xdut.xcore.o2qp", "xdut.xcore.o2qn"]
+           "xdut.o2ip", "xdut.o2in", "xdut.o2qp", "xdut.o2qn"]
 
 
 def parse_figure(log, name):
@@ -109,7 +152,46 @@ def bank_lsb(corner):
     return conductance / top / (2 * math.pi * c1), c1
 
 
-def transient(corner, codes):
+def instance_geometry(netlist, name):
+    """Parameters of one rppd instance line of a SPICE netlist, as written there."""
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == name and "rppd" in words:
+            geometry = words[words.index("rppd") + 1:]
+            if geometry and all(re.fullmatch(r"\w+=[\w.+-]+", word) for word in geometry):
+                return " ".join(geometry)
+            raise spice.SimulationError(f"{name}: unparsed geometry {' '.join(geometry)!r}")
+    raise spice.SimulationError(f"no rppd instance {name} in the netlist")
+
+
+def second_loads(corner):
+    """Rc and the DAC's Rdac2 port resistance, in Ohm, at this corner."""
+    geometry = instance_geometry(TOP_NETLIST.read_text(), "xrcip")
+    deck = LOADS_DECK.format(preamble=corner.preamble(), vdd=corner.vdd, vrefp=corner.vrefp,
+                             vrefn=corner.vrefn, vcm=corner.vcm, rc_geometry=geometry)
+    log = spice.run(deck, corner.folder, "loads")
+    rc, r_dac2 = parse_figure(log, "rc_ohm"), parse_figure(log, "r_dac2_ohm")
+    if not (rc > 0 and r_dac2 > 0):
+        raise spice.SimulationError(f"Rc {rc:g} or Rdac2 {r_dac2:g} Ohm not positive")
+    return rc, r_dac2
+
+
+def loop_delay_deck(corner, text):
+    """The loop-delay bench with this corner's models and cells in place of signoff's."""
+    title, _, body = text.partition("\n")
+    return f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{body}"
+
+
+def loop_delay(corner):
+    """Clock-to-DAC1 delay of each path, in s, from the loop-delay bench at this corner."""
+    log = spice.run(loop_delay_deck(corner, LOOP_DELAY_DECK.read_text()), corner.folder / "loop_delay", "loop_delay")
+    delays = [parse_figure(log, name) * 1e-9 for name in ("delay_i_ns", "delay_q_ns")]
+    if not all(0 < delay < PERIOD / 2 for delay in delays):
+        raise spice.SimulationError(f"loop delay {delays} s outside (0, Ts/2)")
+    return delays
+
+
+def transient(corner, codes, record=RECORD, options=""):
     names1, sources1 = held.code_pins("c1", codes[0], corner.vdd)
     names2, sources2 = held.code_pins("c2", codes[1], corner.vdd)
     full_scale = corner.vrefp - corner.vrefn
@@ -119,7 +201,7 @@ def transient(corner, codes):
         vrefn=corner.vrefn, vcm=corner.vcm, first_edge=FIRST_EDGE, high_time=PERIOD / 2 - 100e-12,
         period=PERIOD, leg=leg, tone=TONE_HZ, codes1=names1, codes2=names2,
         code_sources="\n".join(sources1 + sources2), outputs=" ".join(f"v({n})" for n in OUTPUTS),
-        stop=SETTLE + RECORD + PERIOD)
+        stop=SETTLE + record + PERIOD, options=options)
     before = os.times()
     spice.run(deck, corner.folder, "tran")
     after = os.times()
@@ -128,13 +210,19 @@ def transient(corner, codes):
     return data, cpu
 
 
-def figures(data, corner, codes, lsb_hz):
+def bitstreams(data, corner):
+    """Both comparator outputs sampled mid-period, as +1/-1."""
     t = data[:, 0]
     samples = int(round((t[-1] - FIRST_EDGE) / PERIOD)) - 1
-    expected = int(round((SETTLE + RECORD) / PERIOD)) - 1
     at = FIRST_EDGE + (np.arange(samples) + 0.5) * PERIOD
-    i_bits = demod.levels_to_bits(np.interp(at, t, data[:, 1]), corner.vdd)
-    q_bits = demod.levels_to_bits(np.interp(at, t, data[:, 2]), corner.vdd)
+    return (demod.levels_to_bits(np.interp(at, t, data[:, 1]), corner.vdd),
+            demod.levels_to_bits(np.interp(at, t, data[:, 2]), corner.vdd))
+
+
+def figures(data, corner, codes, lsb_hz, record=RECORD):
+    t = data[:, 0]
+    expected = int(round((SETTLE + record) / PERIOD)) - 1
+    i_bits, q_bits = bitstreams(data, corner)
     settle = int(round(SETTLE / PERIOD))
     tone = demod.demodulate(i_bits, q_bits, TONE_HZ, FS, settle=settle, expected=expected)
 
@@ -159,17 +247,91 @@ def figures(data, corner, codes, lsb_hz):
     }
 
 
+def choose_codes(corner):
+    """Codes for this corner from the measured bank LSB, loop delay and second-integrator resistors."""
+    lsb_hz, c1 = bank_lsb(corner)
+    delay = max(loop_delay(corner))
+    rc, r_dac2 = second_loads(corner)
+    design = coeffs.design(CENTRE_HZ, BANDWIDTH_HZ, delay=delay, lsb_hz=lsb_hz, a0_db=A0_DB, gbw_hz=GBW_HZ,
+                           count=2048, rc_ohm=rc, r_dac2_ohm=r_dac2)
+    return design.codes, {"lsb_hz": lsb_hz, "c1_pf": c1 * 1e12, "delay_ns": delay * 1e9,
+                          "rc_ohm": rc, "r_dac2_ohm": r_dac2}
+
+
 def main():
     corner = spice.Corner.from_environment()
-    lsb_hz, c1 = bank_lsb(corner)
-    design = coeffs.design(CENTRE_HZ, BANDWIDTH_HZ, lsb_hz=lsb_hz, count=2048)
-    data, cpu_s = transient(corner, design.codes)
-    result = figures(data, corner, design.codes, lsb_hz)
-    result["c1_pf"] = c1 * 1e12
+    codes, built = choose_codes(corner)
+    data, cpu_s = transient(corner, codes, options=TRAN_OPTIONS)
+    result = figures(data, corner, codes, built["lsb_hz"])
+    result.update({name: built[name] for name in ("c1_pf", "delay_ns", "rc_ohm", "r_dac2_ohm")})
     result["tran_cpu_s"] = cpu_s
     spice.print_figures(result)
     return 0
 
 
+# LONG RECORD
+# Outside signoff, so the corner's models, cells and OSDI devices are set up here, at tt only.
+KIT_MODELS = ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
+              "cornerCAP.lib cap_typ", "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt")
+KIT_OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+CELLS = ("ota", "cmfb", "xbank", "comparator", "dac", "bias", "clkbuf")
+
+
+def typical_corner(folder):
+    limits = tomllib.loads((spice.ROOT / "signoff" / "qdsm.limits.toml").read_text())
+    options = tomllib.loads((spice.ROOT / "signoff" / "qdsm.toml").read_text())["spice"]["options"]
+    typical = next(corner for corner in limits["corner"] if corner["name"] == "tt")
+    params = typical["params"]
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    header = [f"* tt temp={typical['temp']}"]
+    header += [f".lib {kit / 'models' / line}" for line in KIT_MODELS]
+    header += [f".include {kit / 'models' / 'sg13g2_bondpad.lib'}", f".option {options}", f".temp {typical['temp']}",
+               f".param vdd={typical['vdd']}"] + [f".param {name}={value}" for name, value in params.items()]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+
+    cells = [spice.ROOT / "build" / "xschem" / f"{cell}.spice" for cell in CELLS] + [spice.ROOT / "spice" / "cint1.spice"]
+    missing = [str(path) for path in cells if not path.exists()]
+    if missing:
+        raise spice.SimulationError("netlists missing (make netlists): " + ", ".join(missing))
+    (folder / "cells.spice").write_text("".join(path.read_text() + "\n" for path in cells))
+
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    init += [f"osdi {kit / 'osdi' / name}.osdi" for name in KIT_OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    return spice.Corner("tt", typical["vdd"], typical["temp"], params["vrefp"], params["vrefn"], params["vcm"],
+                        str(folder / "header.spice"), str(folder / "cells.spice"), folder)
+
+
+def long_record(record, options, folder):
+    corner = typical_corner(folder)
+    codes, built = choose_codes(corner)
+    data, cpu_s = transient(corner, codes, record=record, options=options)
+    i_bits, q_bits = bitstreams(data, corner)
+    np.savetxt(folder / "bits_i.txt", (i_bits > 0).astype(int), fmt="%d")
+    np.savetxt(folder / "bits_q.txt", (q_bits > 0).astype(int), fmt="%d")
+    result = figures(data, corner, codes, built["lsb_hz"], record=record)
+    result.update(built)
+    result["record_us"] = record * 1e6
+    result["tran_cpu_s"] = cpu_s
+    result["cpu_s_per_us"] = cpu_s / ((SETTLE + record + PERIOD) * 1e6)
+    (folder / "figures.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in result.items()))
+    spice.print_figures(result)
+    return 0
+
+
+def long_main(argv):
+    parser = argparse.ArgumentParser(prog="modulator", description="whole modulator at tt over a long record")
+    parser.add_argument("--record-us", type=float, default=16.0)
+    parser.add_argument("--options", default=TRAN_OPTIONS, help="ngspice options added to the transient")
+    parser.add_argument("--out", type=Path, default=spice.ROOT / "build" / "long")
+    args = parser.parse_args(argv)
+    return long_record(args.record_us * 1e-6, args.options, args.out.resolve())
+
+
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        spice.bench_entry(lambda: long_main(sys.argv[1:]), "modulator")
     spice.bench_entry(main, "modulator")

@@ -7,7 +7,6 @@ from farsight import held, measure, spice
 
 BAND = (10e3, 2e6)
 SWEEP = "dec 40 1k 10meg"
-OFFSET_LIMIT = 0.1
 
 JOINED = """lbip oip pip 0
 lbin oin pin 0
@@ -25,14 +24,6 @@ NOISE = """* first-integrator noise at {corner}
 .control
 set num_threads=1
 op
-let op_oip = v(oip) - v(xcore.vcm)
-let op_oin = v(oin) - v(xcore.vcm)
-let op_oqp = v(oqp) - v(xcore.vcm)
-let op_oqn = v(oqn) - v(xcore.vcm)
-echo "op_oip = $&op_oip"
-echo "op_oin = $&op_oin"
-echo "op_oqp = $&op_oqp"
-echo "op_oqn = $&op_oqn"
 noise v(oip, oin) vip {sweep}
 setplot noise1
 set wr_singlescale
@@ -55,34 +46,19 @@ wrdata gain.txt v(oip, oin)
 """
 
 
-def offset(log):
-    """Largest distance of an OTA1 output from the common-mode reference at the operating point."""
-    values = {}
-    for line in log.splitlines():
-        if line.startswith("op_o"):
-            name, value = line.split("=", 1)
-            values[name.strip()] = abs(float(value))
-    if len(values) != 4:
-        raise spice.SimulationError(f"operating point of {4 - len(values)} OTA1 outputs missing from the log")
-    return max(values.values())
-
-
 def main():
     corner = spice.Corner.from_environment()
     common = dict(corner=corner.name, sweep=SWEEP, joined=JOINED)
 
-    log = spice.run(NOISE.format(held=held.held_modulator(corner), **common), corner.folder / "noise", "noise")
-    worst = offset(log)
-    if worst > OFFSET_LIMIT:
-        raise spice.SimulationError(f"an OTA1 output sits {worst * 1e3:.0f} mV from the common mode "
-                                    f"(limit {OFFSET_LIMIT * 1e3:.0f} mV): the held loop is not balanced")
+    log = held.run(NOISE.format(held=held.held_modulator(corner), **common), corner.folder / "noise", "noise")
+    worst = held.balance_offset(log)
     data = measure.read_wrdata(corner.folder / "noise" / "noise.txt", 2)
     freq, output = data[:, 0], data[:, 1] ** 2
 
     # each input leg is driven with half a volt, so the gains are per volt of differential input
-    spice.run(GAIN.format(held=held.held_modulator(corner, ac_i=0.5), **common), corner.folder / "gain_i", "gain")
+    held.run(GAIN.format(held=held.held_modulator(corner, ac_i=0.5), **common), corner.folder / "gain_i", "gain")
     freq_i, (gain_i,) = measure.read_ac(corner.folder / "gain_i" / "gain.txt", 1)
-    spice.run(GAIN.format(held=held.held_modulator(corner, ac_q=0.5), **common), corner.folder / "gain_q", "gain")
+    held.run(GAIN.format(held=held.held_modulator(corner, ac_q=0.5), **common), corner.folder / "gain_q", "gain")
     freq_q, (gain_q,) = measure.read_ac(corner.folder / "gain_q" / "gain.txt", 1)
     if not (np.allclose(freq, freq_i) and np.allclose(freq, freq_q)):
         raise measure.MeasureError("noise and gain sweeps differ")

@@ -23,14 +23,4 @@ xcin vgin pin cap_cmim w=105.15u l=105.15u
 xcqp vgqp pqp cap_cmim w=105.15u l=105.15u
 xcqn vgqn pqn cap_cmim w=105.15u l=105.15u
 
-* WIRE LOADS
-* estimates until the layout is extracted
-cwvgip vgip VSS 25f
-cwvgin vgin VSS 25f
-cwvgqp vgqp VSS 25f
-cwvgqn vgqn VSS 25f
-cwoip oip VSS 40f
-cwoin oin VSS 40f
-cwoqp oqp VSS 40f
-cwoqn oqn VSS 40f
 .ends cint1

@@ -1,22 +1,24 @@
 * quadrature bandpass modulator, analog top
 
 * CORE
-* The loop-break pairs of the first integrator stay apart here: the benches open them there.
+* The loop-break pairs of both integrators stay apart here: the benches open them there.
 .subckt qdsm_core VDD VSS VREFP VREFN CLK INIP ININ INQP INQN DOUTI DOUTQ
 + c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
 + oip oin oqp oqn pip pin pqp pqn cmfbi cmfbq cmci cmcq
++ o2ip o2in o2qp o2qn p2ip p2in p2qp p2qn cmfb2i cmfb2q cmc2i cmc2q
 
 * INPUT RESISTORS
-* 3.3 kOhm, the same geometry as Rdac1 so that full scale is the reference span
-xrinip INIP vg1ip VSS rppd w=2u l=25.27u b=0 m=1
-xrinin ININ vg1in VSS rppd w=2u l=25.27u b=0 m=1
-xrinqp INQP vg1qp VSS rppd w=2u l=25.27u b=0 m=1
-xrinqn INQN vg1qn VSS rppd w=2u l=25.27u b=0 m=1
+* 3.3 kOhm, the same geometry as Rdac1 so that full scale is the reference span; 2.83/35.8 for
+* the I/Q gain match (0.15 % a resistor)
+xrinip INIP vg1ip VSS rppd w=2.83u l=35.8u b=0 m=1
+xrinin ININ vg1in VSS rppd w=2.83u l=35.8u b=0 m=1
+xrinqp INQP vg1qp VSS rppd w=2.83u l=35.8u b=0 m=1
+xrinqn INQN vg1qn VSS rppd w=2.83u l=35.8u b=0 m=1
 
 * INTEGRATORS
 xcint1 vg1ip vg1in vg1qp vg1qn oip oin oqp oqn pip pin pqp pqn cmfbi cmfbq cmci cmcq
 + c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 nbias vcm VDD VSS cint1
-xcint2 vg2ip vg2in vg2qp vg2qn o2ip o2in o2qp o2qn
+xcint2 vg2ip vg2in vg2qp vg2qn o2ip o2in o2qp o2qn p2ip p2in p2qp p2qn cmfb2i cmfb2q cmc2i cmc2q
 + c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 nbias vcm VDD VSS cint2
 
 * COUPLING RESISTORS
@@ -59,5 +61,6 @@ cwclkq clkq VSS 10f
 + c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
 xcore VDD VSS VREFP VREFN CLK INIP ININ INQP INQN DOUTI DOUTQ
 + c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
-+ oip oin oqp oqn oip oin oqp oqn cmfbi cmfbq cmfbi cmfbq qdsm_core
++ oip oin oqp oqn oip oin oqp oqn cmfbi cmfbq cmfbi cmfbq
++ o2ip o2in o2qp o2qn o2ip o2in o2qp o2qn cmfb2i cmfb2q cmfb2i cmfb2q qdsm_core
 .ends qdsm

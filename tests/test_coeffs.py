@@ -91,3 +91,74 @@ def test_high_centre_in_range():
 def test_out_of_range_refused(capsys):
     assert coeffs.main(["--fc", "6.5e6", "--bw", "2e6"]) == 2
     assert "above the bank" in capsys.readouterr().err
+
+
+def test_robust_search_scales_every_integrator_gain(monkeypatch):
+    seen = []
+
+    def record(k, *args, **kwargs):
+        seen.append(np.array(k))
+        return np.ones(16, complex), np.zeros(2)
+
+    monkeypatch.setattr(coeffs, "simulate", record)
+    monkeypatch.setattr(coeffs, "sqnr_db", lambda *args, **kwargs: 0.0)
+    k = np.array([1.0, 2.0, 3.0])
+    coeffs.robust_feedback_scale(k, [0, 0], 1e6, 2e6, scales=[1.5])
+    assert len(seen) == 3
+    for vector, gain in zip(seen, (0.8, 1.0, 1.25)):
+        assert vector == pytest.approx(gain * np.array([1.0, 2.0, 4.5]))
+
+
+def test_design_keeps_sqnr_with_every_gain_scaled(nominal):
+    for gain in (0.8, 1.25):
+        for scaled in ([gain, gain, gain], [gain, 1, 1], [1, gain, gain], [gain, 1 / gain, 1 / gain]):
+            bits, peak = coeffs.simulate(nominal.k * np.array(scaled), nominal.zeros_hz, 0.5, 1e6, 8192)
+            assert coeffs.sqnr_db(bits, 1e6, 1e6, 2e6) >= 55.0, scaled
+            assert peak.max() < 2
+
+
+def test_measured_delay_reaches_the_fit():
+    # 1.13 ns is the loop delay at slow: the fit moves, and the loop keeps its SQNR at that delay
+    slow = coeffs.design(1e6, 2e6, delay=1.13e-9, count=4096)
+    nominal = coeffs.design(1e6, 2e6, delay=1e-9, count=4096)
+    assert slow.delay == 1.13e-9
+    assert not np.allclose(slow.k[1:], nominal.k[1:], rtol=1e-3)
+    for gain in (0.8, 1.0, 1.25):
+        bits, _ = coeffs.simulate(slow.k * gain, slow.zeros_hz, 0.5, 1e6, 8192, delay=1.13e-9)
+        assert coeffs.sqnr_db(bits, 1e6, 1e6, 2e6) >= 55.0
+
+
+def test_pulse_moves_with_the_delay():
+    # a bare second integrator's first sample is the part of the pulse left after the delay
+    k3 = 0.4 * coeffs.FS
+    period = 1 / coeffs.FS
+    for delay in (0.67e-9, 1.13e-9):
+        first = coeffs.pulse_samples([0, 0, k3], [0, 0], delay=delay, count=4)[1]
+        assert first.real == pytest.approx(-k3 * (period - delay))
+
+
+def test_delay_outside_a_period_refused():
+    with pytest.raises(coeffs.RangeError, match="loop delay"):
+        coeffs.design(1e6, 2e6, delay=16e-9, count=1024)
+    with pytest.raises(coeffs.RangeError, match="loop delay"):
+        coeffs.design(1e6, 2e6, delay=-1e-10, count=1024)
+
+
+def test_built_resistors_move_code2():
+    # a weaker second-integrator load lowers the GBW correction, so code 2 can only fall
+    ideal = coeffs.choose_code(1577350, 50e3, 50, 250e6, 1 / 2709 + 1 / 4756, 16.6e-12, [], "bank 2")
+    built = coeffs.design(1e6, 2e6, count=1024, rc_ohm=1e6, r_dac2_ohm=1e6).codes[1]
+    heavy = coeffs.design(1e6, 2e6, count=1024, rc_ohm=300, r_dac2_ohm=300).codes[1]
+    assert built <= ideal < heavy
+
+
+def test_unreadable_resistor_refused():
+    with pytest.raises(ValueError, match="rc_ohm"):
+        coeffs.design(1e6, 2e6, count=1024, rc_ohm=float("nan"))
+
+
+def test_report_names_the_delay(capsys):
+    assert coeffs.main(["--fc", "1e6", "--bw", "2e6", "--delay", "1.13e-9"]) == 0
+    out = capsys.readouterr().out
+    assert "delay_ns = 1.13" in out
+    assert "code1 = " in out and "code2 = " in out

@@ -1,9 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from farsight import demod, held, modulator
+from farsight import demod, held, modulator, spice
 from farsight.spice import Corner
 from tests.synthetic import first_order
 
@@ -83,3 +84,68 @@ def test_code_pins():
     assert sources[3] == "vc1_3 c1_3 0 1.2"
     assert sources[4] == "vc1_2 c1_2 0 0"
     assert sources[6] == "vc1_0 c1_0 0 1.2"
+
+
+def test_rc_geometry_read_from_the_top_netlist():
+    text = modulator.TOP_NETLIST.read_text()
+    assert modulator.instance_geometry(text, "xrcip") == "w=2u l=20.7u b=0 m=1"
+    assert modulator.instance_geometry(text, "xrinqn") == "w=2.83u l=35.8u b=0 m=1"
+
+
+def test_rc_geometry_missing_or_garbled_fails():
+    with pytest.raises(spice.SimulationError, match="no rppd instance"):
+        modulator.instance_geometry("xrcin a b VSS rppd w=2u l=20.7u\n", "xrcip")
+    with pytest.raises(spice.SimulationError, match="unparsed"):
+        modulator.instance_geometry("xrcip a b VSS rppd w=2u l=\n", "xrcip")
+    with pytest.raises(spice.SimulationError, match="unparsed"):
+        modulator.instance_geometry("xrcip a b VSS rppd\n", "xrcip")
+
+
+def test_loop_delay_deck_takes_the_corner():
+    deck = modulator.loop_delay_deck(Corner("slow", 1.08, -40, 0.9, 0.3, 0.6, "/h.spice", "/n.spice", None),
+                                     "loop delay title\nvdd vdd 0 {vdd}\n.end\n")
+    assert deck.splitlines()[:4] == ["loop delay title", ".include /h.spice", ".include /n.spice", "vdd vdd 0 {vdd}"]
+
+
+def test_bitstreams_follow_the_levels():
+    data = transient()
+    i_bits, q_bits = modulator.bitstreams(data, corner())
+    t = data[:, 0]
+    at = modulator.FIRST_EDGE + (np.arange(i_bits.size) + 0.5) * modulator.PERIOD
+    assert np.array_equal(i_bits > 0, np.interp(at, t, data[:, 1]) > 0.6)
+    assert np.array_equal(q_bits > 0, np.interp(at, t, data[:, 2]) > 0.6)
+    assert not np.array_equal(i_bits, q_bits)
+
+
+def test_long_record_expects_its_own_length():
+    # a 4 us record judged as a 16 us one is truncated
+    with pytest.raises(demod.BitstreamError, match="truncated"):
+        modulator.figures(transient(), corner(), (9, 33), 50e3, record=16e-6)
+
+
+def fake_run(log):
+    def run(deck, folder, name):
+        assert ".include /h.spice" in deck
+        return log
+    return run
+
+
+def test_loop_delay_of_both_paths(monkeypatch):
+    typical = Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "/h.spice", "/n.spice", Path("/nonexistent"))
+    monkeypatch.setattr(spice, "run", fake_run("delay_i_ns = 0.7\ndelay_q_ns = 0.66\n"))
+    assert modulator.loop_delay(typical) == pytest.approx([0.7e-9, 0.66e-9])
+    monkeypatch.setattr(spice, "run", fake_run("delay_q_ns = 0.7\ndelay_i_ns = 0.66\n"))
+    assert max(modulator.loop_delay(typical)) == pytest.approx(0.7e-9)
+
+
+def test_loop_delay_missing_or_absurd_fails(monkeypatch):
+    typical = Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "/h.spice", "/n.spice", Path("/nonexistent"))
+    monkeypatch.setattr(spice, "run", fake_run("delay_i_ns = 0.7\n"))
+    with pytest.raises(spice.SimulationError, match="delay_q_ns missing"):
+        modulator.loop_delay(typical)
+    monkeypatch.setattr(spice, "run", fake_run("delay_i_ns = 0.7\ndelay_q_ns = nan\n"))
+    with pytest.raises(spice.SimulationError, match="outside"):
+        modulator.loop_delay(typical)
+    monkeypatch.setattr(spice, "run", fake_run("delay_i_ns = 0.7\ndelay_q_ns = -0.1\n"))
+    with pytest.raises(spice.SimulationError, match="outside"):
+        modulator.loop_delay(typical)

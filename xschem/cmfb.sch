@@ -14,17 +14,17 @@ C {iopin.sym} -560 -60 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=R1 w=1e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 -30 0 1 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -400 30 0 1 {name=l2 sig_type=std_logic lab=sense}
-C {sg13g2_pr/cap_cmim.sym} -260 0 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -260 0 0 0 {name=C1 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -260 -30 0 1 {name=l3 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -260 30 0 1 {name=l4 sig_type=std_logic lab=sense}
 C {sg13g2_pr/rppd.sym} -120 0 0 0 {name=R2 w=1e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 -30 0 1 {name=l5 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -120 30 0 1 {name=l6 sig_type=std_logic lab=sense}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l7 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 0 30 0 1 {name=l8 sig_type=std_logic lab=sense}
 T {R1 R2 78 kOhm: 0.2 % of the output load} -460 70 0 0 0.25 0.25 {}
-T {C1 C2 96 fF: keep the sense node fast against the gate of M1} -460 95 0 0 0.25 0.25 {}
+T {C1 C2 0.38 pF: zero near 5 MHz in the common-mode loop, for margin at ff with 40 fF on cmc} -460 95 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -250 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 1 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 -250 0 0 {name=l10 sig_type=std_logic lab=cmc}
@@ -54,7 +54,7 @@ T {M4 M5 4/1: diode loads, cmc mirrors into the OTA first-stage loads} 560 -290 
 T {M1 M2 20/1: weak inversion, headroom for the tail at ss cold} 560 -20 0 0 0.25 0.25 {}
 T {M3 1 unit: 20 uA} 400 190 0 0 0.25 0.25 {}
 T {Cw1 Cw2: wire-load estimates} -360 300 0 0 0.25 0.25 {}
-C {capa.sym} -320 380 0 0 {name=Cw1 m=1 value=2f}
+C {capa.sym} -320 380 0 0 {name=Cw1 m=1 value=20f}
 C {lab_pin.sym} -320 350 0 1 {name=l29 sig_type=std_logic lab=sense}
 C {lab_pin.sym} -320 410 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {capa.sym} -200 380 0 0 {name=Cw2 m=1 value=2f}

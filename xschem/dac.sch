@@ -101,7 +101,7 @@ C {lab_pin.sym} 320 -250 0 1 {name=l65 lab=VREFN}
 C {lab_pin.sym} 320 -280 0 1 {name=l66 lab=VSS}
 N 280 -400 280 -280 {lab=gatep}
 N 320 -370 320 -310 {lab=drive1p}
-C {sg13g2_pr/rppd.sym} 400 -340 0 0 {name=R1 w=2e-6 l=25.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -340 0 0 {name=R1 w=2.83e-6 l=35.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -370 0 1 {name=l67 lab=drive1p}
 C {lab_pin.sym} 400 -310 0 1 {name=l68 lab=vg1p}
 N 320 -370 400 -370 {lab=drive1p}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 320 150 0 1 {name=l85 lab=VREFN}
 C {lab_pin.sym} 320 120 0 1 {name=l86 lab=VSS}
 N 280 0 280 120 {lab=gaten}
 N 320 30 320 90 {lab=drive1n}
-C {sg13g2_pr/rppd.sym} 400 60 0 0 {name=R3 w=2e-6 l=25.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 60 0 0 {name=R3 w=2.83e-6 l=35.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 30 0 1 {name=l87 lab=drive1n}
 C {lab_pin.sym} 400 90 0 1 {name=l88 lab=vg1n}
 N 320 30 400 30 {lab=drive1n}
@@ -157,7 +157,7 @@ T {Rdac1 drivers pMOS 136/0.13, nMOS 72/0.13: Ron under 1 % of 3.3 kOhm at ss,
 1.08 V, -40 C (pMOS Vgs -0.9 V, nMOS Vgs 0.78 V with body effect).
 Rdac2 drivers pMOS 45/0.13, nMOS 24/0.13: the same Ron share of Rdac2.
 pMOS wells at VREFP, so Ron does not move with VDD.} 260 220 0 0 0.25 0.25 {}
-T {R1, R3 rppd 2/25.27: Rdac1 3.3 kOhm with contact heads, 0.2 % matching
+T {R1, R3 rppd 2.83/35.8: Rdac1 3.3 kOhm, twice the area of 2/25.27 for 0.15 % matching
 R2, R4 rppd 2/36.5: Rdac2 4.76 kOhm (k3 = 0.198/Ts), set by l at the same width} 260 320 0 0 0.25 0.25 {}
 C {capa.sym} 900 -600 0 0 {name=Cw1 m=1 value=5f}
 C {lab_pin.sym} 900 -630 0 1 {name=l99 lab=gatep}

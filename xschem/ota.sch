@@ -17,12 +17,12 @@ C {lab_pin.sym} -280 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -320 -300 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -280 -270 0 1 {name=l3 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -280 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -420 0 0 0 {name=M11 l=0.75u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -420 0 0 0 {name=M11 l=0.75u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -400 -30 0 1 {name=l5 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -440 0 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -400 30 0 1 {name=l7 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} -400 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 0 0 1 {name=M12 l=0.75u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 0 0 1 {name=M12 l=0.75u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -200 -30 0 0 {name=l9 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -160 0 0 1 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -200 30 0 0 {name=l11 sig_type=std_logic lab=rtail}
@@ -32,62 +32,62 @@ C {lab_pin.sym} -280 220 0 1 {name=l13 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} -320 250 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -280 280 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -280 250 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {M10-M13: replica of the pair and tail at 1/10 current.} -560 330 0 0 0.25 0.25 {}
+T {M10-M13: replica of the pair and tail at 1/12 current.} -560 330 0 0 0.25 0.25 {}
 T {The loads M4 M5 follow the tail current as it moves with the} -560 355 0 0 0.25 0.25 {}
 T {input common mode. Without them, C1 and the tail output} -560 380 0 0 0.25 0.25 {}
 T {conductance close a positive common-mode loop.} -560 405 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M4 l=1u w=4u ng=1 m=17 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M4 l=1u w=4u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -270 0 1 {name=l19 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 20 -300 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 -300 0 0 {name=l22 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 220 -270 0 1 {name=l23 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 220 -300 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M8 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M8 l=0.3u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 -300 0 0 {name=l26 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 420 -270 0 1 {name=l27 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 420 -300 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 1 {name=M9 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 1 {name=M9 l=0.3u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -330 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -300 0 1 {name=l30 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 580 -270 0 0 {name=l31 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 580 -300 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 1 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 1 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -330 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -300 0 1 {name=l34 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 780 -270 0 0 {name=l35 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 780 -300 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 1 {name=M5 l=1u w=4u ng=1 m=17 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 1 {name=M5 l=1u w=4u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -330 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -300 0 1 {name=l38 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 980 -270 0 0 {name=l39 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 980 -300 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.75u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.75u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l41 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 180 0 0 0 {name=l42 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 220 30 0 1 {name=l43 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 0 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 1 {name=M2 l=0.75u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 1 {name=M2 l=0.75u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l45 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 820 0 0 1 {name=l46 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 780 30 0 0 {name=l47 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 250 0 0 {name=M3 l=1u w=10u ng=2 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 250 0 0 {name=M3 l=1u w=10u ng=2 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 220 0 1 {name=l49 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 480 250 0 0 {name=l50 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 520 280 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 250 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {M4 M5 17 x 4/1: 85 uA each, strong inversion for low noise gm} -40 -440 0 0 0.25 0.25 {}
-T {M6 M7 4/1: 10 uA each, trimmed by cmc} -40 -415 0 0 0.25 0.25 {}
-T {M8 M9 2/0.3: cross-coupled, about -60 uS, cancels half of the} -40 -390 0 0 0.25 0.25 {}
+T {M4 M5 20 x 4/1: 100 uA each, strong inversion for low noise gm} -40 -440 0 0 0.25 0.25 {}
+T {M6 M7 2/0.5: 10 uA each, trimmed by cmc; short, so cmc carries little gate capacitance} -40 -415 0 0 0.25 0.25 {}
+T {M8 M9 2.6/0.3: cross-coupled, cancels about two thirds of the} -40 -390 0 0 0.25 0.25 {}
 T {first-stage output conductance for gain} -40 -365 0 0 0.25 0.25 {}
-T {M1 M2 W/L 300/0.75: weak inversion, gm 2.5 mS at 100 uA,} 260 70 0 0 0.25 0.25 {}
-T {tail still above 0.25 V at ss cold, gate area for flicker} 260 95 0 0 0.25 0.25 {}
-T {M3 10 units: 200 uA, Vdsat 0.15 V} 560 240 0 0 0.25 0.25 {}
+T {M1 M2 W/L 200/0.75: weak inversion, gm 3 mS at 120 uA; smaller than} 260 70 0 0 0.25 0.25 {}
+T {300/0.75, whose gate load on the virtual ground cost phase margin at ff} 260 95 0 0 0.25 0.25 {}
+T {M3 12 units: 240 uA, for unity gain above 200 MHz at ss cold and the top code} 560 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -300 0 0 {name=M14 l=0.3u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1400 -330 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1360 -300 0 0 {name=l54 sig_type=std_logic lab=firstp}
@@ -98,33 +98,33 @@ C {lab_pin.sym} 1800 -330 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1840 -300 0 1 {name=l58 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 1800 -270 0 0 {name=l59 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1800 -300 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1380 250 0 0 {name=M16 l=1u w=10u ng=2 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 250 0 0 {name=M16 l=1u w=10u ng=2 m=40 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1400 220 0 1 {name=l61 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1360 250 0 0 {name=l62 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1400 280 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1400 250 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 250 0 1 {name=M17 l=1u w=10u ng=2 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 250 0 1 {name=M17 l=1u w=10u ng=2 m=40 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1800 220 0 0 {name=l65 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1840 250 0 1 {name=l66 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1800 280 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 250 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1520 -120 0 0 {name=R1 w=2e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 -120 0 0 {name=R1 w=2e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -150 0 1 {name=l69 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 1520 -90 0 1 {name=l70 sig_type=std_logic lab=zp}
-C {sg13g2_pr/cap_cmim.sym} 1520 0 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1520 0 0 0 {name=C1 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l71 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1520 30 0 1 {name=l72 sig_type=std_logic lab=outp}
-C {sg13g2_pr/rppd.sym} 1680 -120 0 0 {name=R2 w=2e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 -120 0 0 {name=R2 w=2e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -150 0 1 {name=l73 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 1680 -90 0 1 {name=l74 sig_type=std_logic lab=zn}
-C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C2 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 1 {name=l75 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 1680 30 0 1 {name=l76 sig_type=std_logic lab=outn}
 T {M14 M15 W/L 300/0.3: gm 9 mS at 0.7 mA into about 2.9 kOhm,} 1320 -440 0 0 0.25 0.25 {}
 T {Vdsat 0.18 V for outputs up to 0.9 V} 1320 -415 0 0 0.25 0.25 {}
-T {M16 M17 32 units: 0.64 mA, Vdsat 0.15 V for outputs down to 0.3 V} 1320 330 0 0 0.25 0.25 {}
-T {R1 R2 about 420 Ohm: zero near the output pole} 1880 -130 0 0 0.25 0.25 {}
-T {C1 C2 1.0 pF: gm1/Cc near 350 MHz at tt, so that 200 MHz holds at ss with wcs caps} 1880 -10 0 0 0.25 0.25 {}
+T {M16 M17 40 units: 0.8 mA, Vdsat 0.15 V for outputs down to 0.3 V} 1320 330 0 0 0.25 0.25 {}
+T {R1 R2 about 650 Ohm: left-half-plane zero near 250 MHz} 1880 -130 0 0 0.25 0.25 {}
+T {C1 C2 1.2 pF: with the zero of R1 R2, unity gain above 200 MHz at ss cold and the top code, and 55 degrees at ff after extraction} 1880 -10 0 0 0.25 0.25 {}
 T {Cw1-Cw4: wire-load estimates} -560 520 0 0 0.25 0.25 {}
 C {capa.sym} -520 600 0 0 {name=Cw1 m=1 value=3f}
 C {lab_pin.sym} -520 570 0 1 {name=l77 sig_type=std_logic lab=firstp}

@@ -70,7 +70,7 @@ four planted faults.
 
 ## Use
 
-The project needs these tools on PATH: ngspice 45, xschem, Python 3 with numpy, scipy and pytest,
+The project needs these tools on PATH: ngspice 45, xschem, Magic, KLayout, Python 3 with numpy, scipy and pytest,
 the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges
 the benches against the specification's limits. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off.
@@ -92,7 +92,10 @@ Other targets:
 | `make corners` | modulator, OTA and start-up benches at tt, slow and fast |
 | `make noise` | first-integrator input noise at 85 C |
 | `make netlists` | xschem netlists of the leaf cells into `build/xschem` |
-| `make layout`, `make model`, `make datasheet` | not built yet; they stop with a message |
+| `make layout` | draws the first integrator (`build/layout/cint1.gds`), its LVS schematic and `doc/cint1_layout.png` |
+| `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml`, outside CI, into `corners/crossed.log` |
+| `make long` | the whole modulator at tt over a 16 us record, outside CI, into `build/long` |
+| `make model`, `make datasheet` | not built yet; they stop with a message |
 
 ## Design
 
@@ -130,8 +133,10 @@ by |H_I|² + |H_Q|²) and power-averaged from 10 kHz to 2 MHz.
 |---|---|
 | `xschem/` | leaf cells: ota, cmfb, xbank, comparator, dac, bias, clkbuf |
 | `spice/` | cint1, cint2 and the top, qdsm (with qdsm_core, which brings out the loop breaks) |
+| `layout/` | the Magic script that draws cint1, the GDS fix-up for rppd and the plot of the layout |
+| `corners/` | the crossed-corner configuration and its last log |
 | `farsight/` | coefficient tool, demodulator, measurements and the command benches |
 | `benches/` | block benches (plain ngspice decks) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest of the coefficient tool, the demodulator and every measurement |
+| `signoff/` | the sign-off configurations (qdsm, and cint1 of kind analog), the locked limits, the own rows in `signoff/rows/` and the pending list |
+| `tests/` | pytest of the coefficient tool, the demodulator and every measurement; the planted faults in `tests/faults/` |
 | `doc/` | design review table and design notes |
