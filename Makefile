@@ -92,16 +92,16 @@ build/layout/cint1.spice: spice/cint1.spice build/xschem/ota.spice build/xschem/
 doc/cint1_layout.png: build/layout/cint1.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@
 
-# Magic's extraction, with each multi-finger transistor merged back into one instance for the
-# transient benches of qdsm.toml
-build/layout/cint1_merged.spice: build/layout/cint1.gds build/layout/cint1.spice farsight/fingers.py
+# Magic's extraction with each multi-finger transistor merged back into one instance and the
+# capacitors under 1 fF left out, for the transient benches of qdsm.toml
+build/layout/cint1_reduced.spice: build/layout/cint1.gds build/layout/cint1.spice farsight/extracted.py
 	signoff extract signoff/cint1.toml cint1
-	$(PYTHON) -m farsight.fingers build/extracted/cint1.spice $@
+	$(PYTHON) -m farsight.extracted build/extracted/cint1.spice $@ --min-cap 1f
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists build/layout/cint1.gds build/layout/cint1.spice build/layout/cint1_merged.spice
+signoff: setup netlists build/layout/cint1.gds build/layout/cint1.spice build/layout/cint1_reduced.spice
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

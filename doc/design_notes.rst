@@ -163,8 +163,10 @@ Long record
 -----------
 
 * The 16 us record at tt ran through with 100 Newton iterations a time point (``itl4=100``) and
-  took 161 s of CPU a simulated microsecond (``make long``). No run of the same netlist without
-  that option was made, so the cause of the earlier stop is likely but not shown.
+  took 161 s of CPU a simulated microsecond (``make long``, on the schematic of the first
+  integrator). No run of the same netlist without that option was made, so the cause of the
+  earlier stop is likely but not shown. The bench's own 4.5 us record takes the same option,
+  after the record at slow stopped at 0.66 us on a timestep too small at VREFP without it.
 
 First integrator layout
 -----------------------
@@ -198,3 +200,15 @@ Mismatch
 * The OTA's input offset (``ota_match``, tt, ten samples) rose from 3 sigma 1.95 mV to 2.15 mV
   at the pins when the pair shrank from 300/0.75 to 160/0.75. The row holds it to 1 % of full
   scale at the input (2.7 mV at the pins).
+
+Extracted transient
+-------------------
+
+* With Magic's extraction of the first integrator the modulator transient at slow had not
+  finished after 30 minutes, against 505 s of CPU for the 4.5 us record on the schematic
+  (112 s a microsecond). Each finger of a drawn transistor was extracted as its own device,
+  1,722 against the schematic's 114, and the matrix load time rose 6.6 times. Merging the fingers
+  alone still left the matrix factor three times slower, from 1,900 coupling capacitors under
+  1 fF that hold 0.27 of the 7.9 pF. The benches now take the extraction with the fingers merged
+  and those capacitors left out (``python3 -m farsight.extracted``), and the record at slow takes
+  835 s (185 s a microsecond).

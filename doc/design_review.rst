@@ -193,6 +193,9 @@ covers it. A status of *open* means the covering part is not built yet, and the 
    * - L3
      - The transient costs 120 s of CPU a microsecond on the schematic, and extraction adds to it.
      - serious
-     - CI keeps the 4.5 us record; the CPU of a microsecond was measured at slow before and after
-       extraction.
-     - CPU_COVER
+     - CI keeps the 4.5 us record. At slow the schematic took 112 s of CPU a microsecond, and
+       Magic's extraction did not finish in 30 minutes, because every finger became its own
+       transistor (1,722 against 114) and 1,900 coupling capacitors under 1 fF made the matrix
+       dense. The benches take that extraction with the fingers merged and the capacitors under
+       1 fF (0.27 of 7.9 pF) left out, at 185 s a microsecond.
+     - ``test_extracted.py``; the modulator bench's ``tran_cpu_s``.
