@@ -212,3 +212,80 @@ Extracted transient
   1 fF that hold 0.27 of the 7.9 pF. The benches now take the extraction with the fingers merged
   and those capacitors left out (``python3 -m farsight.extracted``), and the record at slow takes
   835 s (185 s a microsecond).
+
+Crossed corners
+---------------
+
+``make crossed`` ran each block's shortest bench once at the crossed corners of
+``corners/crossed.toml`` (the ota bench at the typical codes, on the reduced extraction of cint1).
+OTA figures are gain in dB, unity gain in MHz, and differential and common-mode margin in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA1
+     - OTA2
+     - Bank Ron/R
+     - Tail Vds
+     - Iref
+     - Comparator, DAC delay
+   * - ss, wcs, 1.08 V, 85 C
+     - 50.8, 297, 71.7, 80.5
+     - 54.0, 326, 76.8, 84.7
+     - 2.37 %
+     - 310 mV
+     - 19.6 uA
+     - 0.52, 0.40 ns
+   * - ff, bcs, 1.32 V, -40 C
+     - 70.5, 482, 57.3, 68.1
+     - 68.9, 518, 58.3, 74.4
+     - 0.72 %
+     - 326 mV
+     - 18.9 uA
+     - 0.19, 0.17 ns
+   * - ff, bcs, 1.08 V, 85 C
+     - 50.4, 409, 61.2, 75.2
+     - 53.4, 440, 64.4, 79.8
+     - 1.29 %
+     - 373 mV
+     - 27.5 uA
+     - 0.29, 0.26 ns
+   * - ss, bcs, 1.08 V, -40 C
+     - 58.6, 324, 66.0, 73.7
+     - 63.1, 356, 73.4, 78.8
+     - **5.57 %**
+     - 246 mV
+     - 15.3 uA
+     - 0.78, 0.41 ns
+   * - ss, bcs, 1.08 V, 85 C
+     - 49.9, 341, 65.4, 75.7
+     - 53.1, 374, 71.2, 80.5
+     - 2.87 %
+     - 298 mV
+     - 24.9 uA
+     - 0.52, 0.40 ns
+   * - ff, wcs, 1.32 V, -40 C
+     - 81.0, 429, 59.7, 75.7
+     - 73.8, 460, 58.9, 81.1
+     - 0.59 %
+     - 333 mV
+     - 15.0 uA
+     - 0.19, 0.17 ns
+   * - ff, wcs, 1.32 V, 85 C
+     - 57.5, 424, 60.0, 77.7
+     - 58.6, 454, 58.9, 82.8
+     - 0.72 %
+     - 391 mV
+     - 23.5 uA
+     - 0.19, 0.18 ns
+
+* The bank's Ron/R misses its 5 % at ss transistors with bcs passives, 1.08 V, -40 C (5.57 %).
+  The bcs resistors are 10 % lower while the switches are as slow as at slow. Switches 1.2 times
+  wider would meet it but add about 0.3 pF to each virtual ground at code 127, which the top-code
+  OTA rows pay for. The case is listed, not mended, and stays as the ``bank_switch_ratio`` row of
+  the crossed configuration.
+* OTA2's gain read 39 and 41 dB at ff, 1.08 V, 85 C and at ss with bcs passives, 85 C in the first
+  crossed run. That was the held modulator setting OTA2's outputs 0.37 V off the common mode (see
+  the OTA section). With DAC2's held current cancelled it reads 53.4 and 53.1 dB.
+* The comparators decide 1 mV correctly at every crossed corner.

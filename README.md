@@ -24,49 +24,82 @@ self-biased reference with start-up feeds every OTA. Capacitors are cap_cmim and
 
 ## Results
 
-Transistor-level figures are from the schematic (the first integrator is not drawn yet), with
-estimated wire loads. They were printed by `signoff run signoff/qdsm.toml` in `make check` (tt:
-1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). Worst
-is over every corner and, for the block rows, over -40 and 85 C at each corner.
+The figures below were printed by `signoff run signoff/qdsm.toml` in `make check` on a fresh clone
+(tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives).
+The first integrator, cint1, is simulated from its extracted layout; the other blocks are
+schematics with estimated wire loads, which is why signoff reports every row as met on the
+schematic. Worst is over every corner and, for the block rows, over -40 and 85 C at each corner.
 
 | Row | Worst | Where | Limit | Bench |
 |---|---|---|---|---|
-| Tone amplitude error, -6 dBFS at +1 MHz | -0.237 dB | slow | ±1.5 dB | modulator |
-| Tone amplitude error, typical | -0.189 dB | tt | ±0.75 dB | modulator |
-| Q lag behind I | 89.45 deg | slow | 84 to 96 deg | modulator |
-| Q lag behind I, typical | 89.83 deg | tt | 87 to 93 deg | modulator |
-| Integrator headroom, typical | 387 mV | tt | at least 100 mV | modulator |
-| Power, typical (supply and reference) | 8.52 mW | tt | at most 11 mW | modulator |
-| OTA DC gain | 47.2 dB | slow, 85 C | at least 45 dB | ota |
-| OTA unity-gain frequency | 210 MHz | slow, -40 C | at least 200 MHz | ota |
-| OTA differential phase margin | 61.2 deg | fast, 85 C | at least 55 deg | ota |
-| Common-mode loop phase margin | 57.5 deg | fast, -40 C | at least 45 deg | ota |
-| Reference current after a 1 ms ramp | 12.0 uA | slow, -40 C | at least 5 uA | startup |
-| First-integrator input noise at 85 C (estimate from .noise, clock held) | 23.2 nV/rtHz | slow | at most 25 nV/rtHz | noise |
-| Bank switch Ron as a share of its resistor | 4.37 % | slow, -40 C | at most 5 % | xbank_block |
-| OTA tail drain-source voltage | 256 mV | slow, -40 C | at least 100 mV | ota_block |
+| Tone amplitude error, -6 dBFS at +1 MHz | -0.210 dB | slow | ±1.5 dB | modulator |
+| Tone amplitude error, typical | -0.208 dB | tt | ±0.75 dB | modulator |
+| Q lag behind I | 89.20 deg | fast | 84 to 96 deg | modulator |
+| Q lag behind I, typical | 89.73 deg | tt | 87 to 93 deg | modulator |
+| Integrator headroom, typical | 373 mV | tt | at least 100 mV | modulator |
+| Integrator headroom, every corner (own row) | 341 mV | slow | at least 100 mV | modulator |
+| Power, typical (supply and reference) | 10.53 mW | tt | at most 11 mW | modulator |
+| OTA1 DC gain | 50.8 dB | slow, 85 C | at least 45 dB | ota |
+| OTA1 unity-gain frequency | 275 MHz | slow, -40 C | at least 200 MHz | ota |
+| OTA1 differential phase margin | 57.3 deg | fast, -40 C | at least 55 deg | ota |
+| OTA1 common-mode phase margin | 68.1 deg | fast, -40 C | at least 45 deg | ota |
+| Reference current after a 1 ms ramp, full load | 12.0 uA | slow, -40 C | at least 5 uA | startup |
+| First-integrator input noise at 85 C (estimate from .noise, clock held) | 24.41 nV/rtHz | slow | at most 25 nV/rtHz | noise |
+
+The project's own rows, from the same run:
+
+| Row | Worst | Where | Limit | Bench |
+|---|---|---|---|---|
+| OTA1 at code 89: gain, unity gain | 49.2 dB, 231 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
+| OTA1 at code 89: margins | 61.6 deg, 72.9 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
+| OTA2 at code 33: gain, unity gain | 54.0 dB, 303 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota |
+| OTA2 at code 33: margins | 58.3 deg, 74.4 deg | fast, -40 C | 55 deg, 45 deg | ota |
+| OTA2 at code 119: gain, unity gain | 50.2 dB, 250 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
+| OTA2 at code 119: margins | 64.2 deg, 77.3 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
+| Bank switch Ron/R | 4.57 % | slow, -40 C | at most 5 % | xbank_block |
+| OTA tail drain-source voltage, real reference | 253 mV | slow, -40 C | at least 100 mV | ota_block |
+
+Mismatch rows run ten fixed-seed samples at tt:
+
+| Row | Worst | Limit | Bench |
+|---|---|---|---|
+| OTA1 and OTA2 gain, unity gain, margins (every sample) | 56.2 dB, 365 MHz, 63.1 deg, 74.2 deg | specification's | ota |
+| OTA1 input offset at the pins (mean ± 3 sigma) | 1.95 mV | ±2.7 mV | ota_match |
+| OTA1 first-stage gain, cross-coupled load holding (every sample) | 64.8 to 73.8 V/V | 0 to 1000 | ota_match |
+| I/Q gain of Rin against DAC1 (mean ± 3 sigma) | -0.81 % | ±1 % | iq_match |
+| C1 of I against Q (mean ± 3 sigma) | -0.027 % | ±1 % | iq_match |
+| Bank I→Q against Q→I at code 9 (mean ± 3 sigma) | -1.37 % | ±2 % | iq_match |
+| Image rejection implied by those and the skew limit (every sample) | 52.4 dB | at least 46 dB | iq_match |
+| Clock-to-DAC skew between I and Q (every sample) | 16.9 ps | at most 60 ps | loop_delay |
+| Comparator offset (mean ± 3 sigma), missed and pending | -19.4 mV | ±15 mV | comparator_offset |
 
 At each corner the modulator bench also printed:
 
-| Corner | Codes | Bank LSB | Amplitude I, Q | Image | Power | Transient CPU |
-|---|---|---|---|---|---|---|
-| tt | 9, 33 | 49.4 kHz | -6.16, -6.22 dBFS | -48.0 dBc | 8.52 mW | 660 s |
-| slow | 11, 41 | 40.0 kHz | -6.23, -6.25 dBFS | -46.1 dBc | 4.71 mW | 680 s |
-| fast | 7, 27 | 60.6 kHz | -6.24, -6.17 dBFS | -45.1 dBc | 13.9 mW | 656 s |
+| Corner | Codes | Bank LSB | Loop delay | Amplitude I, Q | Image | Power | Transient CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 9, 33 | 49.4 kHz | 0.61 ns | -6.18, -6.23 dBFS | -48.7 dBc | 10.53 mW | 661 s |
+| slow | 11, 41 | 40.0 kHz | 0.98 ns | -6.21, -6.21 dBFS | -56.7 dBc | 5.81 mW | 831 s |
+| fast | 7, 27 | 60.6 kHz | 0.45 ns | -6.17, -6.23 dBFS | -42.1 dBc | 17.2 mW | 603 s |
 
 The image here is that of the transistors without mismatch over four tone periods, not the image
 rejection row, which is judged on the model with mismatch. The transient covers 0.5 us of
-settling and four tone periods (4 us) at 64 MHz. It took 543 s of CPU at tt when run alone
-(`signoff sim signoff/qdsm.toml modulator --corner tt`), and 660 s inside the whole run with
-eight benches sharing eight cores. The 12 us record first budgeted would have taken about an
-hour. In the ideal loop, four periods instead of ten widen the spread of the demodulated
-amplitude from 0.001 to 0.003 dB, and that of the Q lag from 0.24 to 0.64 degrees (worst
-1.55 degrees).
+settling and four tone periods (4 us) at 64 MHz. At slow it took 505 s of CPU with the schematic
+of cint1 (112 s a simulated microsecond, run alone) and 831 s with its extraction (185 s a
+microsecond, inside the whole run). The whole `make check` took 19 minutes on eight cores. The 16 us
+record of `make long` (schematic of cint1, tt) took 161 s a microsecond and gave -0.205 dB and
+89.83 degrees.
 
-Not built yet, and listed in `signoff/pending`: the layout of the first integrator, the
-real-number SystemVerilog model (and so model SNDR, image rejection and the model's agreement with
-the transistors), the configuration logic `qdsm_cfg` with its bench, reset test and flow, and the
-four planted faults.
+`signoff run signoff/cint1.toml` draws, checks and extracts the first integrator: zero DRC errors,
+an LVS match, and its complex pole at the code that follows RC within 2.9 % of the coefficient
+tool's target at every corner (`cint1_pole`: +1.98 % at tt, +1.43 % at slow, -2.85 % at fast,
+limit ±8 %). cint1 is 0.293 mm², with 7.9 pF of extracted wiring capacitance.
+
+Not built yet, and listed in `signoff/pending`: the real-number SystemVerilog model (and so model
+SNDR, image rejection and the model's agreement with the transistors), the configuration logic
+`qdsm_cfg` with its bench, reset test and flow, their planted faults, and the datasheet. The
+comparator's offset row is missed and listed with its cause. The bank's Ron/R misses its 5 % at
+one crossed corner (ss transistors with bcs passives, 1.08 V, -40 C: 5.57 %), which `make crossed`
+prints.
 
 ## Use
 
@@ -101,15 +134,15 @@ Other targets:
 
 The noise-transfer zeros are placed by minimising in-band noise, which puts them at
 fc ± BW/(2·sqrt 3) for second order (0.423 and 1.577 MHz here). The coefficient tool maps a
-discrete-time target to the continuous-time loop with an NRZ pulse and 1 ns of loop delay, then
-raises the second integrator's DAC coefficient until the loop keeps its SQNR with every integrator
-gain at 0.8 and 1.25 times nominal. It corrects the codes for finite OTA gain and bandwidth, clamps
+discrete-time target to the continuous-time loop with an NRZ pulse and the loop delay (1 ns unless
+it is given the measured one), then raises the second integrator's DAC coefficient until the loop
+keeps its SQNR with every integrator gain at 0.8 and 1.25 times nominal. It corrects the codes for finite OTA gain and bandwidth, clamps
 a zero below 0 Hz to code 0 and says so, and refuses a code above 127.
 
 | Quantity | Value |
 |---|---|
 | Full scale, differential peak per path | (VREFP − VREFN) · Rin/Rdac1 = 0.6 V |
-| Rin, Rdac1 | 3.3 kOhm rppd, the same geometry |
+| Rin, Rdac1 | 3.3 kOhm rppd, the same geometry (2.83/35.8 um, for the I/Q gain match) |
 | C1, C2 | 16.6 pF cap_cmim (k1 = 0.285/Ts) |
 | Rc, Rdac2 | 2.71 kOhm and 4.76 kOhm (k2 = 0.347/Ts, k3 = 0.198/Ts) |
 | Bank LSB | 5.215 uS, 50 kHz of pole against 16.6 pF |
@@ -117,15 +150,30 @@ a zero below 0 Hz to code 0 and says so, and refuses a code above 127.
 
 The codes follow RC, as a receiver's RC tuning would: at each corner the modulator bench measures
 the bank's conductance, switches included, against C1 in a block simulation and takes the codes
-from the coefficient tool for that measured LSB. Image rejection is to be measured without trim.
+from the coefficient tool for that measured LSB, its own corner's loop delay (clock to DAC1
+current through the clock buffer, comparator and DAC) and the netlist's Rc and Rdac2. Image
+rejection is to be measured without trim.
 
-The benches hold the clock for the small-signal figures. The OTA figures are taken on OTA1 of the I
-path inside the whole held modulator: gain and unity-gain frequency from the OTA's own transfer with
-C1 replaced at AC by a separate copy into a copy of its virtual-ground network, and the phase
-margins from Tian probes at the loop-break pairs that cint1 brings out. The noise figure is an
-estimate from `.noise` with the clock held and both comparator outputs held at one, each input leg
-at the level that cancels its held DAC bit. The I output noise is referred to both inputs (divided
-by |H_I|² + |H_Q|²) and power-averaged from 10 kHz to 2 MHz.
+The benches hold the clock for the small-signal figures, with both latches at one. The OTA figures
+are taken on OTA1 and OTA2 of the I path inside the whole held modulator, at the typical codes
+(`ota`, 9 and 33) and at the highest codes in use (`ota_top`, 89 and 119, for FC = 4 MHz at slow).
+Gain and unity-gain frequency come from the OTA's own transfer with its integrating capacitors
+replaced at AC by a separate copy into a copy of the virtual-ground network: the two resistors, a
+bank at the same code, the wire load and a copy of the input pair read from the OTA's netlist. The
+phase margins come from Tian probes at the loop-break pairs that cint1 and cint2 bring out. DAC2's
+held current is cancelled by a copy of Rdac2 from the opposite reference, so that OTA2 sits at its
+common mode. The noise figure is an estimate from `.noise` with the clock held, each input leg at
+the level that cancels its held DAC bit. The I output noise is referred to both inputs (divided by
+|H_I|² + |H_Q|²) and power-averaged from 10 kHz to 2 MHz.
+
+The first integrator is drawn by `layout/cint1.tcl` with the kit's device generators: OTA and cmfb
+of I and Q mirrored about one axis, the four C1 as a common-centroid array of 26.3 um units (ABDC /
+CDBA rows) with a dummy ring, and the bank's strings of both directions interleaved bit by bit.
+Every bench that names cint1 simulates its extraction (capacitance only), with each transistor's
+fingers merged into one instance and coupling capacitors under 1 fF (0.27 of 7.9 pF) left out,
+since the finger-by-finger netlist did not finish the transient at slow in 30 minutes.
+
+![cint1 layout](doc/cint1_layout.png)
 
 ## Files
 
