@@ -190,13 +190,20 @@ Mismatch
   and DAC1 with its drivers at 0.27 %. Rin and Rdac1 went from rppd 2/25.27 to 2.83/35.8, twice
   the area at the same 3.3 kOhm, which gives -0.81 / +0.68 % and an implied image rejection of at
   least 52.4 dB over the ten samples.
-* The comparator offset (``comparator_offset``, tt, ten samples) reads sigma 5.9 mV, 3 sigma
-  -19.4 / +16.2 mV against the 15 mV row, where the input pair's threshold mismatch alone would
-  give about 1.1 mV. With mismatch on some devices only, two seeds gave 0.45 and 2.3 mV from the
-  pair and 0.53 and -3.7 mV from the latch and reset devices. Every device is at the minimum
-  length of 0.13 um, where the kit's length mismatch adds current-factor mismatch. Longer pair and
-  latch devices at about twice the area should reach sigma 4.5 mV, at the cost of delay. This is
-  the first recorded attempt, and the row stays in ``signoff/pending``.
+* The comparator offset (``comparator_offset``, tt, ten samples) reads 3 sigma -19.4 / +16.2 mV
+  against the 15 mV row, where the input pair's threshold mismatch alone would give about 1.1 mV.
+  With mismatch on some devices only, two seeds gave 0.45 and 2.3 mV from the pair and 0.53 and
+  -3.7 mV from the latch and reset devices. Every device is at the minimum length of 0.13 um,
+  where the kit's length mismatch adds current-factor mismatch. Three attempts:
+
+  - the design as it stands (pair 96/0.13, latch 6/0.13 and 3/0.13): -19.4 / +16.2 mV;
+  - latch nMOS 9.2/0.2 and pMOS 4.6/0.2, 2.3 times the area at the same W/L: -17.1 / +14.0 mV;
+  - and the pair at 132/0.18 as well: -11.7 / +13.8 mV, which meets the row, with the delay for
+    1 mV at slow, -40 C down from 0.78 to 0.60 ns (``comparator_block``). The modulator transient
+    at slow then stopped at 4.03 of 4.52 us on a timestep too small at VREFP, so these sizes were
+    taken back and the row stays in ``signoff/pending``. The reference node's stiffness has to be
+    resolved before the larger comparator can go in.
+
 * The OTA's input offset (``ota_match``, tt, ten samples) rose from 3 sigma 1.95 mV to 2.15 mV
   at the pins when the pair shrank from 300/0.75 to 160/0.75. The row holds it to 1 % of full
   scale at the input (2.7 mV at the pins).
