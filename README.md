@@ -26,7 +26,7 @@ self-biased reference with start-up feeds every OTA. Capacitors are cap_cmim and
 
 The figures below were printed by `signoff run signoff/qdsm.toml` in `make check` on a fresh clone
 (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives).
-The first integrator, cint1, is simulated from its extracted layout; the other blocks are
+The first integrator, cint1, is simulated from its extracted layout. The other blocks are
 schematics with estimated wire loads, which is why signoff reports every row as met on the
 schematic. Worst is over every corner and, for the block rows, over -40 and 85 C at each corner.
 
