@@ -47,21 +47,25 @@ vj1cmq cmfbq cmcq 0
 # outputs at one with sources, whose currents must come out negligible, and every node voltage
 # of that solution becomes a nodeset of the bench's own deck, which has no source on any output
 # and converges on the held state directly.
+HOLD_SOURCES = """vholdi DOUTI 0 {vdd}
+vholdq DOUTQ 0 {vdd}
+"""
+
+HOLD_PRINT = """let hold_i = i(vholdi)
+let hold_q = i(vholdq)
+echo "hold_i = $&hold_i"
+echo "hold_q = $&hold_q"
+"""
+
 LATCH = """* held latch state at {corner}
 {held}
 {first_joined}
 {second_joined}
-vholdi DOUTI 0 {vdd}
-vholdq DOUTQ 0 {vdd}
-.control
+""" + HOLD_SOURCES + """.control
 set num_threads=1
 op
 print all > nodes.txt
-let hold_i = i(vholdi)
-let hold_q = i(vholdq)
-echo "hold_i = $&hold_i"
-echo "hold_q = $&hold_q"
-.endc
+""" + HOLD_PRINT + """.endc
 .end
 """
 
@@ -146,14 +150,18 @@ def latch_nodesets(corner, codes, extra=""):
         folder = corner.folder / f"latch_{codes[0]}_{codes[1]}"
         deck = LATCH.format(corner=corner.name, held=netlist(corner, codes, extra=extra), vdd=corner.vdd,
                             first_joined=FIRST_JOINED, second_joined=SECOND_JOINED)
-        log = spice.run(deck, folder, "latch")
-        for name in ("hold_i", "hold_q"):
-            current = parse_value(log, name)
-            if not abs(current) <= HOLD_CURRENT_LIMIT:
-                raise spice.SimulationError(f"{name} = {current:g} A: the held latch state is not its own")
+        check_hold(spice.run(deck, folder, "latch"))
         nodes = read_nodes(folder / "nodes.txt")
         _nodesets[key] = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items()))
     return _nodesets[key]
+
+
+def check_hold(log):
+    """Fails a deck whose latch-hold sources carry current, that is, hold a state against the latch."""
+    for name in ("hold_i", "hold_q"):
+        current = parse_value(log, name)
+        if not abs(current) <= HOLD_CURRENT_LIMIT:
+            raise spice.SimulationError(f"{name} = {current:g} A: the held latch state is not its own")
 
 
 def parse_value(log, name):

@@ -97,16 +97,10 @@ vjqn {oqn} {pqn} 0
 vjcm {cmfb} {cmc} 0
 vjcmq {cmfbq} {cmcq} 0
 {copy}
-vholdi DOUTI 0 {vdd}
-vholdq DOUTQ 0 {vdd}
-.control
+""" + held.HOLD_SOURCES + """.control
 set num_threads=1
 op
-let hold_i = i(vholdi)
-let hold_q = i(vholdq)
-echo "hold_i = $&hold_i"
-echo "hold_q = $&hold_q"
-ac {sweep}
+""" + held.HOLD_PRINT + """ac {sweep}
 let gain = v({outp}, {outn}) / v({vgn}, {vgp})
 set wr_singlescale
 wrdata gain.txt gain
@@ -132,16 +126,10 @@ vjqp {oqp} {pqp} 0
 vjqn {oqn} {pqn} 0
 vjcm {cmfb} {cmc} 0
 vjcmq {cmfbq} {cmcq} 0
-vholdi DOUTI 0 {vdd}
-vholdq DOUTQ 0 {vdd}
-.control
+""" + held.HOLD_SOURCES + """.control
 set num_threads=1
 op
-let hold_i = i(vholdi)
-let hold_q = i(vholdq)
-echo "hold_i = $&hold_i"
-echo "hold_q = $&hold_q"
-ac {sweep}
+""" + held.HOLD_PRINT + """ac {sweep}
 let va = (v({outp}) - v({outn})) / 2
 let ia = (i(vtp) - i(vtn)) / 2
 alter vtp acmag = 0
@@ -167,16 +155,10 @@ vjqn {oqn} {pqn} 0
 vtc {cmc} {cmfb} 0 ac 1
 itc 0 {cmfb} 0 ac 0
 vjcmq {cmfbq} {cmcq} 0
-vholdi DOUTI 0 {vdd}
-vholdq DOUTQ 0 {vdd}
-.control
+""" + held.HOLD_SOURCES + """.control
 set num_threads=1
 op
-let hold_i = i(vholdi)
-let hold_q = i(vholdq)
-echo "hold_i = $&hold_i"
-echo "hold_q = $&hold_q"
-ac {sweep}
+""" + held.HOLD_PRINT + """ac {sweep}
 let va = v({cmfb})
 let ia = i(vtc)
 alter vtc acmag = 0
@@ -193,8 +175,7 @@ wrdata tian.txt ac1.va ac1.ia vc ic
 
 def stage_fields(stage, corner, codes):
     spec = STAGES[stage]
-    bits = range(held.coeffs.CODE_BITS - 1, -1, -1)
-    code_names = " ".join(f"{spec['codes']}_{bit}" for bit in bits)
+    code_names, _ = held.code_pins(spec["codes"], codes[stage - 1], corner.vdd)
     fields = dict(stage=stage, corner=corner.name, sweep=SWEEP, vdd=corner.vdd, outp=spec["out"][0], outn=spec["out"][1],
                   platep=spec["plate"][0], platen=spec["plate"][1], oqp=spec["other"][0], oqn=spec["other"][1],
                   pqp=spec["other"][2], pqn=spec["other"][3], cmfb=spec["cmfb"][0], cmc=spec["cmfb"][1],
@@ -209,27 +190,19 @@ def stage_fields(stage, corner, codes):
     return fields
 
 
-def check_hold(log):
-    """Fails a deck whose latch-hold sources carry current, that is, hold a state against the latch."""
-    for name in ("hold_i", "hold_q"):
-        current = held.parse_value(log, name)
-        if not abs(current) <= held.HOLD_CURRENT_LIMIT:
-            raise spice.SimulationError(f"{name} = {current:g} A: the source holds the latch against its state")
-
-
 def measure_stage(stage, corner, codes):
     fields = stage_fields(stage, corner, codes)
     make_held = fields.pop("held")
     folder = corner.folder / f"ota{stage}"
 
-    check_hold(held.run(GAIN.format(held=make_held(ac_i=0.5), **fields), folder / "gain", "gain"))
+    held.check_hold(held.run(GAIN.format(held=make_held(ac_i=0.5), **fields), folder / "gain", "gain"))
     freq, (gain,) = measure.read_ac(folder / "gain" / "gain.txt", 1)
 
-    check_hold(held.run(DIFFERENTIAL.format(held=make_held(), **fields), folder / "dm", "dm"))
+    held.check_hold(held.run(DIFFERENTIAL.format(held=make_held(), **fields), folder / "dm", "dm"))
     freq_dm, (va, ia, vc, ic) = measure.read_ac(folder / "dm" / "tian.txt", 4)
     loop_dm = measure.tian_loop_gain(va, ia, vc, ic)
 
-    check_hold(held.run(COMMON_MODE.format(held=make_held(), **fields), folder / "cm", "cm"))
+    held.check_hold(held.run(COMMON_MODE.format(held=make_held(), **fields), folder / "cm", "cm"))
     freq_cm, (va, ia, vc, ic) = measure.read_ac(folder / "cm" / "tian.txt", 4)
     loop_cm = measure.tian_loop_gain(va, ia, vc, ic)
 
