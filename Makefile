@@ -8,9 +8,13 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FC ?= 1e6
 BW ?= 2e6
 
-.PHONY: all setup netlists coeffs typ corners crossed noise long layout model datasheet test signoff check clean
+.PHONY: all setup netlists coeffs typ corners crossed noise long layout model datasheet flow test signoff check clean
 
-all: netlists
+include model/model.mk
+include rtl/logic.mk
+
+.DEFAULT_GOAL := all
+all: netlists $(MODEL_BINARY) logic
 
 setup: build/requirements.stamp
 
@@ -65,8 +69,33 @@ crossed: setup netlists
 long: setup netlists
 	$(PYTHON) -m farsight.modulator --record-us 16 --out build/long
 
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# MODEL
+# The model bench at every corner and mismatch sample: SNDR, image rejection and the sweep of
+# centre-frequency codes, each from block simulations of its own corner
+model: setup netlists $(MODEL_BINARY) build/layout/cint1_reduced.spice
+	signoff sim signoff/qdsm.toml model --out build/signoff/model
+
+# LOGIC FLOW
+flow: setup
+	$(PYTHON) -m farsight.flow
+
+# DATASHEET
+# From the last sign-off run of each configuration, make model's runs and make long's record, each
+# made first where it is missing
+DATASHEET_RUNS := build/signoff/qdsm/spec/values.csv build/signoff/cint1/spec/values.csv \
+  build/signoff/model/spec/model/tt/built.json build/long/bits_i.txt
+
+datasheet: setup $(MODEL_BINARY) doc/cint1_layout.png $(DATASHEET_RUNS)
+	$(PYTHON) -m farsight.datasheet
+
+build/signoff/qdsm/spec/values.csv build/signoff/cint1/spec/values.csv:
+	$(MAKE) signoff
+
+build/signoff/model/spec/model/tt/built.json:
+	$(MAKE) model
+
+build/long/bits_i.txt:
+	$(MAKE) long
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -101,13 +130,13 @@ build/layout/cint1_reduced.spice: build/layout/cint1.gds build/layout/cint1.spic
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists build/layout/cint1.gds build/layout/cint1.spice build/layout/cint1_reduced.spice
+signoff: setup netlists $(MODEL_BINARY) logic build/layout/cint1.gds build/layout/cint1.spice build/layout/cint1_reduced.spice
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: netlists test signoff
+check: all test signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:

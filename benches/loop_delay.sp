@@ -8,8 +8,10 @@ vrefp refp 0 {vrefp}
 vrefn refn 0 {vrefn}
 rrefp refp vrefp 1
 rrefn refn vrefn 1
-xcrefp vrefp 0 cap_cmim w=81.6u l=81.6u
-xcrefn vrefn 0 cap_cmim w=81.6u l=81.6u
+rwrefp vrefp crefp 1
+rwrefn vrefn crefn 1
+xcrefp crefp 0 cap_cmim w=81.6u l=81.6u
+xcrefn crefn 0 cap_cmim w=81.6u l=81.6u
 vcm vcm 0 {vcm}
 
 * CLOCK FROM 50 OHM WITH 100 PS EDGES
@@ -85,7 +87,8 @@ xrcqn d2qn vcm 0 rppd w=2u l=20.7u b=0 m=1
 .control
 set num_threads=1
 save v(clk) v(vdd) i(vs1ip) i(vs1qp)
-tran 5p 175n
+* 20 ps steps read 0.9 ps off 10 ps steps at tt, in half the time
+tran 5p 175n 0 20p
 
 * DELAY, EVERY EDGE FROM THE FOURTH
 * The SR latch starts metastable at the operating point, so the first decisions are left out.

@@ -200,9 +200,15 @@ Mismatch
   - latch nMOS 9.2/0.2 and pMOS 4.6/0.2, 2.3 times the area at the same W/L: -17.1 / +14.0 mV;
   - and the pair at 132/0.18 as well: -11.7 / +13.8 mV, which meets the row, with the delay for
     1 mV at slow, -40 C down from 0.78 to 0.60 ns (``comparator_block``). The modulator transient
-    at slow then stopped at 4.03 of 4.52 us on a timestep too small at VREFP, so these sizes were
-    taken back and the row stays in ``signoff/pending``. The reference node's stiffness has to be
-    resolved before the larger comparator can go in.
+    at slow then stopped at 4.03 of 4.52 us on a timestep too small at VREFP.
+
+  The third set is the design now. Its stop at slow came back in ``signoff sim signoff/qdsm.toml
+  modulator --corner slow`` at 4.026 us, with the timestep down to 6e-22 s and VREFP named. Each
+  10 pF decoupling array sat straight on VREFP, so the DAC's switching currents met only the
+  kit's 55 mOhm plate resistance behind 1 Ohm of bench source. The arrays now hang on 1 Ohm of
+  route each, about what the wire from the DAC's reference pins to an 82 um array is, and the
+  same run went through in 889 s of CPU. The comparator offset reads -11.7 / +13.8 mV
+  (``comparator_offset``, tt, ten samples).
 
 * The OTA's input offset (``ota_match``, tt, ten samples) rose from 3 sigma 1.95 mV to 2.15 mV
   at the pins when the pair shrank from 300/0.75 to 160/0.75. The row holds it to 1 % of full
@@ -296,3 +302,61 @@ OTA figures are gain in dB, unity gain in MHz, and differential and common-mode 
   crossed run. That was the held modulator setting OTA2's outputs 0.37 V off the common mode (see
   the OTA section). With DAC2's held current cancelled it reads 53.4 and 53.1 dB.
 * The comparators decide 1 mV correctly at every crossed corner.
+
+Model
+-----
+
+* The model (``model/qdsm_model.sv``) steps eight states, the virtual ground and output of each
+  of the four integrators, in 64 exact substeps a clock period. A substep that holds a DAC edge is
+  split at that path's own delay. The first Verilator build unrolled the 14 by 14 matrix loops
+  into a 26 MB C++ file whose compile ran for more than 8 minutes. With ``unroll_disable`` on
+  those loops it builds in about 25 s, and 2^17 samples take 1.6 s of CPU.
+* A tone at exactly 1 MHz, which is fs/64, locks the ideal loop into a periodic pattern. At
+  -6 dBFS the model read 57.8 dB at one tone phase and 67.2 dB at two others, and the coefficient
+  tool's own loop read 59.3 to 59.6 dB, against 57.3 to 57.9 dB on prime bins. The model bench
+  puts its tone on the prime bin nearest the centre (1.00244 MHz for 2^17 samples), which gives
+  57.7 dB at tt with the measured parameters (``model``, tt). The tool's robustness search still
+  evaluates its candidates at a tone of exactly fc.
+* The signal transfer of the ideal model is 0.5 dB higher at -f than at +f (0.02 V tones at
+  ±1.0024 MHz, 2^16 samples), so an I/Q gain error gives an image about 0.5 dB above the
+  textbook value.
+* The model switched its banks one clock period after the edge that registered new codes, because
+  it compared the codes inside its own clock process. The logic bench failed 1,809 of its loads,
+  one for every load that changed a code. The matrices are now rebuilt when a code changes, after
+  the period before that edge has been closed.
+* The model's parameters come from block simulations of its own corner and sample: the OTAs'
+  gain decks of the ota bench at the codes in use (I path; the Q path takes the same figures),
+  one copy of every resistor, capacitor, DAC and bank of the core, the comparator thresholds of
+  both paths from ramps, and the loop-delay bench. The first comparator deck ramped both paths in
+  step. Both comparators met their thresholds at the same edge of the fine pass, and the deck
+  stopped on a timestep too small at the reference. With the Q ramp two periods later the deck ran
+  at tt, and at slow it stopped the same way at 878 ns until it took the modulator transient's
+  vntol and abstol (1e-5 and 1e-10). A run with reltol at 1e-4 instead also went through. We have
+  not found which device drives the reference node's solution astray. The 1 Ohm route on the
+  top's decoupling is therefore a plausible fix for the modulator's stop at slow, not a shown one.
+* The loop-delay bench took 87 s at tt with 5 ps steps. With a 20 ps maximum step it reads 0.9 ps
+  from a 10 ps run in 18 s.
+
+Configuration logic and flow
+----------------------------
+
+* The logic bench runs qdsm_cfg around the model in Verilator with 14 code pairs, LOAD at its
+  minimum width and its rise swept over a period in 125 ps steps. A rise inside a window from
+  1 ns before to 0.5 ns after a CLK edge (sg13g2_dfrbp_1's setup and hold at the slow corner) is
+  run both seen at once and seen a cycle late. The planted fault ``load_falling_edge`` gives
+  14,274 failures.
+* The reset test in Icarus starts RST_N at 0, 1, X and Z with CLK, LOAD and the codes at 0, 1, X
+  and Z, and counts X or Z output bits after reset and after release. Icarus takes ``if (X)`` as
+  false, so a LOAD synchroniser that lost its reset would not be caught there.
+* The flow runs the kit's stock OpenROAD flow with CORNERS = slow fast and times the routed design
+  at each Liberty corner alone with a 5 % derate. The kit's Liberty corners are slow at 1.08 V and
+  125 C and fast at 1.32 V and -40 C, not the modulator's analog corners.
+* The platform's config finds the clock period for synthesis by matching ``set clk_period`` in
+  the SDC, so the SDC names its variable so.
+* With the platform's routing tracks global and detailed routing took 30 s and 37 s. With tracks
+  on the cells' grid (0.48 by 0.42 um) and a layer adjustment of 0.3 they took 8 s and 13 s, both
+  clean.
+* The fill goes in after detailed routing, where the decap cells' own Metal1 could land on routed
+  wires unchecked, so only the plain fillers are used. No fill with decap cells was run.
+* A clean route leaves an empty DRC report, which reads as no violation. A missing report fails.
+  With nothing constrained OpenSTA reports INF slack, which the script takes as a failure.

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. They worked concrete cases through it by hand and with small numerical models of the ideal
 loop, and reported faults that they could show. A second reading of the plan later added the cases
-D1 and D2. The cases F1 to F8 and L1 to L3 come from a review of the first landing, in which single
+D1 and D2. The cases F1 to F8 and L1 to L5 come from a review of the first landing, in which single
 blocks were simulated at one corner each, and of the plan for the corners, the layout, the model
-and the logic. The table keeps each failing case, its severity, the fix, and the test or run that
+and the logic. N1 and N2 were met later, while the model, the logic and the comparator were
+built. The table keeps each failing case, its severity, the fix, and the test or run that
 covers it. A status of *open* means the covering part is not built yet, and the part stands in
 ``signoff/pending``.
 
@@ -28,8 +29,8 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        1.25 times nominal. The codes follow RC: the modulator bench measures the bank's LSB pole
        (switches included) against C1 at each corner and takes the codes from the coefficient tool.
      - ``test_default_design_stable_over_gain_spread`` and ``test_code_follows_measured_lsb``; the
-       modulator bench prints ``lsb_khz``, ``code1`` and ``code2`` at each corner. The model's run
-       at 0.8 and 1.25 is open.
+       modulator bench prints ``lsb_khz``, ``code1`` and ``code2`` at each corner.
+       ``test_model.py`` runs the model with every integrator gain at 0.8 and 1.25.
    * - R2
      - Bank switches at a 0.6 V virtual ground are nearly off at ss, 1.08 V, -40 C, so a gate sized
        for 2 % Ron/R at typical reaches 10 to 20 % there.
@@ -84,12 +85,12 @@ covers it. A status of *open* means the covering part is not built yet, and the 
      - ``model_delta_db`` has only a maximum, and a negative difference would meet it.
      - minor
      - The bench prints the absolute difference.
-     - open: the model is not built.
+     - ``model_agreement``; the modulator bench prints ``model_delta_db`` as an absolute value.
    * - R10
      - The configuration logic had no load strobe or reset pin on the top.
      - minor
      - ``qdsm_cfg`` sits between CLK, RST_N, LOAD, CODE1, CODE2 and the top's code inputs.
-     - open: the logic is not built.
+     - ``logic_bench``, ``logic_reset`` and the flow rows.
    * - D1
      - ``ugb_mhz`` read as v(out)/v(in) in the closed integrator includes C1's current (48 Ohm at
        200 MHz) into the OTA's finite output resistance, so the figure passes or fails on the
@@ -148,11 +149,12 @@ covers it. A status of *open* means the covering part is not built yet, and the 
      - serious
      - The loop-delay bench measures clock to DAC1 current through the clock buffer, both
        comparators and both DACs at each corner. The modulator bench hands its own corner's delay
-       and the netlist's Rc and Rdac2 to the coefficient tool. A0 and GBW are still the tool's
-       50 dB and 250 MHz.
+       and the netlist's Rc and Rdac2 to the coefficient tool, with OTA1's and OTA2's gain and
+       unity-gain frequency measured at the codes that a first choice gives.
      - ``loop_delay`` bench; ``test_measured_delay_reaches_the_fit``,
-       ``test_built_resistors_move_code2`` and ``test_loop_delay_of_both_paths``; the modulator
-       bench prints ``delay_ns``.
+       ``test_built_resistors_move_code2``, ``test_each_bank_takes_its_own_ota`` and
+       ``test_loop_delay_of_both_paths``; the modulator bench prints ``delay_ns``, ``a0_1_db`` and
+       ``gbw_1_mhz``.
    * - F6
      - The start-up bench loaded nbias with 9 units against the core's real load, and a transient
        that ended early would still print a figure.
@@ -187,8 +189,9 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        mode at code 33, so that at ff, 1.08 V, 85 C its gain read 39 dB.
      - serious
      - OTA2's gain, unity gain and both margins are own rows at codes 33 and 119. The ota bench
-       cancels DAC2's held current at DC only, through a copy of Rdac2 behind 1 GH, so that OTA2 is
-       measured at the common mode about which it swings.
+       cancels DAC2's held current through a copy of Rdac2 from the opposite reference, so that
+       OTA2 is measured at the common mode about which it swings. The copy stays at AC too,
+       because behind 1 GH the operating point failed at ss, -40 C.
      - ``ota2_*`` rows.
    * - L3
      - The transient costs 120 s of CPU a microsecond on the schematic, and extraction adds to it.
@@ -199,3 +202,39 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        dense. The benches take that extraction with the fingers merged and the capacitors under
        1 fF (0.27 of 7.9 pF) left out, at 185 s a microsecond.
      - ``test_extracted.py``; the modulator bench's ``tran_cpu_s``.
+   * - L4
+     - The model's SNDR at slow had about 0.2 dB over the 54 dB row on the plan's budget, and four
+       tone phases of 2^15 samples spread 0.9 dB.
+     - serious
+     - The coefficient tool takes the measured delay and each OTA's gain and unity-gain frequency.
+       The model bench takes 2^17 samples after settling, with the tone on the prime bin nearest
+       1 MHz, because a tone at exactly fs/64 locked the ideal loop into a pattern that read up to
+       9 dB better at some phases. On that record the ideal loop gives about 57.7 dB, not 59 dB.
+     - ``model_sndr`` at every corner; ``test_model.py`` holds the model's SNDR against the
+       coefficient tool's own loop.
+   * - L5
+     - A LOAD rise inside the first synchroniser flop's setup window is seen a cycle late, so with
+       three periods of LOAD the codes could be captured as they change.
+     - serious
+     - LOAD is at least five periods high and three low, with the codes stable while it is high.
+       CODE1 and CODE2 are false paths in the flow's SDC.
+     - ``logic_bench``: LOAD at its minimum width, its rise swept over a period in 125 ps steps
+       with every rise inside a 1.5 ns window run both on time and a cycle late; the fault
+       ``load_falling_edge``.
+   * - N1
+     - The model first switched its banks one clock period after the edge that registered new
+       codes, since it read the codes inside its own clock process. The logic bench failed 1,809
+       loads.
+     - serious
+     - The model rebuilds its step matrices as soon as a code changes, after that edge's own
+       period has been closed.
+     - ``logic_bench``.
+   * - N2
+     - With the larger comparator the modulator transient at slow stopped at 4.03 us on a timestep
+       too small at VREFP, and the model bench's comparator deck did the same at slow with
+       ngspice's default tolerances.
+     - serious
+     - The decoupling arrays hang on 1 Ohm of route from VREFP and VREFN, and the comparator deck
+       runs with the modulator transient's vntol and abstol.
+     - The modulator and model benches at slow; the design notes record what was and was not
+       shown.

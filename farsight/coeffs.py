@@ -215,19 +215,24 @@ def choose_code(pole_hz, lsb_hz, a0_db, gbw_hz, g_fixed, c, notes, name):
 
 
 def design(fc=1e6, bw=2e6, fs=FS, delay=LOOP_DELAY, obg=2.5, lsb_hz=LSB_HZ,
-           a0_db=50.0, gbw_hz=250e6, swing=(1.0, 0.5), count=8192, rc_ohm=None, r_dac2_ohm=None):
+           a0_db=50.0, gbw_hz=250e6, swing=(1.0, 0.5), count=8192, rc_ohm=None, r_dac2_ohm=None,
+           a0_2_db=None, gbw_2_hz=None):
     """Whole design: zeros, CT coefficients, component values and both codes.
 
     rc_ohm and r_dac2_ohm are the second integrator's resistors as built; when given, bank 2's
-    code is corrected for them instead of for the values computed here.
+    code is corrected for them instead of for the values computed here. a0_db and gbw_hz are
+    OTA1's, and OTA2 takes them too unless a0_2_db and gbw_2_hz are given.
     """
+    a0_2_db = a0_db if a0_2_db is None else a0_2_db
+    gbw_2_hz = gbw_hz if gbw_2_hz is None else gbw_2_hz
     if not 0 < bw < fs / 8:
         raise RangeError(f"bandwidth {bw:g} Hz is outside (0, fs/8)")
     if not 0 < fc < fs / 8:
         raise RangeError(f"centre frequency {fc:g} Hz is outside (0, fs/8)")
     if not 0 <= delay < 1 / fs:
         raise RangeError(f"loop delay {delay:g} s is outside [0, Ts)")
-    for name, value in (("a0_db", a0_db), ("gbw_hz", gbw_hz), ("rc_ohm", rc_ohm), ("r_dac2_ohm", r_dac2_ohm)):
+    for name, value in (("a0_db", a0_db), ("gbw_hz", gbw_hz), ("a0_2_db", a0_2_db), ("gbw_2_hz", gbw_2_hz),
+                        ("rc_ohm", rc_ohm), ("r_dac2_ohm", r_dac2_ohm)):
         if value is not None and not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} = {value!r} is not a positive number")
     notes = []
@@ -249,7 +254,7 @@ def design(fc=1e6, bw=2e6, fs=FS, delay=LOOP_DELAY, obg=2.5, lsb_hz=LSB_HZ,
 
     codes = (
         choose_code(zeros_hz[0], lsb_hz, a0_db, gbw_hz, 1 / R_IN + 1 / R_DAC1, C_INT, notes, "bank 1"),
-        choose_code(zeros_hz[1], lsb_hz, a0_db, gbw_hz, g_second, C_INT, notes, "bank 2"),
+        choose_code(zeros_hz[1], lsb_hz, a0_2_db, gbw_2_hz, g_second, C_INT, notes, "bank 2"),
     )
     return Design(fc, bw, zeros_hz, k, R_IN, C_INT, rc, C_INT, r_dac2, codes, notes, delay)
 
@@ -281,13 +286,16 @@ def main(argv=None):
     parser.add_argument("--lsb-hz", type=float, default=LSB_HZ, help="measured bank LSB pole frequency")
     parser.add_argument("--a0-db", type=float, default=50.0)
     parser.add_argument("--gbw-hz", type=float, default=250e6)
+    parser.add_argument("--a0-2-db", type=float, help="OTA2's gain, if not OTA1's")
+    parser.add_argument("--gbw-2-hz", type=float, help="OTA2's unity-gain frequency, if not OTA1's")
     parser.add_argument("--delay", type=float, default=LOOP_DELAY, help="measured clock-to-DAC delay in s")
     parser.add_argument("--rc-ohm", type=float, help="Rc as built, for bank 2's code")
     parser.add_argument("--r-dac2-ohm", type=float, help="Rdac2 as built, for bank 2's code")
     args = parser.parse_args(argv)
     try:
         d = design(args.fc, args.bw, delay=args.delay, lsb_hz=args.lsb_hz, a0_db=args.a0_db,
-                   gbw_hz=args.gbw_hz, rc_ohm=args.rc_ohm, r_dac2_ohm=args.r_dac2_ohm)
+                   gbw_hz=args.gbw_hz, rc_ohm=args.rc_ohm, r_dac2_ohm=args.r_dac2_ohm,
+                   a0_2_db=args.a0_2_db, gbw_2_hz=args.gbw_2_hz)
     except RangeError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

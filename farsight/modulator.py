@@ -1,6 +1,7 @@
 """Whole-modulator bench: the transistor deck at one corner, then demodulation of both bitstreams."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from farsight import coeffs, demod, held, measure, spice
+from farsight import coeffs, demod, held, measure, model, modelparams, spice
 
 CENTRE_HZ = 1e6
 BANDWIDTH_HZ = 2e6
@@ -21,6 +22,7 @@ SETTLE = 0.5e-6
 RECORD = 4e-6
 FIRST_EDGE = 1e-9
 AMPLITUDE_DBFS = -6.0
+SOURCE_OHM = 50
 BITS = coeffs.CODE_BITS
 LOOP_DELAY_DECK = spice.ROOT / "benches" / "loop_delay.sp"
 TOP_NETLIST = spice.ROOT / "spice" / "qdsm.spice"
@@ -30,9 +32,8 @@ TOP_NETLIST = spice.ROOT / "spice" / "qdsm.spice"
 # the bench's own record takes the same option.
 TRAN_OPTIONS = "itl4=100"
 
-# OTA figures for the code choice until the bench measures them at its corner
-A0_DB = 50.0
-GBW_HZ = 250e6
+# OTA figures of the first code choice, before the OTAs are measured at those codes
+DEFAULT_OTAS = {"a0_1": 10 ** (50 / 20), "gbw_1": 250e6, "a0_2": 10 ** (50 / 20), "gbw_2": 250e6}
 
 BANK_DECK = """* bank conductance against C1
 {preamble}
@@ -106,10 +107,10 @@ vip ipsrc 0 sin({vcm} {leg} {tone} 0 0 90)
 vin insrc 0 sin({vcm} {leg} {tone} 0 0 -90)
 vqp qpsrc 0 sin({vcm} {leg} {tone} 0 0 0)
 vqn qnsrc 0 sin({vcm} {leg} {tone} 0 0 180)
-rip ipsrc INIP 50
-rin insrc ININ 50
-rqp qpsrc INQP 50
-rqn qnsrc INQN 50
+rip ipsrc INIP {source}
+rin insrc ININ {source}
+rqp qpsrc INQP {source}
+rqn qnsrc INQN {source}
 
 xdut VDD 0 VREFP VREFN CLK INIP ININ INQP INQN DOUTI DOUTQ {codes1} {codes2} qdsm
 {code_sources}
@@ -152,21 +153,9 @@ def bank_lsb(corner):
     return conductance / top / (2 * math.pi * c1), c1
 
 
-def instance_geometry(netlist, name):
-    """Parameters of one rppd instance line of a SPICE netlist, as written there."""
-    for line in netlist.splitlines():
-        words = line.split()
-        if words and words[0].lower() == name and "rppd" in words:
-            geometry = words[words.index("rppd") + 1:]
-            if geometry and all(re.fullmatch(r"\w+=[\w.+-]+", word) for word in geometry):
-                return " ".join(geometry)
-            raise spice.SimulationError(f"{name}: unparsed geometry {' '.join(geometry)!r}")
-    raise spice.SimulationError(f"no rppd instance {name} in the netlist")
-
-
 def second_loads(corner):
     """Rc and the DAC's Rdac2 port resistance, in Ohm, at this corner."""
-    geometry = instance_geometry(TOP_NETLIST.read_text(), "xrcip")
+    geometry = spice.instance_geometry(TOP_NETLIST.read_text(), "xrcip")
     deck = LOADS_DECK.format(preamble=corner.preamble(), vdd=corner.vdd, vrefp=corner.vrefp,
                              vrefn=corner.vrefn, vcm=corner.vcm, rc_geometry=geometry)
     log = spice.run(deck, corner.folder, "loads")
@@ -201,7 +190,7 @@ def transient(corner, codes, record=RECORD, options=""):
         vrefn=corner.vrefn, vcm=corner.vcm, first_edge=FIRST_EDGE, high_time=PERIOD / 2 - 100e-12,
         period=PERIOD, leg=leg, tone=TONE_HZ, codes1=names1, codes2=names2,
         code_sources="\n".join(sources1 + sources2), outputs=" ".join(f"v({n})" for n in OUTPUTS),
-        stop=SETTLE + record + PERIOD, options=options)
+        stop=SETTLE + record + PERIOD, options=options, source=SOURCE_OHM)
     before = os.times()
     spice.run(deck, corner.folder, "tran")
     after = os.times()
@@ -247,23 +236,71 @@ def figures(data, corner, codes, lsb_hz, record=RECORD):
     }
 
 
-def choose_codes(corner):
-    """Codes for this corner from the measured bank LSB, loop delay and second-integrator resistors."""
+def built_values(corner):
+    """Bank LSB, C1, loop delay and second-integrator resistors as built at this corner."""
     lsb_hz, c1 = bank_lsb(corner)
-    delay = max(loop_delay(corner))
+    delays = loop_delay(corner)
     rc, r_dac2 = second_loads(corner)
-    design = coeffs.design(CENTRE_HZ, BANDWIDTH_HZ, delay=delay, lsb_hz=lsb_hz, a0_db=A0_DB, gbw_hz=GBW_HZ,
-                           count=2048, rc_ohm=rc, r_dac2_ohm=r_dac2)
-    return design.codes, {"lsb_hz": lsb_hz, "c1_pf": c1 * 1e12, "delay_ns": delay * 1e9,
-                          "rc_ohm": rc, "r_dac2_ohm": r_dac2}
+    return {"lsb_hz": lsb_hz, "c1_pf": c1 * 1e12, "delay_ns": max(delays) * 1e9, "delays": delays,
+            "rc_ohm": rc, "r_dac2_ohm": r_dac2}
+
+
+def codes_for(built, otas, fc=CENTRE_HZ, bandwidth=BANDWIDTH_HZ):
+    """Codes from the coefficient tool with the values as built and each OTA's gain and unity gain."""
+    design = coeffs.design(fc, bandwidth, delay=built["delay_ns"] * 1e-9, lsb_hz=built["lsb_hz"],
+                           a0_db=20 * math.log10(otas["a0_1"]), gbw_hz=otas["gbw_1"],
+                           a0_2_db=20 * math.log10(otas["a0_2"]), gbw_2_hz=otas["gbw_2"],
+                           count=2048, rc_ohm=built["rc_ohm"], r_dac2_ohm=built["r_dac2_ohm"])
+    return design.codes
+
+
+def choose_codes(corner):
+    """Codes for this corner from the measured bank LSB, loop delay, second-integrator resistors and
+    OTAs. The OTAs are measured at the codes that the tool's default OTA gives, and the codes are
+    then chosen again with their figures."""
+    built = built_values(corner)
+    guess = codes_for(built, DEFAULT_OTAS)
+    otas = modelparams.otas(corner, guess)
+    codes = codes_for(built, otas)
+    built.update({"a0_1_db": 20 * math.log10(otas["a0_1"]), "gbw_1_mhz": otas["gbw_1"] / 1e6,
+                  "a0_2_db": 20 * math.log10(otas["a0_2"]), "gbw_2_mhz": otas["gbw_2"] / 1e6})
+    return codes, built, otas
+
+
+def model_amplitude(values, corner, codes, record=RECORD):
+    """Demodulated tone of the real-number model under the transistor deck's stimulus and record.
+
+    The deck's 50 Ohm sources add to each Rin, and the model's edges fall where the deck's clock
+    edges do, so the tone's phase at its first edge is that of the deck.
+    """
+    parameters = dict(values)
+    for path in modelparams.PATHS:
+        parameters[f"r_in_{path}"] += SOURCE_OHM
+    amplitude = (corner.vrefp - corner.vrefn) * 10 ** (AMPLITUDE_DBFS / 20)
+    samples = int(round((SETTLE + record) / PERIOD)) + 1
+    i_bits, q_bits = model.run(parameters, amplitude, TONE_HZ, samples, codes, settle=0,
+                               phase_deg=360 * TONE_HZ * FIRST_EDGE)
+    expected = int(round((SETTLE + record) / PERIOD)) - 1
+    tone = demod.demodulate(i_bits, q_bits, TONE_HZ, FS, settle=int(round(SETTLE / PERIOD)), expected=expected)
+    return tone.amplitude
 
 
 def main():
     corner = spice.Corner.from_environment()
-    codes, built = choose_codes(corner)
-    data, cpu_s = transient(corner, codes, options=TRAN_OPTIONS)
+    codes, built, otas = choose_codes(corner)
+
+    # the model's block simulations run beside the transient
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        parameters = pool.submit(modelparams.parameters, corner, otas, built["delays"])
+        data, cpu_s = transient(corner, codes, options=TRAN_OPTIONS)
+        values = parameters.result()
+
     result = figures(data, corner, codes, built["lsb_hz"])
-    result.update({name: built[name] for name in ("c1_pf", "delay_ns", "rc_ohm", "r_dac2_ohm")})
+    result.update({name: built[name] for name in ("c1_pf", "delay_ns", "rc_ohm", "r_dac2_ohm",
+                                                  "a0_1_db", "gbw_1_mhz", "a0_2_db", "gbw_2_mhz")})
+    model_db = 20 * math.log10(model_amplitude(values, corner, codes) / 10 ** (AMPLITUDE_DBFS / 20))
+    result["model_amp_err_db"] = model_db
+    result["model_delta_db"] = abs(model_db - result["amp_err_db"])
     result["tran_cpu_s"] = cpu_s
     spice.print_figures(result)
     return 0
@@ -307,13 +344,13 @@ def typical_corner(folder):
 
 def long_record(record, options, folder):
     corner = typical_corner(folder)
-    codes, built = choose_codes(corner)
+    codes, built, _ = choose_codes(corner)
     data, cpu_s = transient(corner, codes, record=record, options=options)
     i_bits, q_bits = bitstreams(data, corner)
     np.savetxt(folder / "bits_i.txt", (i_bits > 0).astype(int), fmt="%d")
     np.savetxt(folder / "bits_q.txt", (q_bits > 0).astype(int), fmt="%d")
     result = figures(data, corner, codes, built["lsb_hz"], record=record)
-    result.update(built)
+    result.update({name: value for name, value in built.items() if name != "delays"})
     result["record_us"] = record * 1e6
     result["tran_cpu_s"] = cpu_s
     result["cpu_s_per_us"] = cpu_s / ((SETTLE + record + PERIOD) * 1e6)

@@ -1,6 +1,7 @@
 """Running ngspice decks from signoff's command benches."""
 
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -44,6 +45,18 @@ class Corner:
         # the held operating points converge at ss, -40 C only with the default reltol
         lines.append(".options method=gear reltol=1e-3")
         return "\n".join(lines)
+
+
+def instance_geometry(netlist, name):
+    """Parameters of one rppd instance line of a SPICE netlist, as written there."""
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == name and "rppd" in words:
+            geometry = words[words.index("rppd") + 1:]
+            if geometry and all(re.fullmatch(r"\w+=[\w.+-]+", word) for word in geometry):
+                return " ".join(geometry)
+            raise SimulationError(f"{name}: unparsed geometry {' '.join(geometry)!r}")
+    raise SimulationError(f"no rppd instance {name} in the netlist")
 
 
 def run(deck, folder, name):

@@ -162,3 +162,14 @@ def test_report_names_the_delay(capsys):
     out = capsys.readouterr().out
     assert "delay_ns = 1.13" in out
     assert "code1 = " in out and "code2 = " in out
+
+
+def test_each_bank_takes_its_own_ota():
+    # a slower OTA2 raises code 2 alone, and a slower OTA1 code 1 alone
+    base = coeffs.design(2e6, 2e6, count=1024, a0_db=50, gbw_hz=250e6)
+    slow_second = coeffs.design(2e6, 2e6, count=1024, a0_db=50, gbw_hz=250e6, a0_2_db=40, gbw_2_hz=80e6)
+    slow_first = coeffs.design(2e6, 2e6, count=1024, a0_db=40, gbw_hz=80e6, a0_2_db=50, gbw_2_hz=250e6)
+    assert slow_second.codes[0] == base.codes[0] and slow_second.codes[1] > base.codes[1]
+    assert slow_first.codes[1] == base.codes[1] and slow_first.codes[0] > base.codes[0]
+    with pytest.raises(ValueError, match="gbw_2_hz"):
+        coeffs.design(1e6, 2e6, count=1024, gbw_2_hz=-1.0)

@@ -88,17 +88,17 @@ def test_code_pins():
 
 def test_rc_geometry_read_from_the_top_netlist():
     text = modulator.TOP_NETLIST.read_text()
-    assert modulator.instance_geometry(text, "xrcip") == "w=2u l=20.7u b=0 m=1"
-    assert modulator.instance_geometry(text, "xrinqn") == "w=2.83u l=35.8u b=0 m=1"
+    assert spice.instance_geometry(text, "xrcip") == "w=2u l=20.7u b=0 m=1"
+    assert spice.instance_geometry(text, "xrinqn") == "w=2.83u l=35.8u b=0 m=1"
 
 
 def test_rc_geometry_missing_or_garbled_fails():
     with pytest.raises(spice.SimulationError, match="no rppd instance"):
-        modulator.instance_geometry("xrcin a b VSS rppd w=2u l=20.7u\n", "xrcip")
+        spice.instance_geometry("xrcin a b VSS rppd w=2u l=20.7u\n", "xrcip")
     with pytest.raises(spice.SimulationError, match="unparsed"):
-        modulator.instance_geometry("xrcip a b VSS rppd w=2u l=\n", "xrcip")
+        spice.instance_geometry("xrcip a b VSS rppd w=2u l=\n", "xrcip")
     with pytest.raises(spice.SimulationError, match="unparsed"):
-        modulator.instance_geometry("xrcip a b VSS rppd\n", "xrcip")
+        spice.instance_geometry("xrcip a b VSS rppd\n", "xrcip")
 
 
 def test_loop_delay_deck_takes_the_corner():

@@ -16,12 +16,12 @@ C {lab_pin.sym} -380 -440 0 0 {name=l8 lab=clk}
 C {lab_pin.sym} -340 -410 0 1 {name=l9 lab=setb}
 C {lab_pin.sym} -340 -470 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} -340 -440 0 1 {name=l11 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -440 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -440 0 0 {name=M5 l=0.2u w=4.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -440 0 0 {name=l12 lab=resetb}
 C {lab_pin.sym} -140 -410 0 1 {name=l13 lab=setb}
 C {lab_pin.sym} -140 -470 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} -140 -440 0 1 {name=l15 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 0 {name=M6 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -440 0 0 {name=M6 l=0.2u w=4.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -440 0 0 {name=l16 lab=setb}
 C {lab_pin.sym} 220 -410 0 1 {name=l17 lab=resetb}
 C {lab_pin.sym} 220 -470 0 1 {name=l18 lab=VDD}
@@ -31,22 +31,22 @@ C {lab_pin.sym} 380 -440 0 0 {name=l20 lab=clk}
 C {lab_pin.sym} 420 -410 0 1 {name=l21 lab=resetb}
 C {lab_pin.sym} 420 -470 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 420 -440 0 1 {name=l23 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -320 0 0 {name=M3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -320 0 0 {name=M3 l=0.2u w=9.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -320 0 0 {name=l24 lab=resetb}
 C {lab_pin.sym} -140 -350 0 1 {name=l25 lab=setb}
 C {lab_pin.sym} -140 -290 0 1 {name=l26 lab=integp}
 C {lab_pin.sym} -140 -320 0 1 {name=l27 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -320 0 0 {name=M4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -320 0 0 {name=M4 l=0.2u w=9.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -320 0 0 {name=l28 lab=setb}
 C {lab_pin.sym} 220 -350 0 1 {name=l29 lab=resetb}
 C {lab_pin.sym} 220 -290 0 1 {name=l30 lab=integn}
 C {lab_pin.sym} 220 -320 0 1 {name=l31 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -200 0 0 {name=M1 l=0.13u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -200 0 0 {name=M1 l=0.18u w=132u ng=33 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -200 0 0 {name=l32 lab=inp}
 C {lab_pin.sym} -140 -230 0 1 {name=l33 lab=integp}
 C {lab_pin.sym} -140 -170 0 1 {name=l34 lab=tail}
 C {lab_pin.sym} -140 -200 0 1 {name=l35 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M2 l=0.13u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M2 l=0.18u w=132u ng=33 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -200 0 0 {name=l36 lab=inn}
 C {lab_pin.sym} 220 -230 0 1 {name=l37 lab=integn}
 C {lab_pin.sym} 220 -170 0 1 {name=l38 lab=tail}
@@ -70,11 +70,11 @@ N -140 -290 -140 -230 {lab=integp}
 N 220 -290 220 -230 {lab=integn}
 N -140 -170 220 -170 {lab=tail}
 N 60 -170 60 -110 {lab=tail}
-T {M1, M2 W/L 96/0.13 (24 fingers): at ss, 1.08 V, -40 C the inputs
-sit at Vth, so the pair width sets the current and the delay} -560 -620 0 0 0.25 0.25 {}
+T {M1, M2 W/L 132/0.18 (33 fingers): at ss, 1.08 V, -40 C the inputs
+sit at Vth, so the pair width sets the current and the delay; 0.18 um for offset} -560 -620 0 0 0.25 0.25 {}
 T {M0 W/L 48/0.13: tail drop under 10 mV} -560 -60 0 0 0.25 0.25 {}
-T {M3, M4 W/L 6/0.13: nMOS regeneration, wider adds more output load than gm} -560 -20 0 0 0.25 0.25 {}
-T {M5, M6 W/L 3/0.13: restore the losing side, kept small for load} -560 20 0 0 0.25 0.25 {}
+T {M3, M4 W/L 9.2/0.2: nMOS regeneration, long enough that their mismatch stays under the pair's} -560 -20 0 0 0.25 0.25 {}
+T {M5, M6 W/L 4.6/0.2: restore the losing side, kept small for load} -560 20 0 0 0.25 0.25 {}
 T {M7, M8 W/L 1/0.13: reset also recharges integp, integn and tail through M3, M4} -560 60 0 0 0.25 0.25 {}
 T {integp and integn are not reset to VDD. They precharge towards VDD - Vth
 through M3 and M4, which saves 0.1 ns at ss. They are still unsettled at the

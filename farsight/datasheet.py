@@ -1,0 +1,429 @@
+"""The datasheet, doc/datasheet.rst, and its plots from the sign-off, model and long-record runs."""
+
+import argparse
+import csv
+import json
+import math
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+import scipy.signal
+
+from farsight import coeffs, demod, measure, model, modulator, spice
+
+matplotlib.use("Agg")
+from matplotlib import pyplot  # noqa: E402
+
+MODEL_SAMPLES = 2 ** 17
+LEVEL_DBFS = -6.0
+
+ROOT = spice.ROOT
+SOURCES = {"layout": "extracted layout", "schematic": "schematic"}
+
+
+class DatasheetError(RuntimeError):
+    """A run that the datasheet needs is missing, or holds no figure for a row."""
+
+
+@dataclass
+class Row:
+    name: str
+    about: str
+    unit: str
+    low: float | None
+    high: float | None
+    stretch: bool
+
+
+@dataclass
+class Figure:
+    worst: float
+    where: str
+    source: str
+    count: int
+
+
+# ROWS AND FIGURES
+def rows(config):
+    """Every [[spec]] row of a configuration and the files it includes, in their order."""
+    text = tomllib.loads(Path(config).read_text())
+    includes = text.get("include", [])
+    found = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        found += rows(ROOT / include)
+    for spec in text.get("spec", []):
+        found.append(Row(spec["name"], spec.get("about", spec["name"]), spec.get("unit", ""),
+                         spec.get("min"), spec.get("max"), spec.get("stretch", False)))
+    return found
+
+
+def read_values(path):
+    """Figures of a sign-off run by row name, from its spec/values.csv."""
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise DatasheetError(f"can't read {path}: {error}") from error
+    values = {}
+    for record in records:
+        try:
+            value = float(record["value"])
+            name, where, netlist = record["row"], record["where"], record["netlist"]
+        except (KeyError, TypeError, ValueError) as error:
+            raise DatasheetError(f"{path}: unparsed record {record}") from error
+        if not math.isfinite(value) or not name:
+            raise DatasheetError(f"{path}: unparsed record {record}")
+        values.setdefault(name, []).append((value, where, netlist))
+    if not values:
+        raise DatasheetError(f"{path} holds no figures")
+    return values
+
+
+def worst(row, values, model_rows):
+    """The figure with the least margin against the row's limits."""
+    def margin(value):
+        margins = []
+        if row.low is not None:
+            margins.append(value - row.low)
+        if row.high is not None:
+            margins.append(row.high - value)
+        return min(margins) if margins else value
+    value, where, netlist = min(values, key=lambda record: margin(record[0]))
+    source = "model" if row.name in model_rows else SOURCES.get(netlist, netlist)
+    return Figure(value, where, source, len(values))
+
+
+def limit_text(row):
+    if row.low is not None and row.high is not None:
+        return f"{row.low:g} to {row.high:g}"
+    if row.low is not None:
+        return f"at least {row.low:g}"
+    if row.high is not None:
+        return f"at most {row.high:g}"
+    return "reported"
+
+
+def performance(configs, model_rows=("model_sndr", "image_rejection", "model_sndr_stretch", "sndr_spread_stretch")):
+    """(row, figure or None) for every row of each (configuration, sign-off run folder) pair."""
+    table = []
+    for config, run in configs:
+        values = read_values(Path(run) / "spec" / "values.csv")
+        for row in rows(config):
+            found = values.get(row.name)
+            table.append((row, worst(row, found, model_rows) if found else None, run))
+    return table
+
+
+def rst_table(header, records):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *records)]
+    rule = "  ".join("=" * width for width in widths)
+    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(header), rule] + [line(record) for record in records] + [rule])
+
+
+def performance_table(table):
+    records = []
+    for row, figure, run in table:
+        name = row.about[0].upper() + row.about[1:]
+        if row.stretch:
+            name += " (stretch)"
+        if figure is None:
+            records.append((name, limit_text(row), "not measured", row.unit, "", "", run))
+        else:
+            records.append((name, limit_text(row), f"{figure.worst:.4g}", row.unit, figure.where, figure.source, run))
+    return rst_table(("Row", "Limit", "Worst", "Unit", "Where", "Source", "Run"), records)
+
+
+# MODEL CURVES
+def model_run(folder, corner="tt"):
+    """Codes, values as built, OTA figures and parameters that the model bench used at a corner."""
+    path = Path(folder) / "spec" / "model" / corner / "built.json"
+    try:
+        record = json.loads(path.read_text())
+        return tuple(record["codes"]), record["built"], record["otas"], record["parameters"]
+    except (OSError, KeyError, ValueError) as error:
+        raise DatasheetError(f"can't read the model bench's record {path}: {error}") from error
+
+
+def spectrum_dbfs(stream):
+    """Blackman-Harris spectrum of a complex record, a full-scale tone at 0 dB, with its frequencies."""
+    stream = np.asarray(stream, complex)
+    window = scipy.signal.windows.blackmanharris(len(stream), sym=False)
+    power = np.abs(np.fft.fft(stream * window)) ** 2 / window.sum() ** 2
+    freqs = np.fft.fftfreq(len(stream), 1 / coeffs.FS)
+    order = np.argsort(freqs)
+    return freqs[order], 10 * np.log10(np.maximum(power[order], 1e-30))
+
+
+def read_bits(path):
+    try:
+        values = np.loadtxt(path, dtype=int, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"can't read the bitstream {path}: {error}") from error
+    return demod.as_bits(values)
+
+
+def plot_spectra(parameters, codes, long_folder, png):
+    amplitude = parameters["vfs"] * 10 ** (LEVEL_DBFS / 20)
+    tone = model.tone_near(1e6, MODEL_SAMPLES)
+    i_bits, q_bits = model.run(parameters, amplitude, tone, MODEL_SAMPLES, codes)
+    model_freqs, model_db = spectrum_dbfs(i_bits + 1j * q_bits)
+    long_i, long_q = read_bits(Path(long_folder) / "bits_i.txt"), read_bits(Path(long_folder) / "bits_q.txt")
+    settle = int(round(modulator.SETTLE / modulator.PERIOD))
+    tran_freqs, tran_db = spectrum_dbfs((long_i + 1j * long_q)[settle:])
+
+    figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.4), sharey=True)
+    for axis, freqs, power, title in ((axes[0], model_freqs, model_db, f"model, {MODEL_SAMPLES} samples"),
+                                      (axes[1], tran_freqs, tran_db, f"transistors, {len(tran_freqs)} samples")):
+        axis.plot(freqs / 1e6, power, linewidth=0.6)
+        axis.axvspan(0, 2, color="0.9")
+        axis.set_xlim(-8, 8)
+        axis.set_ylim(-140, 5)
+        axis.set_xlabel("frequency (MHz)")
+        axis.set_title(title, fontsize=9)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("power (dBFS)")
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    pyplot.close(figure)
+
+
+def plot_curve(x, y, x_label, y_label, png):
+    figure, axis = pyplot.subplots(figsize=(5, 3.4))
+    axis.plot(x, y, marker="o", markersize=3)
+    axis.set_xlabel(x_label)
+    axis.set_ylabel(y_label)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    pyplot.close(figure)
+
+
+def plot_levels(parameters, codes, png):
+    tone = model.tone_near(1e6, MODEL_SAMPLES)
+    levels = np.arange(-80, 0, 5.0)
+    sndr = []
+    for level in levels:
+        amplitude = parameters["vfs"] * 10 ** (level / 20)
+        i_bits, q_bits = model.run(parameters, amplitude, tone, MODEL_SAMPLES, codes)
+        sndr.append(model.sndr_db(i_bits + 1j * q_bits, tone))
+    plot_curve(levels, sndr, "input level (dBFS)", "SNDR, 0 to 2 MHz (dB)", png)
+    return dict(zip(levels, sndr))
+
+
+def plot_centres(parameters, built, otas, png):
+    amplitude = parameters["vfs"] * 10 ** (LEVEL_DBFS / 20)
+    centres = np.arange(0.5e6, 4.01e6, 0.5e6)
+    sndr, codes = [], []
+    for centre in centres:
+        centre_codes = modulator.codes_for(built, otas, fc=centre)
+        tone = model.tone_near(centre, MODEL_SAMPLES)
+        i_bits, q_bits = model.run(parameters, amplitude, tone, MODEL_SAMPLES, centre_codes)
+        band = (centre - modulator.BANDWIDTH_HZ / 2, centre + modulator.BANDWIDTH_HZ / 2)
+        sndr.append(model.sndr_db(i_bits + 1j * q_bits, tone, band=band))
+        codes.append(centre_codes)
+    plot_curve(centres / 1e6, sndr, "centre frequency (MHz)", "SNDR at -6 dBFS (dB)", png)
+    return list(zip(centres, codes, sndr))
+
+
+def plot_bode(gain_file, png):
+    freqs, (gain,) = measure.read_ac(gain_file, 1)
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(5, 4.2), sharex=True)
+    upper.semilogx(freqs, 20 * np.log10(np.abs(gain)))
+    upper.set_ylabel("gain (dB)")
+    lower.semilogx(freqs, np.degrees(np.unwrap(np.angle(gain))))
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    for axis in (upper, lower):
+        axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    pyplot.close(figure)
+    return measure.dc_gain_db(freqs, gain), measure.unity_crossing(freqs, gain)
+
+
+# DOCUMENT
+PINS = (
+    ("VDD, VSS", "supply", "1.2 V supply and ground"),
+    ("VREFP, VREFN", "in", "DAC references, 0.9 V and 0.3 V; their difference is the full scale of each path"),
+    ("CLK", "in", "64 MHz sampling clock, to qdsm and qdsm_cfg"),
+    ("INIP, ININ, INQP, INQN", "in", "differential I and Q inputs at 0.6 V common mode, 3.3 kOhm each"),
+    ("DOUTI, DOUTQ", "out", "comparator bitstreams, valid from half a period after each rising CLK edge"),
+    ("RST_N", "in", "qdsm_cfg reset, low active; asserted at once, released two CLK edges later"),
+    ("LOAD", "in", "qdsm_cfg load strobe, at least five CLK periods high and three low"),
+    ("CODE1, CODE2", "in", "7-bit bank codes, stable while LOAD is high; reset gives 9 and 33"),
+)
+
+CONDITIONS = (
+    ("Supply", "1.08", "1.2", "1.32", "V"),
+    ("Temperature", "-40", "27", "85", "C"),
+    ("Sampling clock", "", "64", "", "MHz"),
+    ("Reference VREFP - VREFN", "", "0.6", "", "V"),
+    ("Input common mode", "", "0.6", "", "V"),
+    ("Signal band (FC = 1 MHz)", "0", "", "2", "MHz"),
+)
+
+
+DOCUMENT = """farsight-quad datasheet
+=======================
+
+.. This file is generated by ``make datasheet`` (farsight/datasheet.py) at commit {commit}. Edit
+   the generator, not this file.
+
+farsight-quad is a continuous-time, second-order quadrature bandpass delta-sigma modulator in
+IHP SG13G2 at 1.2 V, for the low-IF receiver of a multi-standard radio. It samples at 64 MHz and
+shapes its quantisation noise away from a 2 MHz complex band around a 1 MHz IF. Two complex
+RC integrators on two-stage Miller OTAs form the loop filter, and each takes its pole from a
+switched rppd cross-coupling bank whose 7-bit code comes from pins through the configuration
+logic qdsm_cfg. Each path has a StrongARM comparator with an SR latch and an NRZ resistor DAC
+fed from VREFP and VREFN, and a self-biased reference with start-up feeds both integrators.
+
+Pins
+----
+
+{pins}
+
+The banks take C1 and C2 from qdsm_cfg, which registers CODE1 and CODE2 in the same CLK cycle,
+two to three cycles after LOAD rises.
+
+Operating conditions
+--------------------
+
+{conditions}
+
+Performance
+-----------
+
+Each row is held at the typical, slow and fast corners (tt at 1.2 V and 27 C, ss with wcs
+passives at 1.08 V and -40 C, ff with bcs passives at 1.32 V and 85 C), at both temperature ends
+where the row says so, and over ten fixed mismatch seeds where matching sets it. The worst figure
+is listed with the place it was found and its source: the real-number model, the schematic, or
+the extracted layout of the first integrator (with every other block on its schematic). Rows
+held as mean plus and minus three sigma list their worst sample here.
+
+{performance}
+
+The figures come from ``signoff run signoff/qdsm.toml`` ({qdsm_run}) and ``signoff run
+signoff/cint1.toml`` ({cint1_run}).
+
+* The input noise is an estimate from ngspice's .noise with the clock held, because ngspice has
+  no periodic noise analysis and its devices are silent in a transient.
+* Power at tt is {power:.2f} mW from the supply and both references, over the modulator
+  transient.
+* The first integrator, drawn, takes {area:.3f} mm².
+* The model's SNDR is measured on 2^17 samples after settling with a Blackman-Harris window,
+  noise and distortion from 0 to 2 MHz, with the tone on the prime bin nearest 1 MHz.
+
+Codes at each corner
+--------------------
+
+The codes follow RC at each corner. The coefficient tool chooses them from that corner's bank LSB
+(against C1), clock-to-DAC delay, OTA gain and unity-gain frequency at the codes in use, and the
+second integrator's resistors as built, each measured by the model bench (``make model``,
+{model_run}) at FC = 1 MHz:
+
+{codes}
+
+Curves
+------
+
+.. figure:: datasheet_spectrum.png
+
+   Spectrum at -6 dBFS and about 1 MHz, tt: the model over 2^17 samples, and the transistors
+   over the 16 us record of ``make long`` ({long}). The grey band is the signal band.
+
+.. figure:: datasheet_sndr_level.png
+
+   Model SNDR against input level at tt, FC = 1 MHz.
+
+.. figure:: datasheet_sndr_centre.png
+
+   Model SNDR at -6 dBFS over centre frequencies, tt, each with the coefficient tool's codes
+   and a 2 MHz band about its centre. The OTA figures stay those measured at the codes for 1 MHz.
+
+{centres}
+
+.. figure:: datasheet_ota_bode.png
+
+   OTA1 open-loop gain with its real virtual-ground load at tt, in the extracted first integrator
+   ({gain_db:.1f} dB, unity gain at {unity_mhz:.0f} MHz).
+
+.. figure:: cint1_layout.png
+
+   Layout of the first integrator: both OTAs and their common-mode feedback, the bank, and the
+   four integrating capacitors in a common-centroid array with a dummy ring.
+"""
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else "unknown"
+
+
+def codes_table(model_folder):
+    records = []
+    for corner in ("tt", "slow", "fast"):
+        codes, built, otas, _ = model_run(model_folder, corner)
+        records.append((corner, f"{built['lsb_hz'] / 1e3:.1f}", f"{built['delay_ns']:.2f}",
+                        f"{built['a0_1_db']:.1f} / {built['gbw_1_mhz']:.0f}",
+                        f"{built['a0_2_db']:.1f} / {built['gbw_2_mhz']:.0f}", codes[0], codes[1]))
+    return rst_table(("Corner", "Bank LSB (kHz)", "Loop delay (ns)", "OTA1 dB / MHz", "OTA2 dB / MHz",
+                      "CODE1", "CODE2"), records)
+
+
+def area_um2(run):
+    try:
+        report = json.loads((Path(run) / "report.json").read_text())
+        return float(report["figures"]["cint1.area_um2"])
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise DatasheetError(f"no cint1 area in {run}/report.json: {error}") from error
+
+
+def build(args):
+    out = Path(args.out)
+    table = performance([(ROOT / "signoff" / "qdsm.toml", args.qdsm_run), (ROOT / "signoff" / "cint1.toml", args.cint1_run)])
+    codes, built, otas, parameters = model_run(args.model_run)
+    plot_spectra(parameters, codes, args.long, out / "datasheet_spectrum.png")
+    plot_levels(parameters, codes, out / "datasheet_sndr_level.png")
+    centres = plot_centres(parameters, built, otas, out / "datasheet_sndr_centre.png")
+    gain_db, unity_hz = plot_bode(Path(args.model_run) / "spec" / "model" / "tt" / "model_ota1" / "gain.txt",
+                                  out / "datasheet_ota_bode.png")
+    power = next((figure for row, figure, _ in table if row.name == "power_typ"), None)
+    if power is None:
+        raise DatasheetError("the power row has no figure")
+
+    text = DOCUMENT.format(
+        commit=commit(), qdsm_run=args.qdsm_run, cint1_run=args.cint1_run, model_run=args.model_run,
+        long=args.long,
+        pins=rst_table(("Pin", "Direction", "Function"), PINS),
+        conditions=rst_table(("Condition", "Min", "Typ", "Max", "Unit"), CONDITIONS),
+        performance=performance_table(table),
+        codes=codes_table(args.model_run),
+        centres=rst_table(("Centre (MHz)", "CODE1", "CODE2", "SNDR (dB)"),
+                          [(f"{centre / 1e6:g}", c[0], c[1], f"{sndr:.1f}") for centre, c, sndr in centres]),
+        power=power.worst, area=area_um2(args.cint1_run) / 1e6, gain_db=gain_db, unity_mhz=unity_hz / 1e6)
+    (out / "datasheet.rst").write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="datasheet", description=__doc__)
+    parser.add_argument("--qdsm-run", default="build/signoff/qdsm", help="signoff run of signoff/qdsm.toml")
+    parser.add_argument("--cint1-run", default="build/signoff/cint1", help="signoff run of signoff/cint1.toml")
+    parser.add_argument("--model-run", default="build/signoff/model", help="make model's run")
+    parser.add_argument("--long", default="build/long", help="make long's record")
+    parser.add_argument("--out", default="doc")
+    try:
+        build(parser.parse_args(argv))
+    except (DatasheetError, model.ModelError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -103,7 +103,8 @@ prints.
 
 ## Use
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, KLayout, Python 3 with numpy, scipy and pytest,
+The project needs these tools on PATH: ngspice 45, xschem, Magic, KLayout, Verilator 5, Icarus
+Verilog, Python 3 with numpy, scipy, matplotlib and pytest, OpenROAD-flow-scripts in `$FLOW_HOME`,
 the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges
 the benches against the specification's limits. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off.
@@ -128,7 +129,10 @@ Other targets:
 | `make layout` | draws the first integrator (`build/layout/cint1.gds`), its LVS schematic and `doc/cint1_layout.png` |
 | `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml`, outside CI, into `corners/crossed.log` |
 | `make long` | the whole modulator at tt over a 16 us record, outside CI, into `build/long` |
-| `make model`, `make datasheet` | not built yet; they stop with a message |
+| `make model` | the model bench at tt, slow and fast and over ten mismatch seeds at tt: SNDR, image rejection, the sweep of centre-frequency codes and the model's CPU time |
+| `make logic` | builds the logic bench (Verilator) and the reset test (Icarus) into `build/logic` |
+| `make flow` | the configuration logic through the kit's stock OpenROAD flow, with its slacks |
+| `make datasheet` | `doc/datasheet.rst` and its plots, from the last sign-off, model and long runs (each made first if missing) |
 
 ## Design
 
@@ -175,6 +179,27 @@ since the finger-by-finger netlist did not finish the transient at slow in 30 mi
 
 ![cint1 layout](doc/cint1_layout.png)
 
+The real-number model (`model/qdsm_model.sv`, run in Verilator) steps the virtual ground and
+output of each of the four integrators 64 times a clock period with the exact solution of each
+step, with a one-pole OTA (A0, GBW) in each integrator, the per-path Rin, Rdac1, Rdac2, Rc, C1 and
+C2, the bank conductance of each direction and bit, and each path's comparator offset and
+clock-to-DAC delay. The model bench takes every one of these from its own block simulations at
+its corner and mismatch sample, and the modulator bench runs the model under its own stimulus and
+record and prints the difference in demodulated amplitude (`model_delta_db`).
+
+The configuration logic `qdsm_cfg` sits between the pins and the banks:
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CLK | in | 1 | 64 MHz modulator clock |
+| RST_N | in | 1 | reset, low active, asserted at once and released through two flops |
+| LOAD | in | 1 | load strobe, at least five CLK periods high and three low |
+| CODE1, CODE2 | in | 7 | new codes, stable while LOAD is high |
+| C1, C2 | out | 7 | bank codes; 9 and 33 after reset |
+
+LOAD passes a two-flop synchroniser, and on its rising edge both codes are registered in the same
+CLK cycle, so the two zeros never move apart.
+
 ## Files
 
 | Folder | Contents |
@@ -182,9 +207,12 @@ since the finger-by-finger netlist did not finish the transient at slow in 30 mi
 | `xschem/` | leaf cells: ota, cmfb, xbank, comparator, dac, bias, clkbuf |
 | `spice/` | cint1, cint2 and the top, qdsm (with qdsm_core, which brings out the loop breaks) |
 | `layout/` | the Magic script that draws cint1, the GDS fix-up for rppd and the plot of the layout |
+| `model/` | the real-number model `qdsm_model.sv` and its plain testbench, run in Verilator |
+| `rtl/` | the configuration logic `qdsm_cfg.sv`, its bench around the model and its reset test |
+| `flow/` | the OpenROAD flow settings and SDC of `qdsm_cfg` |
 | `corners/` | the crossed-corner configuration and its last log |
 | `farsight/` | coefficient tool, demodulator, measurements and the command benches |
 | `benches/` | block benches (plain ngspice decks) |
 | `signoff/` | the sign-off configurations (qdsm, and cint1 of kind analog), the locked limits, the own rows in `signoff/rows/` and the pending list |
 | `tests/` | pytest of the coefficient tool, the demodulator and every measurement; the planted faults in `tests/faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet, design review table and design notes |
