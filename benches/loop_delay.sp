@@ -8,10 +8,8 @@ vrefp refp 0 {vrefp}
 vrefn refn 0 {vrefn}
 rrefp refp vrefp 1
 rrefn refn vrefn 1
-rwrefp vrefp crefp 1
-rwrefn vrefn crefn 1
-xcrefp crefp 0 cap_cmim w=81.6u l=81.6u
-xcrefn crefn 0 cap_cmim w=81.6u l=81.6u
+xcrefp vrefp 0 cap_cmim w=81.6u l=81.6u
+xcrefn vrefn 0 cap_cmim w=81.6u l=81.6u
 vcm vcm 0 {vcm}
 
 * CLOCK FROM 50 OHM WITH 100 PS EDGES

@@ -203,11 +203,16 @@ Mismatch
     at slow then stopped at 4.03 of 4.52 us on a timestep too small at VREFP.
 
   The third set is the design now. Its stop at slow came back in ``signoff sim signoff/qdsm.toml
-  modulator --corner slow`` at 4.026 us, with the timestep down to 6e-22 s and VREFP named. Each
-  10 pF decoupling array sat straight on VREFP, so the DAC's switching currents met only the
-  kit's 55 mOhm plate resistance behind 1 Ohm of bench source. The arrays now hang on 1 Ohm of
-  route each, about what the wire from the DAC's reference pins to an 82 um array is, and the
-  same run went through in 889 s of CPU. The comparator offset reads -11.7 / +13.8 mV
+  modulator --corner slow`` at 4.026 us, with the timestep down to 6e-22 s and VREFP named. We
+  first hung each 10 pF decoupling array on 1 Ohm of route, and that run went through, but the
+  next full run at slow, with code 2 at 40 in place of 41, stopped at 1.010 us the same way. The
+  stops come at a different time for each pair of codes, so one run that goes through shows
+  little. Replayed by ngspice alone from the failing decks, the stops at 1.010 us and 878 ns (the
+  model bench's comparator deck at slow) came back at exactly the same time with gmin at 1e-11,
+  and went through with rshunt=1e12, a 1 TOhm shunt on every node, which the modulator transient
+  and the comparator deck now take. The route resistors were taken out again. Our best guess at
+  the cause is the comparators' tail and integration nodes, which float in reset with leakage far
+  below a picoampere at -40 C, but it is not shown. The comparator offset reads -11.7 / +13.8 mV
   (``comparator_offset``, tt, ten samples).
 
 * The OTA's input offset (``ota_match``, tt, ten samples) rose from 3 sigma 1.95 mV to 2.15 mV
@@ -330,10 +335,17 @@ Model
   both paths from ramps, and the loop-delay bench. The first comparator deck ramped both paths in
   step. Both comparators met their thresholds at the same edge of the fine pass, and the deck
   stopped on a timestep too small at the reference. With the Q ramp two periods later the deck ran
-  at tt, and at slow it stopped the same way at 878 ns until it took the modulator transient's
-  vntol and abstol (1e-5 and 1e-10). A run with reltol at 1e-4 instead also went through. We have
-  not found which device drives the reference node's solution astray. The 1 Ohm route on the
-  top's decoupling is therefore a plausible fix for the modulator's stop at slow, not a shown one.
+  at tt, and at slow it stopped the same way at 878 ns. It now takes the modulator transient's
+  options (see the comparator offset above), and one pass of 1 mV a period, since half a millivolt
+  of offset moves no figure of the model.
+* The model's SNDR over the ten mismatch seeds at tt ranges from 53.8 to 57.7 dB (``make model``).
+  It follows the comparator offset: the seed with 6 and 4 mV of offset gives 53.8 dB, because the
+  offset lands at DC, which lies in the 0 to 2 MHz band. The ``model_sndr`` row is judged at the
+  corners only, and the spread is recorded here.
+* The model's record of 2^17 samples after 4,096 of settling, 2.11 ms of simulated time, takes
+  1.5 to 1.9 s of CPU (``model_cpu_s``, ``make model``), about 0.8 ms a simulated microsecond.
+  The transistor transient takes 157 s a microsecond at tt (``make long``), so the model runs
+  about 200,000 times faster.
 * The loop-delay bench took 87 s at tt with 5 ps steps. With a 20 ps maximum step it reads 0.9 ps
   from a 10 ps run in 18 s.
 

@@ -230,11 +230,10 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        period has been closed.
      - ``logic_bench``.
    * - N2
-     - With the larger comparator the modulator transient at slow stopped at 4.03 us on a timestep
-       too small at VREFP, and the model bench's comparator deck did the same at slow with
-       ngspice's default tolerances.
+     - With the larger comparator the modulator transient at slow stopped on a timestep too small at
+       VREFP, at a different time for each pair of codes (4.03 us, then 1.01 us), and the model
+       bench's comparator deck did the same at slow.
      - serious
-     - The decoupling arrays hang on 1 Ohm of route from VREFP and VREFN, and the comparator deck
-       runs with the modulator transient's vntol and abstol.
-     - The modulator and model benches at slow; the design notes record what was and was not
-       shown.
+     - Both take rshunt=1e12, a 1 TOhm shunt on every node, which carried the replayed stops
+       through where a larger gmin did not. The cause is not shown.
+     - ``tone_amplitude`` and ``model_sndr`` at slow; the design notes record the replays.

@@ -4,7 +4,6 @@ import argparse
 import csv
 import json
 import math
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -24,6 +23,8 @@ LEVEL_DBFS = -6.0
 
 ROOT = spice.ROOT
 SOURCES = {"layout": "extracted layout", "schematic": "schematic"}
+LOGIC_SOURCES = {"logic": ("RTL around the model", "no corner"), "reset": ("RTL", "no corner"),
+                 "flow": ("routed logic", "slow and fast Liberty")}
 
 
 class DatasheetError(RuntimeError):
@@ -38,6 +39,7 @@ class Row:
     low: float | None
     high: float | None
     stretch: bool
+    bench: str = ""
 
 
 @dataclass
@@ -58,7 +60,23 @@ def rows(config):
         found += rows(ROOT / include)
     for spec in text.get("spec", []):
         found.append(Row(spec["name"], spec.get("about", spec["name"]), spec.get("unit", ""),
-                         spec.get("min"), spec.get("max"), spec.get("stretch", False)))
+                         spec.get("min"), spec.get("max"), spec.get("stretch", False),
+                         spec["figure"].split(".")[0]))
+    return found
+
+
+def extracted_benches(config):
+    """Benches of a configuration and its includes that simulate a cell with a layout."""
+    text = tomllib.loads(Path(config).read_text())
+    includes = text.get("include", [])
+    drawn = {cell["name"] for cell in text.get("cell", []) if "layout" in cell}
+    found = set()
+    for include in [includes] if isinstance(includes, str) else includes:
+        found |= extracted_benches(ROOT / include)
+    for bench in text.get("bench", []):
+        cells = bench.get("cell", [])
+        if drawn & set([cells] if isinstance(cells, str) else cells):
+            found.add(bench["name"])
     return found
 
 
@@ -84,8 +102,11 @@ def read_values(path):
     return values
 
 
-def worst(row, values, model_rows):
-    """The figure with the least margin against the row's limits."""
+def worst(row, values, model_rows, mixed=()):
+    """The figure with the least margin against the row's limits.
+
+    MIXED names the benches that simulate a drawn cell's extraction beside schematics.
+    """
     def margin(value):
         margins = []
         if row.low is not None:
@@ -94,7 +115,16 @@ def worst(row, values, model_rows):
             margins.append(row.high - value)
         return min(margins) if margins else value
     value, where, netlist = min(values, key=lambda record: margin(record[0]))
-    source = "model" if row.name in model_rows else SOURCES.get(netlist, netlist)
+    if row.name in model_rows:
+        source = "model"
+    elif row.bench in LOGIC_SOURCES:
+        source, where = LOGIC_SOURCES[row.bench]
+    elif row.name == "model_agreement":
+        source = "model against extracted cint1"
+    elif netlist == "schematic" and row.bench in mixed:
+        source = "extracted cint1, other blocks schematic"
+    else:
+        source = SOURCES.get(netlist, netlist)
     return Figure(value, where, source, len(values))
 
 
@@ -113,9 +143,11 @@ def performance(configs, model_rows=("model_sndr", "image_rejection", "model_snd
     table = []
     for config, run in configs:
         values = read_values(Path(run) / "spec" / "values.csv")
+        mixed = extracted_benches(config)
+        label = f"signoff run {Path(config).relative_to(ROOT)}"
         for row in rows(config):
             found = values.get(row.name)
-            table.append((row, worst(row, found, model_rows) if found else None, run))
+            table.append((row, worst(row, found, model_rows, mixed) if found else None, label))
     return table
 
 
@@ -130,7 +162,7 @@ def performance_table(table):
     records = []
     for row, figure, run in table:
         name = row.about[0].upper() + row.about[1:]
-        if row.stretch:
+        if row.stretch and "stretch" not in name:
             name += " (stretch)"
         if figure is None:
             records.append((name, limit_text(row), "not measured", row.unit, "", "", run))
@@ -150,12 +182,20 @@ def model_run(folder, corner="tt"):
         raise DatasheetError(f"can't read the model bench's record {path}: {error}") from error
 
 
-def spectrum_dbfs(stream):
-    """Blackman-Harris spectrum of a complex record, a full-scale tone at 0 dB, with its frequencies."""
+def spectrum_dbfs(stream, segment=None):
+    """Blackman-Harris spectrum of a complex record, a full-scale tone at 0 dB, with its frequencies.
+
+    With SEGMENT, the spectra of that many samples are averaged over the record (Welch, no overlap).
+    """
     stream = np.asarray(stream, complex)
-    window = scipy.signal.windows.blackmanharris(len(stream), sym=False)
-    power = np.abs(np.fft.fft(stream * window)) ** 2 / window.sum() ** 2
-    freqs = np.fft.fftfreq(len(stream), 1 / coeffs.FS)
+    segment = segment or len(stream)
+    count = len(stream) // segment
+    if count < 1:
+        raise DatasheetError(f"a record of {len(stream)} samples is shorter than one segment of {segment}")
+    window = scipy.signal.windows.blackmanharris(segment, sym=False)
+    blocks = stream[:count * segment].reshape(count, segment)
+    power = np.mean(np.abs(np.fft.fft(blocks * window, axis=1)) ** 2, axis=0) / window.sum() ** 2
+    freqs = np.fft.fftfreq(segment, 1 / coeffs.FS)
     order = np.argsort(freqs)
     return freqs[order], 10 * np.log10(np.maximum(power[order], 1e-30))
 
@@ -169,25 +209,28 @@ def read_bits(path):
 
 
 def plot_spectra(parameters, codes, long_folder, png):
+    long_i, long_q = read_bits(Path(long_folder) / "bits_i.txt"), read_bits(Path(long_folder) / "bits_q.txt")
+    settle = int(round(modulator.SETTLE / modulator.PERIOD))
+    transistors = (long_i + 1j * long_q)[settle:]
+    segment = 2 ** int(math.log2(len(transistors)))
+    tran_freqs, tran_db = spectrum_dbfs(transistors[:segment])
+
     amplitude = parameters["vfs"] * 10 ** (LEVEL_DBFS / 20)
     tone = model.tone_near(1e6, MODEL_SAMPLES)
     i_bits, q_bits = model.run(parameters, amplitude, tone, MODEL_SAMPLES, codes)
-    model_freqs, model_db = spectrum_dbfs(i_bits + 1j * q_bits)
-    long_i, long_q = read_bits(Path(long_folder) / "bits_i.txt"), read_bits(Path(long_folder) / "bits_q.txt")
-    settle = int(round(modulator.SETTLE / modulator.PERIOD))
-    tran_freqs, tran_db = spectrum_dbfs((long_i + 1j * long_q)[settle:])
+    model_freqs, model_db = spectrum_dbfs(i_bits + 1j * q_bits, segment)
 
-    figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.4), sharey=True)
-    for axis, freqs, power, title in ((axes[0], model_freqs, model_db, f"model, {MODEL_SAMPLES} samples"),
-                                      (axes[1], tran_freqs, tran_db, f"transistors, {len(tran_freqs)} samples")):
-        axis.plot(freqs / 1e6, power, linewidth=0.6)
-        axis.axvspan(0, 2, color="0.9")
-        axis.set_xlim(-8, 8)
-        axis.set_ylim(-140, 5)
-        axis.set_xlabel("frequency (MHz)")
-        axis.set_title(title, fontsize=9)
-        axis.grid(True, linewidth=0.3)
-    axes[0].set_ylabel("power (dBFS)")
+    figure, axis = pyplot.subplots(figsize=(8, 3.6))
+    axis.plot(model_freqs / 1e6, model_db, linewidth=0.8,
+              label=f"model, {MODEL_SAMPLES // segment} records of {segment} averaged")
+    axis.plot(tran_freqs / 1e6, tran_db, linewidth=0.8, label=f"transistors, one record of {segment}")
+    axis.axvspan(0, 2, color="0.9")
+    axis.set_xlim(-8, 8)
+    axis.set_ylim(-110, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel(f"power in a {coeffs.FS / segment / 1e3:.1f} kHz bin (dBFS)")
+    axis.legend(fontsize=8, loc="lower right")
+    axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(png, dpi=90)
     pyplot.close(figure)
@@ -272,8 +315,8 @@ CONDITIONS = (
 DOCUMENT = """farsight-quad datasheet
 =======================
 
-.. This file is generated by ``make datasheet`` (farsight/datasheet.py) at commit {commit}. Edit
-   the generator, not this file.
+.. This file is generated by ``make datasheet`` (farsight/datasheet.py) from the runs named in
+   it. Edit the generator, not this file.
 
 farsight-quad is a continuous-time, second-order quadrature bandpass delta-sigma modulator in
 IHP SG13G2 at 1.2 V, for the low-IF receiver of a multi-standard radio. It samples at 64 MHz and
@@ -304,7 +347,7 @@ passives at 1.08 V and -40 C, ff with bcs passives at 1.32 V and 85 C), at both 
 where the row says so, and over ten fixed mismatch seeds where matching sets it. The worst figure
 is listed with the place it was found and its source: the real-number model, the schematic, or
 the extracted layout of the first integrator (with every other block on its schematic). Rows
-held as mean plus and minus three sigma list their worst sample here.
+held as mean plus and minus three sigma give that figure.
 
 {performance}
 
@@ -334,8 +377,10 @@ Curves
 
 .. figure:: datasheet_spectrum.png
 
-   Spectrum at -6 dBFS and about 1 MHz, tt: the model over 2^17 samples, and the transistors
-   over the 16 us record of ``make long`` ({long}). The grey band is the signal band.
+   Spectrum at -6 dBFS and about 1 MHz, tt: the model over 2^17 samples as averaged records of
+   1024, and the transistors over one record of 1024 from the 16 us record of ``make long``
+   ({long}), which simulates the first integrator on its schematic. The grey band is the signal
+   band.
 
 .. figure:: datasheet_sndr_level.png
 
@@ -358,11 +403,6 @@ Curves
    Layout of the first integrator: both OTAs and their common-mode feedback, the bank, and the
    four integrating capacitors in a common-centroid array with a dummy ring.
 """
-
-
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return result.stdout.strip() if result.returncode == 0 else "unknown"
 
 
 def codes_table(model_folder):
@@ -398,7 +438,7 @@ def build(args):
         raise DatasheetError("the power row has no figure")
 
     text = DOCUMENT.format(
-        commit=commit(), qdsm_run=args.qdsm_run, cint1_run=args.cint1_run, model_run=args.model_run,
+        qdsm_run=args.qdsm_run, cint1_run=args.cint1_run, model_run=args.model_run,
         long=args.long,
         pins=rst_table(("Pin", "Direction", "Function"), PINS),
         conditions=rst_table(("Condition", "Min", "Typ", "Max", "Unit"), CONDITIONS),

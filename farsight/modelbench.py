@@ -1,5 +1,6 @@
 """Model bench: the real-number model with parameters from block simulations of its own corner and sample."""
 
+import concurrent.futures
 import json
 import os
 import sys
@@ -26,8 +27,10 @@ def cpu_seconds(before, after):
 
 def main():
     corner = spice.Corner.from_environment()
-    codes, built, otas = modulator.choose_codes(corner)
-    values = modelparams.parameters(corner, otas, built["delays"])
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        started = modelparams.start_blocks(corner, pool)
+        codes, built, otas = modulator.choose_codes(corner)
+        values = modelparams.parameters(corner, otas, built["delays"], modelparams.blocks(started))
     model.write_parameters(values, corner.folder / "model_parameters.txt")
     record_file = corner.folder / "built.json"
     record_file.write_text(json.dumps({"codes": codes, "built": built, "otas": otas, "parameters": values}, indent=1))
@@ -42,14 +45,16 @@ def main():
     # CENTRE-FREQUENCY CODES
     # Each centre takes the codes that the coefficient tool gives with this corner's values. The OTAs
     # keep the figures measured at the codes in use, although the bank loads them more at the top codes.
-    sweep = {}
-    for centre in SWEEP_HZ:
-        centre_codes = modulator.codes_for(built, otas, fc=centre)
-        centre_stream, centre_tone = record(values, centre_codes, centre, amplitude)
-        band = (centre - BANDWIDTH_HZ / 2, centre + BANDWIDTH_HZ / 2)
-        sweep[centre] = model.sndr_db(centre_stream, centre_tone, band=band)
-        figures[f"sndr_fc{centre / 1e6:g}mhz_db".replace(".", "p")] = sweep[centre]
-    figures["sndr_spread_db"] = max(sweep.values()) - min(sweep.values())
+    # Only the corners run the sweep, because its row has no mismatch samples.
+    if not os.environ.get("SIGNOFF_SEED"):
+        sweep = {}
+        for centre in SWEEP_HZ:
+            centre_codes = modulator.codes_for(built, otas, fc=centre)
+            centre_stream, centre_tone = record(values, centre_codes, centre, amplitude)
+            band = (centre - BANDWIDTH_HZ / 2, centre + BANDWIDTH_HZ / 2)
+            sweep[centre] = model.sndr_db(centre_stream, centre_tone, band=band)
+            figures[f"sndr_fc{centre / 1e6:g}mhz_db".replace(".", "p")] = sweep[centre]
+        figures["sndr_spread_db"] = max(sweep.values()) - min(sweep.values())
 
     figures.update({
         "code1": codes[0],

@@ -194,24 +194,21 @@ def otas(corner, codes):
 # by its DAC, in one pass of 1 mV a period, since half a millivolt of offset moves no figure of
 # the model. The threshold is the differential input at the last clock edge before each flip,
 # averaged over the up and the down ramp. The Q ramp starts two periods later, so that the two
-# comparators never meet their thresholds at the same edge. At slow the deck stopped on a timestep
-# too small at VREFP with ngspice's default vntol and abstol, and runs with the modulator
-# transient's.
+# comparators never meet their thresholds at the same edge. The deck takes the modulator
+# transient's options, without which it stopped at slow on a timestep too small.
 RAMP_HOLD = {"i": 4, "q": 6}
 
 COMPARATORS = """* model parameters: comparator thresholds at {corner}
 .param tclk=15.625n periods=24 span=24m
 {preamble}
-.options vntol=1e-5 abstol=1e-10
+.options vntol=1e-5 abstol=1e-10 rshunt=1e12
 vvdd VDD 0 {vdd}
 vvrefp refp 0 {vrefp}
 rrefp refp VREFP 1
 vvrefn refn 0 {vrefn}
 rrefn refn VREFN 1
-rwrefp VREFP crefp 1
-rwrefn VREFN crefn 1
-xcrefp crefp 0 cap_cmim w=81.6u l=81.6u
-xcrefn crefn 0 cap_cmim w=81.6u l=81.6u
+xcrefp VREFP 0 cap_cmim w=81.6u l=81.6u
+xcrefn VREFN 0 cap_cmim w=81.6u l=81.6u
 vvcm vcmref 0 {vcm}
 vclk clks 0 pulse(0 {vdd} 2n 100p 100p {{tclk/2-100p}} {{tclk}})
 rclk clks clk 50
@@ -309,14 +306,26 @@ def comparators(corner):
 
 
 # WHOLE SET
-def parameters(corner, otas_measured, delays):
+def start_blocks(corner, pool):
+    """Components and comparator decks started in a thread pool; blocks() collects them."""
+    return [pool.submit(components, corner), pool.submit(comparators, corner)]
+
+
+def blocks(started):
+    values = {}
+    for future in started:
+        values.update(future.result())
+    return values
+
+
+def parameters(corner, otas_measured, delays, measured):
     """The model's parameter set at this corner and sample, in its own names and SI units.
 
-    OTA1 and OTA2 are measured on the I path, and the Q path takes the same figures.
+    MEASURED holds the components and comparator offsets. OTA1 and OTA2 are measured on the I path,
+    and the Q path takes the same figures.
     """
     values = {"fs_hz": coeffs.FS, "vfs": corner.vrefp - corner.vrefn}
-    values.update(components(corner))
-    values.update(comparators(corner))
+    values.update(measured)
     for path, delay in zip(PATHS, delays):
         values[f"delay_{path}"] = delay
         for stage in (1, 2):

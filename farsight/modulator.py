@@ -29,8 +29,11 @@ TOP_NETLIST = spice.ROOT / "spice" / "qdsm.spice"
 
 # The 32 us record stopped at 8.5 us on a timestep too small at VREFP with ten Newton iterations a
 # time point. With a hundred the 16 us record runs through at tt (161 s of CPU a simulated us), and
-# the bench's own record takes the same option.
-TRAN_OPTIONS = "itl4=100"
+# the bench's own record takes the same option. At slow the record still stopped the same way, at a
+# different time for each pair of codes. A 1 TOhm shunt on every node (rshunt) carries those runs
+# through, where a larger gmin did not. The likely cause is the comparators' tail and integration
+# nodes, which float in reset with leakage far below a picoampere at -40 C.
+TRAN_OPTIONS = "itl4=100 rshunt=1e12"
 
 # OTA figures of the first code choice, before the OTAs are measured at those codes
 DEFAULT_OTAS = {"a0_1": 10 ** (50 / 20), "gbw_1": 250e6, "a0_2": 10 ** (50 / 20), "gbw_2": 250e6}
@@ -287,13 +290,13 @@ def model_amplitude(values, corner, codes, record=RECORD):
 
 def main():
     corner = spice.Corner.from_environment()
-    codes, built, otas = choose_codes(corner)
 
-    # the model's block simulations run beside the transient
-    with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        parameters = pool.submit(modelparams.parameters, corner, otas, built["delays"])
+    # the model's block simulations run beside the code choice and the transient
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        started = modelparams.start_blocks(corner, pool)
+        codes, built, otas = choose_codes(corner)
         data, cpu_s = transient(corner, codes, options=TRAN_OPTIONS)
-        values = parameters.result()
+        values = modelparams.parameters(corner, otas, built["delays"], modelparams.blocks(started))
 
     result = figures(data, corner, codes, built["lsb_hz"])
     result.update({name: built[name] for name in ("c1_pf", "delay_ns", "rc_ohm", "r_dac2_ohm",

@@ -43,13 +43,8 @@ xrvcmb vcm VSS VSS rppd w=0.5u l=77.6u b=0 m=1
 xcvcm vcm VSS cap_cmim w=36.5u l=36.5u
 
 * REFERENCE DECOUPLING
-* Each array hangs on about 1 Ohm of route from the DAC's reference pins. Without it the node
-* between the kit's 55 mOhm plate resistance and 10 pF stopped the slow transient on a timestep
-* too small at VREFP.
-rwrefp VREFP crefp 1
-rwrefn VREFN crefn 1
-xcrefp crefp VSS cap_cmim w=81.6u l=81.6u
-xcrefn crefn VSS cap_cmim w=81.6u l=81.6u
+xcrefp VREFP VSS cap_cmim w=81.6u l=81.6u
+xcrefn VREFN VSS cap_cmim w=81.6u l=81.6u
 
 * WIRE LOADS
 * estimates, schematic only

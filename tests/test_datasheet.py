@@ -63,3 +63,30 @@ def test_rows_follow_includes():
     names = [spec.name for spec in datasheet.rows(datasheet.ROOT / "signoff" / "qdsm.toml")]
     assert "tone_amplitude" in names and "ota_gain_top" in names and "comparator_offset_mismatch" in names
     assert len(names) == len(set(names))
+
+
+def test_benches_on_the_extracted_block_are_named():
+    mixed = datasheet.extracted_benches(datasheet.ROOT / "signoff" / "qdsm.toml")
+    assert {"modulator", "ota", "ota_top", "noise", "model"} <= mixed
+    assert "startup" not in mixed and "xbank_block" not in mixed
+    values = datasheet.read_values(CASES + "datasheet_values.csv")
+    tone = datasheet.Row("tone_amplitude", "tone", "dB", -1.5, 1.5, False, "modulator")
+    assert datasheet.worst(tone, [(1.1, "slow", "schematic")], (), mixed).source.startswith("extracted cint1")
+    gain = datasheet.Row("ota_gain", "gain", "dB", 45, None, False, "ota_block")
+    assert datasheet.worst(gain, values["ota_gain"], (), mixed).source == "extracted layout"
+
+
+def test_averaged_spectrum_keeps_the_tone_level():
+    count, segment = 8192, 1024
+    n = np.arange(count)
+    freqs, power = datasheet.spectrum_dbfs(0.5 * np.exp(2j * np.pi * 32 * n / segment), segment)
+    assert len(freqs) == segment and power.max() == pytest.approx(-6.02, abs=0.01)
+    assert freqs[np.argmax(power)] == pytest.approx(32 * datasheet.coeffs.FS / segment)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.spectrum_dbfs(np.ones(100), segment)
+
+
+def test_logic_rows_name_their_source():
+    row = datasheet.Row("flow_setup_slack", "setup", "ns", 0, None, False, "flow")
+    figure = datasheet.worst(row, [(1.6, "tt", "configured")], ())
+    assert (figure.source, figure.where) == ("routed logic", "slow and fast Liberty")

@@ -24,40 +24,51 @@ self-biased reference with start-up feeds every OTA. Capacitors are cap_cmim and
 
 ## Results
 
-The figures below were printed by `signoff run signoff/qdsm.toml` in `make check` on a fresh clone
-(tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives).
-The first integrator, cint1, is simulated from its extracted layout. The other blocks are
-schematics with estimated wire loads, which is why signoff reports every row as met on the
-schematic. Worst is over every corner and, for the block rows, over -40 and 85 C at each corner.
+The figures below were printed by `signoff run` on both configurations (`make signoff`), which
+ended in SIGNOFF PASS for each (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff,
+1.32 V, 85 C, bcs passives). The first integrator, cint1, is simulated from its extracted layout
+and the other blocks are schematics with estimated wire loads, which is why signoff reports every
+transistor row as met on the schematic. Worst is over every corner and, for the block rows, over
+-40 and 85 C at each corner. `doc/datasheet.rst` (`make datasheet`) lists every row with its
+source.
 
 | Row | Worst | Where | Limit | Bench |
 |---|---|---|---|---|
-| Tone amplitude error, -6 dBFS at +1 MHz | -0.210 dB | slow | ±1.5 dB | modulator |
-| Tone amplitude error, typical | -0.208 dB | tt | ±0.75 dB | modulator |
-| Q lag behind I | 89.20 deg | fast | 84 to 96 deg | modulator |
-| Q lag behind I, typical | 89.73 deg | tt | 87 to 93 deg | modulator |
-| Integrator headroom, typical | 373 mV | tt | at least 100 mV | modulator |
-| Integrator headroom, every corner (own row) | 341 mV | slow | at least 100 mV | modulator |
-| Power, typical (supply and reference) | 10.53 mW | tt | at most 11 mW | modulator |
+| Tone amplitude error, -6 dBFS at +1 MHz | -0.219 dB | slow | ±1.5 dB | modulator |
+| Tone amplitude error, typical | -0.215 dB | tt | ±0.75 dB | modulator |
+| Q lag behind I | 89.99 deg | slow | 84 to 96 deg | modulator |
+| Q lag behind I, typical | 90.17 deg | tt | 87 to 93 deg | modulator |
+| Integrator headroom, typical | 374 mV | tt | at least 100 mV | modulator |
+| Integrator headroom, every corner (own row) | 325 mV | slow | at least 100 mV | modulator |
+| Power, typical (supply and reference) | 10.55 mW | tt | at most 11 mW | modulator |
 | OTA1 DC gain | 50.8 dB | slow, 85 C | at least 45 dB | ota |
 | OTA1 unity-gain frequency | 275 MHz | slow, -40 C | at least 200 MHz | ota |
 | OTA1 differential phase margin | 57.3 deg | fast, -40 C | at least 55 deg | ota |
 | OTA1 common-mode phase margin | 68.1 deg | fast, -40 C | at least 45 deg | ota |
 | Reference current after a 1 ms ramp, full load | 12.0 uA | slow, -40 C | at least 5 uA | startup |
 | First-integrator input noise at 85 C (estimate from .noise, clock held) | 24.41 nV/rtHz | slow | at most 25 nV/rtHz | noise |
+| Model SNDR at -6 dBFS | 57.05 dB | slow | at least 54 dB | model |
+| Model image rejection, ten seeds (every sample) | 50.7 dB | tt, seed 6 | at least 40 dB | model |
+| Model against transistors, demodulated amplitude | 0.033 dB | slow | at most 0.5 dB | modulator |
+| Model SNDR, stretch | 57.05 dB, missed | slow | at least 60 dB | model |
+| Model SNDR spread over FC = 0.5 to 4 MHz, stretch | 4.74 dB | fast | at most 6 dB | model |
+| Logic bench failures | 0 | | 0 | logic |
+| Unknown outputs after reset | 0 | | 0 | reset |
+| Flow setup and hold slack, 5 % derate | 1.645 ns, 0.150 ns | slow, fast Liberty | at least 0 | flow |
+| Routing violations | 0 | | 0 | flow |
 
 The project's own rows, from the same run:
 
 | Row | Worst | Where | Limit | Bench |
 |---|---|---|---|---|
 | OTA1 at code 89: gain, unity gain | 49.2 dB, 231 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
-| OTA1 at code 89: margins | 61.6 deg, 72.9 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
-| OTA2 at code 33: gain, unity gain | 54.0 dB, 303 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota |
+| OTA1 at code 89: margins | 61.6 deg, 73.0 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
+| OTA2 at code 33: gain, unity gain | 54.0 dB, 301 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota |
 | OTA2 at code 33: margins | 58.3 deg, 74.4 deg | fast, -40 C | 55 deg, 45 deg | ota |
-| OTA2 at code 119: gain, unity gain | 50.2 dB, 250 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
-| OTA2 at code 119: margins | 64.2 deg, 77.3 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
+| OTA2 at code 119: gain, unity gain | 50.2 dB, 248 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
+| OTA2 at code 119: margins | 64.1 deg, 77.3 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
 | Bank switch Ron/R | 4.57 % | slow, -40 C | at most 5 % | xbank_block |
-| OTA tail drain-source voltage, real reference | 253 mV | slow, -40 C | at least 100 mV | ota_block |
+| OTA tail drain-source voltage, real reference | 254 mV | slow, -40 C | at least 100 mV | ota_block |
 
 Mismatch rows run ten fixed-seed samples at tt:
 
@@ -65,41 +76,38 @@ Mismatch rows run ten fixed-seed samples at tt:
 |---|---|---|---|
 | OTA1 and OTA2 gain, unity gain, margins (every sample) | 56.2 dB, 365 MHz, 63.1 deg, 74.2 deg | specification's | ota |
 | OTA1 input offset at the pins (mean ± 3 sigma) | 1.95 mV | ±2.7 mV | ota_match |
-| OTA1 first-stage gain, cross-coupled load holding (every sample) | 64.8 to 73.8 V/V | 0 to 1000 | ota_match |
+| OTA1 first-stage gain, cross-coupled load holding (every sample) | 64.8 V/V at least | 0 to 1000 | ota_match |
 | I/Q gain of Rin against DAC1 (mean ± 3 sigma) | -0.81 % | ±1 % | iq_match |
 | C1 of I against Q (mean ± 3 sigma) | -0.027 % | ±1 % | iq_match |
 | Bank I→Q against Q→I at code 9 (mean ± 3 sigma) | -1.37 % | ±2 % | iq_match |
 | Image rejection implied by those and the skew limit (every sample) | 52.4 dB | at least 46 dB | iq_match |
-| Clock-to-DAC skew between I and Q (every sample) | 16.9 ps | at most 60 ps | loop_delay |
-| Comparator offset (mean ± 3 sigma), missed and pending | -19.4 mV | ±15 mV | comparator_offset |
+| Clock-to-DAC skew between I and Q (every sample) | 12.8 ps | at most 60 ps | loop_delay |
+| Comparator offset (mean ± 3 sigma) | 13.8 mV | ±15 mV | comparator_offset |
 
 At each corner the modulator bench also printed:
 
-| Corner | Codes | Bank LSB | Loop delay | Amplitude I, Q | Image | Power | Transient CPU |
+| Corner | Codes | Bank LSB | Loop delay | OTA1 gain, unity gain | Amplitude I, Q | Power | Transient CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 9, 33 | 49.4 kHz | 0.61 ns | -6.18, -6.23 dBFS | -48.7 dBc | 10.53 mW | 661 s |
-| slow | 11, 41 | 40.0 kHz | 0.98 ns | -6.21, -6.21 dBFS | -56.7 dBc | 5.81 mW | 831 s |
-| fast | 7, 27 | 60.6 kHz | 0.45 ns | -6.17, -6.23 dBFS | -42.1 dBc | 17.2 mW | 603 s |
+| tt | 9, 33 | 49.4 kHz | 0.62 ns | 56.7 dB, 381 MHz | -6.24, -6.19 dBFS | 10.55 mW | 654 s |
+| slow | 11, 40 | 40.0 kHz | 0.96 ns | 61.3 dB, 273 MHz | -6.32, -6.12 dBFS | 5.82 mW | 869 s |
+| fast | 7, 26 | 60.6 kHz | 0.46 ns | 56.4 dB, 475 MHz | -6.22, -6.18 dBFS | 17.2 mW | 641 s |
 
-The image here is that of the transistors without mismatch over four tone periods, not the image
-rejection row, which is judged on the model with mismatch. The transient covers 0.5 us of
-settling and four tone periods (4 us) at 64 MHz. At slow it took 505 s of CPU with the schematic
-of cint1 (112 s a simulated microsecond, run alone) and 831 s with its extraction (185 s a
-microsecond, inside the whole run). The whole `make check` took 19 minutes on eight cores. The 16 us
-record of `make long` (schematic of cint1, tt) took 161 s a microsecond and gave -0.205 dB and
-89.83 degrees.
+The transient covers 0.5 us of settling and four tone periods (4 us) at 64 MHz. The model runs
+the same corner's parameters through 2^17 samples in 1.5 to 1.9 s of CPU, about 0.8 ms a
+simulated microsecond, against 157 s a microsecond for the transistors (`make long`, tt, 16 us,
+-0.197 dB and 90.35 degrees). `make model` gives 57.82, 57.05 and 58.15 dB of SNDR at tt, slow
+and fast, and 50.7 to 60.7 dB of image rejection over the ten seeds.
 
 `signoff run signoff/cint1.toml` draws, checks and extracts the first integrator: zero DRC errors,
 an LVS match, and its complex pole at the code that follows RC within 2.9 % of the coefficient
-tool's target at every corner (`cint1_pole`: +1.98 % at tt, +1.43 % at slow, -2.85 % at fast,
-limit ±8 %). cint1 is 0.293 mm², with 7.9 pF of extracted wiring capacitance.
+tool's target at every corner (`cint1_pole`, limit ±8 %). cint1 is 0.293 mm², with 7.9 pF of
+extracted wiring capacitance. The four planted faults are caught: the bias resistor's length
+(start-up), a bank bit entered at the wrong length on one direction (the model's image rejection,
+34 dB), the LOAD edge detector on the wrong stage (the logic bench) and a gap in the layout (DRC).
 
-Not built yet, and listed in `signoff/pending`: the real-number SystemVerilog model (and so model
-SNDR, image rejection and the model's agreement with the transistors), the configuration logic
-`qdsm_cfg` with its bench, reset test and flow, their planted faults, and the datasheet. The
-comparator's offset row is missed and listed with its cause. The bank's Ron/R misses its 5 % at
-one crossed corner (ss transistors with bcs passives, 1.08 V, -40 C: 5.57 %), which `make crossed`
-prints.
+Still listed in `signoff/pending`: the bank's Ron/R misses its 5 % at one crossed corner (ss
+transistors with bcs passives, 1.08 V, -40 C: 5.57 %), which `make crossed` prints. The stretch
+row for 60 dB of model SNDR is printed as missed and gates nothing.
 
 ## Use
 
@@ -155,8 +163,9 @@ a zero below 0 Hz to code 0 and says so, and refuses a code above 127.
 The codes follow RC, as a receiver's RC tuning would: at each corner the modulator bench measures
 the bank's conductance, switches included, against C1 in a block simulation and takes the codes
 from the coefficient tool for that measured LSB, its own corner's loop delay (clock to DAC1
-current through the clock buffer, comparator and DAC) and the netlist's Rc and Rdac2. Image
-rejection is to be measured without trim.
+current through the clock buffer, comparator and DAC), the netlist's Rc and Rdac2, and each OTA's
+gain and unity-gain frequency, measured at the codes that a first choice gives. Image rejection
+is measured on the model with mismatch, without trim.
 
 The benches hold the clock for the small-signal figures, with both latches at one. The OTA figures
 are taken on OTA1 and OTA2 of the I path inside the whole held modulator, at the typical codes
