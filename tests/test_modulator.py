@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -149,3 +150,20 @@ def test_loop_delay_missing_or_absurd_fails(monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run("delay_i_ns = 0.7\ndelay_q_ns = -0.1\n"))
     with pytest.raises(spice.SimulationError, match="outside"):
         modulator.loop_delay(typical)
+
+
+def test_model_amplitude_follows_the_input_resistors():
+    # the deck's 50 Ohm sources add to Rin, so a -6 dBFS tone reads 20 log(3300 / 3350) below
+    # -6 dBFS in the ideal loop, and a Rin 10 % higher reads 0.9 dB lower again
+    from farsight import coeffs, model
+    built = subprocess.run(model.BUILD_COMMAND.split(), cwd=model.ROOT, capture_output=True, text=True)
+    assert built.returncode == 0
+    design = coeffs.design(1e6, 2e6, count=2048)
+    parameters = model.nominal_parameters(design)
+    corner = Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "", "", None)
+    level = 20 * math.log10(modulator.model_amplitude(parameters, corner, design.codes) / 10 ** (-6 / 20))
+    assert level == pytest.approx(20 * math.log10(3300 / 3350), abs=0.15)
+    for path in ("i", "q"):
+        parameters[f"r_in_{path}"] *= 1.1
+    lower = 20 * math.log10(modulator.model_amplitude(parameters, corner, design.codes) / 10 ** (-6 / 20))
+    assert lower - level == pytest.approx(20 * math.log10(3350 / (1.1 * 3300 + 50)), abs=0.15)

@@ -92,7 +92,10 @@ At each corner the modulator bench also printed:
 | slow | 11, 40 | 40.0 kHz | 0.96 ns | 61.3 dB, 273 MHz | -6.32, -6.12 dBFS | 5.82 mW | 869 s |
 | fast | 7, 26 | 60.6 kHz | 0.46 ns | 56.4 dB, 475 MHz | -6.22, -6.18 dBFS | 17.2 mW | 641 s |
 
-The transient covers 0.5 us of settling and four tone periods (4 us) at 64 MHz. The model runs
+The transient covers 0.5 us of settling and four tone periods (4 us) at 64 MHz, and its CPU
+above is from `make signoff`. `.ci/run` on a fresh clone with an empty HOME printed the same
+figures and took 27 minutes on eight cores, with the transient at 742, 895 and 729 s of CPU at
+tt, slow and fast beside the other benches. The model runs
 the same corner's parameters through 2^17 samples in 1.5 to 1.9 s of CPU, about 0.8 ms a
 simulated microsecond, against 157 s a microsecond for the transistors (`make long`, tt, 16 us,
 -0.197 dB and 90.35 degrees). `make model` gives 57.82, 57.05 and 58.15 dB of SNDR at tt, slow
