@@ -154,8 +154,9 @@ Loop delay
   tt, since the comparator offset reaches 12.6 mV there. The input is now 50 mV.
 * Trapezoidal integration stopped the loop-delay deck on a timestep too small at 25 ns at tt.
   It runs with gear, as every signoff deck does.
-* Clock to DAC1 current is 0.61 ns at tt, 0.98 ns at slow and 0.45 ns at fast (``loop_delay``),
-  and the modulator bench hands its own corner's figure to the coefficient tool.
+* Clock to DAC1 current is 0.62 ns at tt, 0.96 ns at slow and 0.46 ns at fast with the present
+  comparator (``loop_delay``, 0.61, 0.98 and 0.45 ns with the first), and the modulator bench
+  hands its own corner's figure to the coefficient tool.
 * Scaling k2 and k3 with k1 in the tool's robustness search changes no figure, because with a
   1-bit quantiser a common scale on the second integrator only scales the quantiser input.
 
@@ -320,7 +321,7 @@ Model
   -6 dBFS the model read 57.8 dB at one tone phase and 67.2 dB at two others, and the coefficient
   tool's own loop read 59.3 to 59.6 dB, against 57.3 to 57.9 dB on prime bins. The model bench
   puts its tone on the prime bin nearest the centre (1.00244 MHz for 2^17 samples), which gives
-  57.7 dB at tt with the measured parameters (``model``, tt). The tool's robustness search still
+  57.8 dB at tt with the measured parameters (``make model``, tt). The tool's robustness search still
   evaluates its candidates at a tone of exactly fc.
 * The signal transfer of the ideal model is 0.5 dB higher at -f than at +f (0.02 V tones at
   ±1.0024 MHz, 2^16 samples), so an I/Q gain error gives an image about 0.5 dB above the
