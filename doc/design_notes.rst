@@ -168,6 +168,9 @@ Long record
   integrator). No run of the same netlist without that option was made, so the cause of the
   earlier stop is likely but not shown. The bench's own 4.5 us record takes the same option,
   after the record at slow stopped at 0.66 us on a timestep too small at VREFP without it.
+* With the present comparator and rshunt the 16 us record took 143 s of CPU a simulated
+  microsecond and read -0.199 dB and 90.50 degrees (``make long`` within ``make datasheet``, run
+  on a fresh clone after ``.ci/run``).
 
 First integrator layout
 -----------------------
@@ -345,8 +348,8 @@ Model
   corners only, and the spread is recorded here.
 * The model's record of 2^17 samples after 4,096 of settling, 2.11 ms of simulated time, takes
   1.5 to 1.9 s of CPU (``model_cpu_s``, ``make model``), about 0.8 ms a simulated microsecond.
-  The transistor transient takes 157 s a microsecond at tt (``make long``), so the model runs
-  about 200,000 times faster.
+  The transistor transient takes 143 s a microsecond at tt (``make long``), so the model runs
+  about 180,000 times faster.
 * The loop-delay bench took 87 s at tt with 5 ps steps. With a 20 ps maximum step it reads 0.9 ps
   from a 10 ps run in 18 s.
 

@@ -97,8 +97,8 @@ above is from `make signoff`. `.ci/run` on a fresh clone with an empty HOME prin
 figures and took 27 minutes on eight cores, with the transient at 742, 895 and 729 s of CPU at
 tt, slow and fast beside the other benches. The model runs
 the same corner's parameters through 2^17 samples in 1.5 to 1.9 s of CPU, about 0.8 ms a
-simulated microsecond, against 157 s a microsecond for the transistors (`make long`, tt, 16 us,
--0.197 dB and 90.35 degrees). `make model` gives 57.82, 57.05 and 58.15 dB of SNDR at tt, slow
+simulated microsecond, against 143 s a microsecond for the transistors (`make long`, tt, 16 us,
+-0.199 dB and 90.50 degrees). `make model` gives 57.82, 57.05 and 58.15 dB of SNDR at tt, slow
 and fast, and 50.7 to 60.7 dB of image rejection over the ten seeds.
 
 `signoff run signoff/cint1.toml` draws, checks and extracts the first integrator: zero DRC errors,
