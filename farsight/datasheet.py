@@ -47,37 +47,36 @@ class Figure:
     worst: float
     where: str
     source: str
-    count: int
 
 
 # ROWS AND FIGURES
-def rows(config):
-    """Every [[spec]] row of a configuration and the files it includes, in their order."""
+def config_tables(config):
+    """A configuration and the files it includes, parsed, the included ones first."""
     text = tomllib.loads(Path(config).read_text())
     includes = text.get("include", [])
-    found = []
+    tables = []
     for include in [includes] if isinstance(includes, str) else includes:
-        found += rows(ROOT / include)
-    for spec in text.get("spec", []):
-        found.append(Row(spec["name"], spec.get("about", spec["name"]), spec.get("unit", ""),
-                         spec.get("min"), spec.get("max"), spec.get("stretch", False),
-                         spec["figure"].split(".")[0]))
-    return found
+        tables += config_tables(ROOT / include)
+    return tables + [text]
+
+
+def as_list(value):
+    return [value] if isinstance(value, str) else value
+
+
+def rows(config):
+    """Every [[spec]] row of a configuration and the files it includes, in their order."""
+    return [Row(spec["name"], spec.get("about", spec["name"]), spec.get("unit", ""), spec.get("min"),
+                spec.get("max"), spec.get("stretch", False), spec["figure"].split(".")[0])
+            for text in config_tables(config) for spec in text.get("spec", [])]
 
 
 def extracted_benches(config):
     """Benches of a configuration and its includes that simulate a cell with a layout."""
-    text = tomllib.loads(Path(config).read_text())
-    includes = text.get("include", [])
-    drawn = {cell["name"] for cell in text.get("cell", []) if "layout" in cell}
-    found = set()
-    for include in [includes] if isinstance(includes, str) else includes:
-        found |= extracted_benches(ROOT / include)
-    for bench in text.get("bench", []):
-        cells = bench.get("cell", [])
-        if drawn & set([cells] if isinstance(cells, str) else cells):
-            found.add(bench["name"])
-    return found
+    tables = config_tables(config)
+    drawn = {cell["name"] for text in tables for cell in text.get("cell", []) if "layout" in cell}
+    return {bench["name"] for text in tables for bench in text.get("bench", [])
+            if drawn & set(as_list(bench.get("cell", [])))}
 
 
 def read_values(path):
@@ -125,7 +124,7 @@ def worst(row, values, model_rows, mixed=()):
         source = "extracted cint1, other blocks schematic"
     else:
         source = SOURCES.get(netlist, netlist)
-    return Figure(value, where, source, len(values))
+    return Figure(value, where, source)
 
 
 def limit_text(row):

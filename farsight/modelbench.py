@@ -3,7 +3,6 @@
 import concurrent.futures
 import json
 import os
-import sys
 
 from farsight import model, modelparams, modulator, spice
 

@@ -83,7 +83,7 @@ def components_deck(corner):
     bit_sources = "\n".join(f"vb{bit} b{bit} 0 0" for bit in range(BITS))
 
     # resistors: positive legs from sp, negative from sn, each into a held virtual ground
-    resistors, grounds, static = [], [], []
+    resistors, static = [], []
     for kind, prefix in (("r_in", "xrin"), ("r_c", "xrc")):
         for path in PATHS:
             for side, source in (("p", "sp"), ("n", "sn")):

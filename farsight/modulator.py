@@ -4,7 +4,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import re
 import sys
 import tomllib
 from pathlib import Path
