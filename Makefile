@@ -35,17 +35,21 @@ build/xschem/%.spice: xschem/%.sch
 coeffs: setup
 	$(PYTHON) -m farsight.coeffs --fc $(FC) --bw $(BW)
 
-typ: setup netlists
+# What the transistor benches read: the leaf netlists, the extracted first integrator and the model
+# that the modulator bench runs beside the transistors
+BENCH_INPUTS := netlists $(MODEL_BINARY) build/layout/cint1_reduced.spice
+
+typ: setup $(BENCH_INPUTS)
 	signoff sim signoff/qdsm.toml modulator --corner tt
 
-corners: setup netlists
+corners: setup $(BENCH_INPUTS)
 	for corner in tt slow fast; do \
 	  signoff sim signoff/qdsm.toml modulator --corner $$corner || exit 1; \
 	  signoff sim signoff/qdsm.toml ota --corner $$corner --at temp=-40,85 || exit 1; \
 	  signoff sim signoff/qdsm.toml startup --corner $$corner --at temp=-40,85 || exit 1; \
 	done
 
-noise: setup netlists
+noise: setup $(BENCH_INPUTS)
 	signoff sim signoff/qdsm.toml noise --corner tt --at temp=85
 
 # CROSSED CORNERS
@@ -54,7 +58,7 @@ noise: setup netlists
 CROSSED := ss_hot:85 ff_cold:-40 ff_low_hot:85 ss_bcs_cold:-40 ss_bcs_hot:85 ff_wcs_cold:-40 ff_wcs_hot:85
 CROSSED_BENCHES := ota_block comparator_block dac_block clkbuf_block xbank_block startup ota
 
-crossed: setup netlists
+crossed: setup $(BENCH_INPUTS)
 	@echo "# written by make crossed from corners/crossed.toml" > corners/crossed.log
 	@for pair in $(CROSSED); do \
 	  corner=$${pair%:*}; temp=$${pair#*:}; \
@@ -72,7 +76,7 @@ long: setup netlists
 # MODEL
 # The model bench at every corner and mismatch sample: SNDR, image rejection and the sweep of
 # centre-frequency codes, each from block simulations of its own corner
-model: setup netlists $(MODEL_BINARY) build/layout/cint1_reduced.spice
+model: setup $(BENCH_INPUTS)
 	signoff sim signoff/qdsm.toml model --out build/signoff/model
 
 # LOGIC FLOW
@@ -130,11 +134,17 @@ build/layout/cint1_reduced.spice: build/layout/cint1.gds build/layout/cint1.spic
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists $(MODEL_BINARY) logic build/layout/cint1.gds build/layout/cint1.spice build/layout/cint1_reduced.spice
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+# The configurations run side by side, each into its own log, which is printed when all are done
+signoff: setup $(BENCH_INPUTS) logic build/layout/cint1.gds build/layout/cint1.spice
+	@mkdir -p build/signoff
+	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 check: all test signoff
 	@echo "== signoff/pending"; cat signoff/pending

@@ -147,19 +147,21 @@ def headroom_mv(waves, vdd):
     return 1000 * worst
 
 
-def average_power(time, supplies, start=None):
-    """Mean power delivered by supplies, each (volts, current out of the source), over [start, end]."""
+def drawn_power(time, vdd, supply_current, reference_currents=(), start=None):
+    """Mean power drawn from VDD over [start, end], each current flowing out of its source.
+
+    A reference pin is fed by a buffer on VDD: what it sources comes from VDD, and what it sinks
+    goes to ground and gives nothing back, so each reference current counts only while positive.
+    """
     time = np.asarray(time, dtype=float)
     if time.size < 2 or np.any(np.diff(time) < 0):
         raise MeasureError("time must rise and hold two points")
     keep = time >= (time[0] if start is None else start)
     if keep.sum() < 2:
         raise MeasureError("no samples after the start time")
+    currents = [np.asarray(supply_current, dtype=float)]
+    currents += [np.clip(np.asarray(current, dtype=float), 0, None) for current in reference_currents]
+    if any(current.shape != time.shape for current in currents):
+        raise MeasureError("current and time differ in length")
     span = time[keep][-1] - time[keep][0]
-    total = 0.0
-    for volts, current in supplies:
-        current = np.asarray(current, dtype=float)
-        if current.shape != time.shape:
-            raise MeasureError("current and time differ in length")
-        total += volts * np.trapezoid(current[keep], time[keep]) / span
-    return total
+    return vdd * sum(np.trapezoid(current[keep], time[keep]) for current in currents) / span

@@ -2,6 +2,7 @@
 
 import argparse
 import concurrent.futures
+import dataclasses
 import math
 import os
 import sys
@@ -33,6 +34,11 @@ TOP_NETLIST = spice.ROOT / "spice" / "qdsm.spice"
 # through, where a larger gmin did not. The likely cause is the comparators' tail and integration
 # nodes, which float in reset with leakage far below a picoampere at -40 C.
 TRAN_OPTIONS = "itl4=100 rshunt=1e12"
+
+# The power row holds at the typical supply; the typical corner also prints the power at the top of
+# the supply range from a short record of its own
+HIGH_VDD = 1.32
+HIGH_RECORD = 1e-6
 
 # OTA figures of the first code choice, before the OTAs are measured at those codes
 DEFAULT_OTAS = {"a0_1": 10 ** (50 / 20), "gbw_1": 250e6, "a0_2": 10 ** (50 / 20), "gbw_2": 250e6}
@@ -220,14 +226,11 @@ def figures(data, corner, codes, lsb_hz, record=RECORD):
     expected_amplitude = 10 ** (AMPLITUDE_DBFS / 20)
     after = t >= SETTLE
     outputs = [data[after, 3 + n] for n in range(len(OUTPUTS))]
-    currents = data[:, 3 + len(OUTPUTS):]
-    power = measure.average_power(t, [(corner.vdd, -currents[:, 0]), (corner.vrefp, -currents[:, 1]),
-                                      (corner.vrefn, -currents[:, 2])], start=SETTLE)
     return {
         "amp_err_db": 20 * math.log10(tone.amplitude / expected_amplitude),
         "q_lag_deg": tone.q_lag_deg,
         "headroom_mv": measure.headroom_mv(outputs, corner.vdd),
-        "power_mw": 1e3 * power,
+        "power_mw": 1e3 * drawn_power(data, corner),
         "amp_i_dbfs": 20 * math.log10(tone.amplitude_i),
         "amp_q_dbfs": 20 * math.log10(tone.amplitude_q),
         "image_dbc": -tone.image_rejection_db,
@@ -236,6 +239,20 @@ def figures(data, corner, codes, lsb_hz, record=RECORD):
         "code2": codes[1],
         "lsb_khz": lsb_hz / 1e3,
     }
+
+
+def drawn_power(data, corner):
+    """Power drawn from VDD after settling, the references counted as buffers on VDD."""
+    currents = -data[:, 3 + len(OUTPUTS):]
+    return measure.drawn_power(data[:, 0], corner.vdd, currents[:, 0], [currents[:, 1], currents[:, 2]],
+                               start=SETTLE)
+
+
+def high_supply_power(corner, codes):
+    """Power at the top of the supply range, over one tone period after settling, in W."""
+    high = dataclasses.replace(corner, vdd=HIGH_VDD, folder=corner.folder / "supply_high")
+    data, _ = transient(high, codes, record=HIGH_RECORD, options=TRAN_OPTIONS)
+    return drawn_power(data, high)
 
 
 def built_values(corner):
@@ -291,11 +308,13 @@ def main():
     corner = spice.Corner.from_environment()
 
     # the model's block simulations run beside the code choice and the transient
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         started = modelparams.start_blocks(corner, pool)
         codes, built, otas = choose_codes(corner)
+        high = pool.submit(high_supply_power, corner, codes) if corner.name == "tt" else None
         data, cpu_s = transient(corner, codes, options=TRAN_OPTIONS)
         values = modelparams.parameters(corner, otas, built["delays"], modelparams.blocks(started))
+        high_power = high.result() if high else None
 
     result = figures(data, corner, codes, built["lsb_hz"])
     result.update({name: built[name] for name in ("c1_pf", "delay_ns", "rc_ohm", "r_dac2_ohm",
@@ -304,6 +323,8 @@ def main():
     result["model_amp_err_db"] = model_db
     result["model_delta_db"] = abs(model_db - result["amp_err_db"])
     result["tran_cpu_s"] = cpu_s
+    if high_power is not None:
+        result["power_high_mw"] = 1e3 * high_power
     spice.print_figures(result)
     return 0
 

@@ -147,13 +147,29 @@ def test_headroom_takes_the_worst_in_either_order():
         measure.headroom_mv([np.array([0.5, np.nan])], 1.2)
 
 
-def test_average_power():
+def test_drawn_power_counts_references_from_vdd():
     time = np.linspace(0, 1e-6, 101)
-    power = measure.average_power(time, [(1.2, np.full(101, 5e-3)), (0.9, np.full(101, 1e-3)),
-                                        (0.3, np.full(101, -1e-3))])
-    assert power == pytest.approx(6.6e-3)
+    source = np.full(101, 1e-3)
+    sink = np.full(101, -1e-3)
+    assert measure.drawn_power(time, 1.2, np.full(101, 5e-3), [source, sink]) == pytest.approx(7.2e-3)
+    assert measure.drawn_power(time, 1.2, np.full(101, 5e-3), [sink, source]) == pytest.approx(7.2e-3)
+    assert measure.drawn_power(time, 1.32, np.full(101, 5e-3)) == pytest.approx(6.6e-3)
+
+    # a reference that sources half the time and sinks the other half counts half its peak
+    swing = np.where(time < 0.5e-6, 2e-3, -2e-3)
+    assert measure.drawn_power(time, 1.0, np.zeros(101), [swing]) == pytest.approx(1e-3, rel=0.02)
     ramp = np.where(time < 0.5e-6, 0.0, 2e-3)
-    assert measure.average_power(time, [(1.0, ramp)], start=0.5e-6) == pytest.approx(2e-3)
+    assert measure.drawn_power(time, 1.0, ramp, start=0.5e-6) == pytest.approx(2e-3)
+
+
+def test_drawn_power_bad_input():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError, match="differ"):
+        measure.drawn_power(time, 1.2, np.zeros(11), [np.zeros(10)])
+    with pytest.raises(measure.MeasureError, match="no samples"):
+        measure.drawn_power(time, 1.2, np.zeros(11), start=2e-6)
+    with pytest.raises(measure.MeasureError, match="rise"):
+        measure.drawn_power(time[::-1], 1.2, np.zeros(11))
 
 
 def test_wrdata_garbled_and_missing(tmp_path):

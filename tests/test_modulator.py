@@ -43,7 +43,8 @@ def test_figures_of_a_known_record():
     assert figures["amp_err_db"] == pytest.approx(0, abs=0.15)
     assert figures["q_lag_deg"] == pytest.approx(90, abs=2)
     assert figures["headroom_mv"] == pytest.approx(350, abs=2)
-    assert figures["power_mw"] == pytest.approx(1.2 * 5 + 0.9 * 0.1 - 0.3 * 0.1, rel=1e-3)
+    # VREFP sources 0.1 mA from a buffer on VDD, and the 0.1 mA that VREFN sinks gives nothing back
+    assert figures["power_mw"] == pytest.approx(1.2 * (5 + 0.1), rel=1e-3)
 
 
 def test_half_amplitude_reads_six_db_low():
