@@ -7,8 +7,10 @@ E {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=clk}
 C {opin.sym} -400 -160 0 0 {name=p2 lab=clki}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=clkq}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=VSS}
+C {opin.sym} -400 0 0 0 {name=p4 lab=clkdi}
+C {opin.sym} -400 40 0 0 {name=p5 lab=clkdq}
+C {iopin.sym} -400 -80 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -400 -40 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=clkb}
@@ -58,3 +60,66 @@ C {capa.sym} 300 250 0 0 {name=Cw3 m=1 value=5f}
 C {lab_pin.sym} 300 220 0 1 {name=l34 lab=clkq}
 C {lab_pin.sym} 300 280 0 1 {name=l35 lab=VSS}
 T {Cw1: wire-load estimate. Cw2, Cw3: estimates of the matched routes to the comparators} 100 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -300 0 0 {name=l101 lab=clkb}
+C {lab_pin.sym} 620 -330 0 1 {name=l102 lab=VDD}
+C {lab_pin.sym} 620 -270 0 1 {name=l103 lab=dla}
+C {lab_pin.sym} 620 -300 0 1 {name=l104 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -300 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 830 -300 0 0 {name=l105 lab=clkb}
+C {lab_pin.sym} 870 -330 0 1 {name=l106 lab=dla}
+C {lab_pin.sym} 870 -270 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 870 -300 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=M9 l=1u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 -300 0 0 {name=l109 lab=dla}
+C {lab_pin.sym} 1120 -330 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 1120 -270 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 1120 -300 0 1 {name=l112 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -300 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1330 -300 0 0 {name=l113 lab=dla}
+C {lab_pin.sym} 1370 -330 0 1 {name=l114 lab=VDD}
+C {lab_pin.sym} 1370 -270 0 1 {name=l115 lab=dlb}
+C {lab_pin.sym} 1370 -300 0 1 {name=l116 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -130 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -130 0 0 {name=l117 lab=dla}
+C {lab_pin.sym} 620 -160 0 1 {name=l118 lab=dlb}
+C {lab_pin.sym} 620 -100 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 620 -130 0 1 {name=l120 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -130 0 0 {name=M12 l=1u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 830 -130 0 0 {name=l121 lab=dlb}
+C {lab_pin.sym} 870 -160 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 870 -100 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 870 -130 0 1 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -130 0 0 {name=M13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -130 0 0 {name=l125 lab=dlb}
+C {lab_pin.sym} 1120 -160 0 1 {name=l126 lab=VDD}
+C {lab_pin.sym} 1120 -100 0 1 {name=l127 lab=clkdi}
+C {lab_pin.sym} 1120 -130 0 1 {name=l128 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 -130 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1330 -130 0 0 {name=l129 lab=dlb}
+C {lab_pin.sym} 1370 -160 0 1 {name=l130 lab=clkdi}
+C {lab_pin.sym} 1370 -100 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 1370 -130 0 1 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 40 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 40 0 0 {name=l133 lab=dlb}
+C {lab_pin.sym} 620 10 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 620 70 0 1 {name=l135 lab=clkdq}
+C {lab_pin.sym} 620 40 0 1 {name=l136 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 40 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 830 40 0 0 {name=l137 lab=dlb}
+C {lab_pin.sym} 870 10 0 1 {name=l138 lab=clkdq}
+C {lab_pin.sym} 870 70 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 870 40 0 1 {name=l140 lab=VSS}
+C {capa.sym} 400 250 0 0 {name=Cw4 m=1 value=5f}
+C {lab_pin.sym} 400 220 0 1 {name=l141 lab=clkdi}
+C {lab_pin.sym} 400 280 0 1 {name=l142 lab=VSS}
+C {capa.sym} 500 250 0 0 {name=Cw5 m=1 value=5f}
+C {lab_pin.sym} 500 220 0 1 {name=l143 lab=clkdq}
+C {lab_pin.sym} 500 280 0 1 {name=l144 lab=VSS}
+T {M7, M8 and M10, M11 W/L 1/0.5 (pMOS/nMOS) /0.13: two slow inverters, each loaded by an nMOS gate
+M9, M12 (W/L 3.5u/1) of about 30 fF, delay the retiming clocks clkdi and clkdq by about 0.5 ns at tt
+behind clki and clkq. A gate load rather than a MIM one tracks the comparator over the corners,
+because neither moves with the capacitor corner.
+M13 to M16 W/L 4/2: each drives one retiming flip-flop's clock (about 15 fF); one chain
+feeds both, so only these two inverters differ between the paths} 600 260 0 0 0.25 0.25 {}
+T {Cw4, Cw5: estimates of the matched routes to the retiming flip-flops} 400 330 0 0 0.25 0.25 {}
