@@ -13,7 +13,7 @@ vcm vgnd 0 {vcm}
 * CLOCK THROUGH THE CLOCK BUFFER
 vclk clks 0 pulse(0 {vdd} {tclk/2-0.5n} 100p 100p {tclk/2-100p} {tclk})
 rclk clks clk 50
-xclk clk clki clkq vdd 0 clkbuf
+xclk clk clki clkq clkdi clkdq vdd 0 clkbuf
 
 * INPUTS, SIGN ALTERNATING, 1 MV DECISIONS RIGHT AFTER 100 MV ONES OF EACH SIGN
 * The first decision is large because the SR latch starts metastable at the operating point.
@@ -23,9 +23,10 @@ vinn inns 0 pwl(0n {vdd/2-50m} 19.5312n {vdd/2-50m} 19.6313n {vdd/2+0.5m} 35.156
 rinp inps inp 50
 rinn inns inn 50
 
-* DEVICE UNDER TEST, LOADED BY A DAC AND 10 FF
+* DEVICE UNDER TEST, LOADED BY ITS RETIMING FLIP-FLOP AND 10 FF
 x1 inp inn clki q qb vddc 0 comparator
-xdac q qb vgnd vgnd vgnd vgnd vrefp vrefn vdd 0 dac
+xretime q qb clkdi d db vdd 0 retime
+xdac d db vgnd vgnd vgnd vgnd vrefp vrefn vdd 0 dac
 cq q 0 10f
 cqb qb 0 10f
 
@@ -33,6 +34,7 @@ cqb qb 0 10f
 vloadp loadp 0 {vdd/2+10m}
 vloadn loadn 0 {vdd/2-10m}
 x2 loadp loadn clkq q2 qb2 vdd 0 comparator
+xretime2 q2 qb2 clkdq d2 db2 vdd 0 retime
 
 .control
 set num_threads=1

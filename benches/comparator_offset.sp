@@ -12,9 +12,11 @@ vcm vgnd 0 {vcm}
 * CLOCK FROM 50 OHM WITH 100 PS EDGES
 vclk clks 0 pulse(0 {vdd} 2n 100p 100p {tclk/2-100p} {tclk})
 rclk clks clk 50
-xclk clk clki clkq vdd 0 clkbuf
+xclk clk clki clkq clkdi clkdq vdd 0 clkbuf
 cwclki clki 0 10f
 cwclkq clkq 0 10f
+cwclkdi clkdi 0 10f
+cwclkdq clkdq 0 10f
 
 * DIFFERENTIAL RAMP
 * Held at the low end, up over the given periods, held, then down again. 1 kOhm per leg stands
@@ -26,9 +28,10 @@ xrinn inns inn 0 rppd w=2u l=7.7u b=0 m=1
 cwinp inp 0 40f
 cwinn inn 0 40f
 
-* COMPARATOR, LOADED BY ITS DAC
+* COMPARATOR, LOADED BY ITS RETIMING FLIP-FLOP AND DAC
 x1 inp inn clki q qb vdd 0 comparator
-xdac q qb vgnd vgnd vgnd vgnd vrefp vrefn vdd 0 dac
+xretime q qb clkdi d db vdd 0 retime
+xdac d db vgnd vgnd vgnd vgnd vrefp vrefn vdd 0 dac
 cwq q 0 10f
 cwqb qb 0 10f
 
@@ -36,6 +39,7 @@ cwqb qb 0 10f
 vloadp loadp 0 {vcm+10m}
 vloadn loadn 0 {vcm-10m}
 x2 loadp loadn clkq q2 qb2 vdd 0 comparator
+xretime2 q2 qb2 clkdq d2 db2 vdd 0 retime
 
 .control
 set num_threads=1

@@ -10,19 +10,21 @@ rrefn refn vrefn 1
 
 * DATA FROM THE COMPARATOR
 * Clock from 50 Ohm with 100 ps edges through the clock buffer. The comparator sees +-50 mV from
-* 1 kOhm per leg, the sign changing every period, so d is high after even edges and low after odd
-* ones. A second comparator loads clkq.
+* 1 kOhm per leg, the sign changing every period, and its retiming flip-flop sets d high after even
+* edges and low after odd ones. A second comparator and flip-flop load clkq and clkdq.
 vclk clks 0 pulse(0 {vdd} {first} 100p 100p {tclk/2-100p} {tclk})
 rclk clks clk 50
-xclk clk clki clkq vdd 0 clkbuf
+xclk clk clki clkq clkdi clkdq vdd 0 clkbuf
 vip ips 0 pulse({vcm-25m} {vcm+25m} {first-tclk/4} 100p 100p {tclk-100p} {2*tclk})
 vin ins 0 pulse({vcm+25m} {vcm-25m} {first-tclk/4} 100p 100p {tclk-100p} {2*tclk})
 rip ips inp 1k
 rin ins inn 1k
-xcmp inp inn clki d db vdd 0 comparator
+xcmp inp inn clki q qb vdd 0 comparator
+xretime q qb clkdi d db vdd 0 retime
 vloadp loadp 0 {vcm+10m}
 vloadn loadn 0 {vcm-10m}
 xload loadp loadn clkq qload qbload vdd 0 comparator
+xretimeload qload qbload clkdq dload dbload vdd 0 retime
 
 * VIRTUAL GROUNDS HELD AT COMMON MODE
 v1p vg1p 0 {vcm}

@@ -1,4 +1,4 @@
-loop delay: clock pin to DAC1 current through the clock buffer, both comparators and their DACs
+loop delay: clock pin to DAC1 current through the clock buffer, both comparators, their retiming flip-flops and DACs
 .param tclk=15.625n first=4n
 
 * SUPPLIES AND REFERENCES
@@ -15,9 +15,11 @@ vcm vcm 0 {vcm}
 * CLOCK FROM 50 OHM WITH 100 PS EDGES
 vclk clks 0 pulse(0 {vdd} {first} 100p 100p {tclk/2-100p} {tclk})
 rclk clks clk 50
-xclk clk clki clkq vdd 0 clkbuf
+xclk clk clki clkq clkdi clkdq vdd 0 clkbuf
 cwclki clki 0 10f
 cwclkq clkq 0 10f
+cwclkdi clkdi 0 10f
+cwclkdq clkdq 0 10f
 
 * COMPARATOR INPUTS
 * +-50 mV differential, the sign changing every period a quarter period before the clock edge.
@@ -34,9 +36,15 @@ cwin cin 0 40f
 cwqp cqp 0 40f
 cwqn cqn 0 40f
 
-* COMPARATORS AND DACS, ONE PER PATH
-xcmpi cip cin clki douti doutbi vdd 0 comparator
-xcmpq cqp cqn clkq doutq doutbq vdd 0 comparator
+* COMPARATORS, RETIMING FLIP-FLOPS AND DACS, ONE PER PATH
+xcmpi cip cin clki qi qbi vdd 0 comparator
+xcmpq cqp cqn clkq qq qbq vdd 0 comparator
+cwqi qi 0 5f
+cwqbi qbi 0 5f
+cwqq qq 0 5f
+cwqbq qbq 0 5f
+xrti qi qbi clkdi douti doutbi vdd 0 retime
+xrtq qq qbq clkdq doutq doutbq vdd 0 retime
 cdouti douti 0 10f
 cdoutq doutq 0 10f
 xdaci douti doutbi d1ip d1in d2ip d2in vrefp vrefn vdd 0 dac

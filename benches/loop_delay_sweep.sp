@@ -1,4 +1,4 @@
-loop delay against overdrive: clock pin to comparator output and to DAC1 current at 50, 10, 2 and 0.5 mV
+loop delay against overdrive: clock pin to comparator output, retiming clock and DAC1 current at 50, 10, 2 and 0.5 mV
 .param tclk=15.625n first=4n
 
 * SUPPLIES AND REFERENCES
@@ -15,9 +15,11 @@ vcm vcm 0 {vcm}
 * CLOCK FROM 50 OHM WITH 100 PS EDGES
 vclk clks 0 pulse(0 {vdd} {first} 100p 100p {tclk/2-100p} {tclk})
 rclk clks clk 50
-xclk clk clki clkq vdd 0 clkbuf
+xclk clk clki clkq clkdi clkdq vdd 0 clkbuf
 cwclki clki 0 10f
 cwclkq clkq 0 10f
+cwclkdi clkdi 0 10f
+cwclkdq clkdq 0 10f
 
 
 * COMPARATOR INPUTS
@@ -39,13 +41,19 @@ cwin cin 0 40f
 cwqp cqp 0 40f
 cwqn cqn 0 40f
 
-* COMPARATORS AND DACS, ONE PER PATH
+* COMPARATORS, RETIMING FLIP-FLOPS AND DACS, ONE PER PATH
 xcmpi cip cin clki qi qbi vdd 0 comparator
 xcmpq cqp cqn clkq qq qbq vdd 0 comparator
-cdouti qi 0 10f
-cdoutq qq 0 10f
-xdaci qi qbi d1ip d1in d2ip d2in vrefp vrefn vdd 0 dac
-xdacq qq qbq d1qp d1qn d2qp d2qn vrefp vrefn vdd 0 dac
+cwqi qi 0 5f
+cwqbi qbi 0 5f
+cwqq qq 0 5f
+cwqbq qbq 0 5f
+xrti qi qbi clkdi douti doutbi vdd 0 retime
+xrtq qq qbq clkdq doutq doutbq vdd 0 retime
+cdouti douti 0 10f
+cdoutq doutq 0 10f
+xdaci douti doutbi d1ip d1in d2ip d2in vrefp vrefn vdd 0 dac
+xdacq doutq doutbq d1qp d1qn d2qp d2qn vrefp vrefn vdd 0 dac
 
 * VIRTUAL-GROUND LOADS
 * Each DAC1 port meets C1 and Rin as in the first integrator. At the clock the OTA output behind C1
@@ -89,26 +97,31 @@ xrcqn d2qn vcm 0 rppd w=2u l=20.7u b=0 m=1
 
 .control
 set num_threads=1
-save v(clk) v(vdd) v(qi) v(qq) i(vs1ip) i(vs1qp)
-tran 5p 430n 0 20p
+save v(clk) v(vdd) v(qi) v(qq) v(clkdi) v(clkdq) i(vs1ip) i(vs1qp)
+tran 5p 440n 0 20p
 
 * DELAYS FOR EACH OVERDRIVE
 * Each segment's first edge follows a larger decision and is left out. For each edge the DAC1
 * current's mid level lies halfway between its value before the edge and one period later, and the
-* comparator output's last crossing of half supply within half a period counts.
+* comparator output's last crossing of half supply within half a period counts. Setup is the time
+* from that crossing to the retiming clock's rising edge. Hold is the time from the retiming edge to
+* the comparator output's first crossing after the next clock edge.
 let half = v(vdd)[0]/2
 let period = 15.625e-9
 let segment = 0
 let spread_low = 1
 let spread_high = 0
+let hold = 1
 foreach overdrive 50 10 2 0p5
   let first_edge = 3 + 6*segment
   let dac_sum = 0
   let dac_worst = 0
   let q_sum = 0
   let q_worst = 0
+  let clkd_sum = 0
+  let setup = 1
   let count = 0
-  foreach offset 1 2 3 4 5
+  foreach offset 1 2 3 4 5 6
     let nominal = 4e-9 + (first_edge + $offset)*period
     let start = nominal - 1e-9
     let before = nominal - 0.5e-9
@@ -121,46 +134,67 @@ foreach overdrive 50 10 2 0p5
     end
     let window = edge + period/2
     foreach path i q
-      let t_dac = 0
+      let t_first = 0
       let t_q = 0
-      meas tran i_before find i(vs1{$path}p) at=$&before
-      meas tran i_after find i(vs1{$path}p) at=$&after
-      if abs(i_after - i_before) < 50e-6
-        echo "no DAC1 step on path $path at $overdrive mV"
-        quit 1
-      end
-      let mid = (i_before + i_after)/2
-      meas tran t_dac when i(vs1{$path}p)=$&mid td=$&edge cross=1
-      meas tran t_q when v(q{$path})=$&half cross=last from=$&edge to=$&window
-      if t_dac < edge
-        echo "DAC1 current of path $path never crossed its mid level at $overdrive mV"
-        quit 1
-      end
-      if t_q < edge
+      meas tran t_first when v(q{$path})=$&half cross=1 from=$&edge to=$&window
+      if t_first < edge
         echo "comparator output of path $path never crossed half supply at $overdrive mV"
         quit 1
       end
-      let dac_sum = dac_sum + t_dac - edge
-      let dac_worst = max(dac_worst, t_dac - edge)
-      let q_sum = q_sum + t_q - edge
-      let q_worst = max(q_worst, t_q - edge)
-      let count = count + 1
+      if $offset > 1
+        let hold = min(hold, t_first - t_clkd_$path)
+      end
+      if $offset < 6
+        let t_dac = 0
+        let t_clkd_$path = 0
+        meas tran i_before find i(vs1{$path}p) at=$&before
+        meas tran i_after find i(vs1{$path}p) at=$&after
+        if abs(i_after - i_before) < 50e-6
+          echo "no DAC1 step on path $path at $overdrive mV"
+          quit 1
+        end
+        let mid = (i_before + i_after)/2
+        meas tran t_dac when i(vs1{$path}p)=$&mid td=$&edge cross=1
+        meas tran t_q when v(q{$path})=$&half cross=last from=$&edge to=$&window
+        meas tran t_clkd_$path when v(clkd{$path})=$&half td=$&edge rise=1
+        if t_dac < edge
+          echo "DAC1 current of path $path never crossed its mid level at $overdrive mV"
+          quit 1
+        end
+        if t_clkd_$path < edge
+          echo "retiming clock of path $path never rose at $overdrive mV"
+          quit 1
+        end
+        let dac_sum = dac_sum + t_dac - edge
+        let dac_worst = max(dac_worst, t_dac - edge)
+        let q_sum = q_sum + t_q - edge
+        let q_worst = max(q_worst, t_q - edge)
+        let clkd_sum = clkd_sum + t_clkd_$path - edge
+        let setup = min(setup, t_clkd_$path - t_q)
+        let count = count + 1
+      end
     end
   end
   let dac_ns = 1e9*dac_sum/count
   let dac_worst_ns = 1e9*dac_worst
   let q_ns = 1e9*q_sum/count
   let q_worst_ns = 1e9*q_worst
+  let clkd_ns = 1e9*clkd_sum/count
+  let setup_ps = 1e12*setup
   echo "dac_{$overdrive}mv_ns = $&dac_ns"
   echo "dac_{$overdrive}mv_worst_ns = $&dac_worst_ns"
   echo "q_{$overdrive}mv_ns = $&q_ns"
   echo "q_{$overdrive}mv_worst_ns = $&q_worst_ns"
+  echo "clkd_{$overdrive}mv_ns = $&clkd_ns"
+  echo "setup_{$overdrive}mv_ps = $&setup_ps"
   let spread_low = min(spread_low, dac_sum/count)
   let spread_high = max(spread_high, dac_sum/count)
   let segment = segment + 1
 end
 
 let dac_spread_ps = 1e12*(spread_high - spread_low)
+let hold_ns = 1e9*hold
 echo "dac_spread_ps = $&dac_spread_ps"
+echo "hold_ns = $&hold_ns"
 .endc
 .end

@@ -29,10 +29,14 @@ xrcqp oqp vg2qp VSS rppd w=2u l=20.7u b=0 m=1
 xrcqn oqn vg2qn VSS rppd w=2u l=20.7u b=0 m=1
 
 * QUANTISERS
-* The first integrator inverts, so DAC1 feeds the opposite virtual grounds to subtract.
-xclk CLK clki clkq VDD VSS clkbuf
-xcmpi o2ip o2in clki DOUTI doutbi VDD VSS comparator
-xcmpq o2qp o2qn clkq DOUTQ doutbq VDD VSS comparator
+* Each comparator's SR latch is sampled on the delayed clock edge, so that the DAC switches at a
+* fixed time however long the decision takes. DOUTI and DOUTQ are the retimed bits, which the DACs
+* feed back. The first integrator inverts, so DAC1 feeds the opposite virtual grounds to subtract.
+xclk CLK clki clkq clkdi clkdq VDD VSS clkbuf
+xcmpi o2ip o2in clki cmpi cmpbi VDD VSS comparator
+xcmpq o2qp o2qn clkq cmpq cmpbq VDD VSS comparator
+xrti cmpi cmpbi clkdi DOUTI doutbi VDD VSS retime
+xrtq cmpq cmpbq clkdq DOUTQ doutbq VDD VSS retime
 xdaci DOUTI doutbi vg1in vg1ip vg2ip vg2in VREFP VREFN VDD VSS dac
 xdacq DOUTQ doutbq vg1qn vg1qp vg2qp vg2qn VREFP VREFN VDD VSS dac
 
@@ -54,6 +58,12 @@ cwvg2qp vg2qp VSS 25f
 cwvg2qn vg2qn VSS 25f
 cwclki clki VSS 10f
 cwclkq clkq VSS 10f
+cwclkdi clkdi VSS 10f
+cwclkdq clkdq VSS 10f
+cwcmpi cmpi VSS 5f
+cwcmpbi cmpbi VSS 5f
+cwcmpq cmpq VSS 5f
+cwcmpbq cmpbq VSS 5f
 .ends qdsm_core
 
 * TOP
