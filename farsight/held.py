@@ -41,21 +41,20 @@ vj1cmq cmfbq cmcq 0
 """
 
 # LATCH STATE
-# With the clock low both StrongARM outputs sit high and each SR latch is bistable. The operating
-# point falls back on gmin stepping, which drops nodesets and lands on the metastable point, so a
-# nodeset on the latch alone does not hold. A first operating point therefore holds both latch
-# outputs at one with sources, whose currents must come out negligible, and every node voltage
-# of that solution becomes a nodeset of the bench's own deck, which has no source on any output
-# and converges on the held state directly.
-HOLD_SOURCES = """vholdi DOUTI 0 {vdd}
-vholdq DOUTQ 0 {vdd}
-"""
+# With the clock low both StrongARM outputs sit high, each SR latch is bistable, and so is each
+# retiming flip-flop's slave, while its master follows the SR latch. The operating point falls
+# back on gmin stepping, which drops nodesets and lands on the metastable point, so a nodeset on
+# the latches alone does not hold. A first operating point therefore holds the SR latch outputs
+# and the retimed bits at one with sources, whose currents must come out negligible, and every
+# node voltage of that solution becomes a nodeset of the bench's own deck, which has no source on
+# any output and converges on the held state directly.
+HOLDS = {"hold_i": "DOUTI", "hold_q": "DOUTQ", "hold_cmp_i": "xcore.cmpi", "hold_cmp_q": "xcore.cmpq"}
 
-HOLD_PRINT = """let hold_i = i(vholdi)
-let hold_q = i(vholdq)
-echo "hold_i = $&hold_i"
-echo "hold_q = $&hold_q"
-"""
+HOLD_SOURCES = "".join(f"v{name} {node} 0 {{vdd}}\n" for name, node in HOLDS.items())
+
+HOLD_PRINT = "".join(f"""let {name} = i(v{name})
+echo "{name} = $&{name}"
+""" for name in HOLDS)
 
 LATCH = """* held latch state at {corner}
 {held}
@@ -158,7 +157,7 @@ def latch_nodesets(corner, codes, extra=""):
 
 def check_hold(log):
     """Fails a deck whose latch-hold sources carry current, that is, hold a state against the latch."""
-    for name in ("hold_i", "hold_q"):
+    for name in HOLDS:
         current = parse_value(log, name)
         if not abs(current) <= HOLD_CURRENT_LIMIT:
             raise spice.SimulationError(f"{name} = {current:g} A: the held latch state is not its own")

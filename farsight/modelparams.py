@@ -191,7 +191,7 @@ def otas(corner, codes):
 
 # COMPARATORS
 # The comparator-offset bench's ramps, one comparator a path on its own clock phase, each loaded
-# by its DAC, in one pass of 1 mV a period, since half a millivolt of offset moves no figure of
+# by its retiming flip-flop and DAC, in one pass of 1 mV a period, since half a millivolt of offset moves no figure of
 # the model. The threshold is the differential input at the last clock edge before each flip,
 # averaged over the up and the down ramp. The Q ramp starts two periods later, so that the two
 # comparators never meet their thresholds at the same edge. The deck takes the modulator
@@ -212,9 +212,11 @@ xcrefn VREFN 0 cap_cmim w=81.6u l=81.6u
 vvcm vcmref 0 {vcm}
 vclk clks 0 pulse(0 {vdd} 2n 100p 100p {{tclk/2-100p}} {{tclk}})
 rclk clks clk 50
-xclk clk clki clkq VDD 0 clkbuf
+xclk clk clki clkq clkdi clkdq VDD 0 clkbuf
 cwclki clki 0 10f
 cwclkq clkq 0 10f
+cwclkdi clkdi 0 10f
+cwclkdq clkdq 0 10f
 {paths}
 .control
 set num_threads=1
@@ -237,7 +239,8 @@ xrinn{path} inns{path} inn{path} 0 rppd w=2u l=7.7u b=0 m=1
 cwinp{path} inp{path} 0 40f
 cwinn{path} inn{path} 0 40f
 x{path} inp{path} inn{path} {clock} q{path} qb{path} VDD 0 comparator
-xdac{path} q{path} qb{path} vcmref vcmref vcmref vcmref VREFP VREFN VDD 0 dac
+xretime{path} q{path} qb{path} clkd{path} d{path} db{path} VDD 0 retime
+xdac{path} d{path} db{path} vcmref vcmref vcmref vcmref VREFP VREFN VDD 0 dac
 cwq{path} q{path} 0 10f
 cwqb{path} qb{path} 0 10f
 """

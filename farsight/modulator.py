@@ -313,7 +313,7 @@ def main():
 KIT_MODELS = ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
               "cornerCAP.lib cap_typ", "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt")
 KIT_OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
-CELLS = ("ota", "cmfb", "xbank", "comparator", "dac", "bias", "clkbuf")
+CELLS = ("ota", "cmfb", "xbank", "comparator", "retime", "dac", "bias", "clkbuf")
 
 
 def typical_corner(folder):
