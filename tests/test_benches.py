@@ -115,3 +115,23 @@ def test_held_run_fails_an_unbalanced_log(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: BALANCED.replace("-0.031", "0.58"))
     with pytest.raises(spice.SimulationError, match="not balanced"):
         held.run("deck", tmp_path, "noise")
+
+
+HELD_LOG = "hold_i = 2e-9\nhold_q = -3e-9\nhold_cmp_i = 1e-10\nhold_cmp_q = -4e-10\n"
+
+
+def test_hold_checks_bits_and_sr_latches():
+    held.check_hold(HELD_LOG)
+    with pytest.raises(spice.SimulationError, match="hold_cmp_q = 5e-06"):
+        held.check_hold(HELD_LOG.replace("-4e-10", "5e-06"))
+    with pytest.raises(spice.SimulationError, match="hold_i = -2e-06"):
+        held.check_hold(HELD_LOG.replace("2e-9", "-2e-06"))
+    with pytest.raises(spice.SimulationError, match="hold_cmp_i printed 0 times"):
+        held.check_hold(HELD_LOG.replace("hold_cmp_i = 1e-10\n", ""))
+
+
+def test_latch_deck_holds_sr_latches_and_retimed_bits():
+    deck = held.LATCH.format(corner="tt", held="", first_joined="", second_joined="", vdd=1.2)
+    sources = [line.split()[1] for line in deck.splitlines() if line.startswith("vhold")]
+    assert sources == ["DOUTI", "DOUTQ", "xcore.cmpi", "xcore.cmpq"]
+    assert all(f"i(v{name})" in deck for name in held.HOLDS)
