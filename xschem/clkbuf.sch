@@ -116,10 +116,11 @@ C {lab_pin.sym} 400 280 0 1 {name=l142 lab=VSS}
 C {capa.sym} 500 250 0 0 {name=Cw5 m=1 value=5f}
 C {lab_pin.sym} 500 220 0 1 {name=l143 lab=clkdq}
 C {lab_pin.sym} 500 280 0 1 {name=l144 lab=VSS}
-T {M7, M8 and M10, M11 W/L 1/0.5 (pMOS/nMOS) /0.13: two slow inverters, each loaded by an nMOS gate
-M9, M12 (W/L 3.5u/1) of about 30 fF, delay the retiming clocks clkdi and clkdq by about 0.5 ns at tt
-behind clki and clkq. A gate load rather than a MIM one tracks the comparator over the corners,
-because neither moves with the capacitor corner.
-M13 to M16 W/L 4/2: each drives one retiming flip-flop's clock (about 15 fF); one chain
-feeds both, so only these two inverters differ between the paths} 600 260 0 0 0.25 0.25 {}
-T {Cw4, Cw5: estimates of the matched routes to the retiming flip-flops} 400 330 0 0 0.25 0.25 {}
+T {M7, M8 and M10, M11 W/L 1/0.5 (pMOS/nMOS) /0.13: two slow inverters, each loaded by the gate
+of an nMOS (M9, M12, W/L 3.5/1), delay the retiming clocks clkdi and clkdq behind clki and clkq
+by 0.58 ns at tt and 0.89 ns at slow, so that the retiming edge reaches the flip-flops 1.05 ns
+after the clock pin at slow. With MIM loads the chain was 2.4 times slower at slow than at fast,
+with gate loads 2.0, against 2.0 to 2.2 for the comparator's decisions from 10 to 0.5 mV.
+M13 to M16 W/L 4/2: each drives one flip-flop's clock and its route. One chain feeds both, so
+only these two inverters differ between the paths} 600 260 0 0 0.25 0.25 {}
+T {Cw4, Cw5: estimates of the matched routes to the retiming flip-flops} 400 450 0 0 0.25 0.25 {}

@@ -178,14 +178,17 @@ C {lab_pin.sym} -20 430 0 1 {name=l129 lab=ckb}
 C {lab_pin.sym} -20 490 0 1 {name=l130 lab=VSS}
 T {Master: M3 to M6 pass dq and dqb onto ap and an while ck is low. At the rising edge of ck
 the clocked cross-coupled pair M7 to M14 regenerates their difference, so d and db always
-come out complementary, even from an SR latch caught in its transition.} -500 540 0 0 0 0.25 0.25 {}
+come out complementary, even from an SR latch caught in its transition.} -500 540 0 0 0.25 0.25 {}
 T {Slave: M19 to M22 pass the master's buffered outputs onto d and db while ck is high, and the
 clocked keepers M23 to M30 hold them while ck is low. d and db are the keeper's own nodes, so
-a held clock leaves them set by the latch state alone.} -500 620 0 0 0 0.25 0.25 {}
-T {M3 to M6 W 2u: the master follows the SR latch within about 30 ps at tt, which sets the setup time} -500 700 0 0 0 0.25 0.25 {}
-T {M7 to M14 W 1u: regeneration of a master caught near its midpoint at the sampling edge} -500 740 0 0 0 0.25 0.25 {}
-T {M15 to M18 W/L 2u/1u (pMOS/nMOS) /0.13: drive d or db with the DAC's first inverter and 10 fF of route} -500 780 0 0 0 0.25 0.25 {}
-T {M19 to M22 W 2u: pass gates into that load, as wide as the buffers} -500 820 0 0 0 0.25 0.25 {}
-T {M23 to M30 W 0.5u: keepers only, small so that the pass gates overcome them while ckb falls} -500 860 0 0 0 0.25 0.25 {}
-T {M1, M2 W/L 2/1 /0.13: local ckb for the ten gates on it} -500 900 0 0 0 0.25 0.25 {}
-T {Cw1 to Cw5: wire-load estimates} -500 940 0 0 0 0.25 0.25 {}
+a held clock leaves them set by the latch state alone.} -500 630 0 0 0.25 0.25 {}
+T {M3 to M6 W 2: at W 1, with the retiming edge 90 ps earlier, 0.5 mV decisions at slow came out
+100 ps late. At W 2, decisions down to 2 mV at slow and 0.5 mV at tt and fast move the DAC edge
+by under 5 ps.} -500 720 0 0 0.25 0.25 {}
+T {M7 to M14 W 1: regeneration of a master caught near its midpoint at the sampling edge. Two
+single-ended masters with their own keepers left d and db both high after a 0.5 mV decision at slow.} -500 810 0 0 0.25 0.25 {}
+T {M15 to M18 W/L 2/1 (pMOS/nMOS) /0.13: drive d or db with the DAC's first inverter and 10 fF of route} -500 880 0 0 0.25 0.25 {}
+T {M19 to M22 W 2: pass gates into that load, as wide as the buffers} -500 930 0 0 0.25 0.25 {}
+T {M23 to M30 W 0.5: keepers only, small so that the pass gates overcome them while ckb falls} -500 980 0 0 0.25 0.25 {}
+T {M1, M2 W/L 2/1 /0.13: local ckb for the eight gates on it} -500 1030 0 0 0.25 0.25 {}
+T {Cw1 to Cw5: wire-load estimates} -500 1080 0 0 0.25 0.25 {}
