@@ -295,7 +295,7 @@ PINS = (
     ("VREFP, VREFN", "in", "DAC references, 0.9 V and 0.3 V; their difference is the full scale of each path"),
     ("CLK", "in", "64 MHz sampling clock, to qdsm and qdsm_cfg"),
     ("INIP, ININ, INQP, INQN", "in", "differential I and Q inputs at 0.6 V common mode, 3.3 kOhm each"),
-    ("DOUTI, DOUTQ", "out", "comparator bitstreams, valid from half a period after each rising CLK edge"),
+    ("DOUTI, DOUTQ", "out", "retimed comparator bitstreams, valid from half a period after each rising CLK edge"),
     ("RST_N", "in", "qdsm_cfg reset, low active; asserted at once, released two CLK edges later"),
     ("LOAD", "in", "qdsm_cfg load strobe, at least five CLK periods high and three low"),
     ("CODE1, CODE2", "in", "7-bit bank codes, stable while LOAD is high; reset gives 9 and 33"),
@@ -322,8 +322,9 @@ IHP SG13G2 at 1.2 V, for the low-IF receiver of a multi-standard radio. It sampl
 shapes its quantisation noise away from a 2 MHz complex band around a 1 MHz IF. Two complex
 RC integrators on two-stage Miller OTAs form the loop filter, and each takes its pole from a
 switched rppd cross-coupling bank whose 7-bit code comes from pins through the configuration
-logic qdsm_cfg. Each path has a StrongARM comparator with an SR latch and an NRZ resistor DAC
-fed from VREFP and VREFN, and a self-biased reference with start-up feeds both integrators.
+logic qdsm_cfg. Each path has a StrongARM comparator with an SR latch, a flip-flop that samples
+the latch on a delayed clock edge so that the loop delay does not follow the signal, and an NRZ
+resistor DAC fed from VREFP and VREFN, and a self-biased reference with start-up feeds both integrators.
 
 Pins
 ----

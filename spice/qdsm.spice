@@ -22,7 +22,10 @@ xcint2 vg2ip vg2in vg2qp vg2qn o2ip o2in o2qp o2qn p2ip p2in p2qp p2qn cmfb2i cm
 + c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 nbias vcm VDD VSS cint2
 
 * COUPLING RESISTORS
-* 2.71 kOhm sets k2 = 0.347/Ts with C2 = 16.6 pF
+* 2.71 kOhm sets k2 = 0.347/Ts with C2 = 16.6 pF. The coefficient tool gives 2.70 kOhm and Rdac2
+* 4.70 kOhm at the retimed loop delay of 1.09 ns (tt). With 2.71 and 4.76 kOhm the ideal loop keeps
+* 56.8 dB SQNR or more at 0.79 and 1.68 ns (fast, slow), within 0.4 dB of the best of the pairs
+* tried between 2.63 and 2.86 kOhm and 4.5 and 5.0 kOhm, so both stay as built.
 xrcip oip vg2ip VSS rppd w=2u l=20.7u b=0 m=1
 xrcin oin vg2in VSS rppd w=2u l=20.7u b=0 m=1
 xrcqp oqp vg2qp VSS rppd w=2u l=20.7u b=0 m=1
