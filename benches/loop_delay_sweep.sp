@@ -21,10 +21,11 @@ cwclkq clkq 0 10f
 cwclkdi clkdi 0 10f
 cwclkdq clkdq 0 10f
 
-
 * COMPARATOR INPUTS
 * The sign alternates every period and the amplitude steps down every six periods (50, 10, 2 and
 * 0.5 mV), each value set a quarter period before its clock edge. Three periods at 50 mV come first.
+* A mismatch sample's offset can exceed 10 mV (comparator offset bench), so the small steps mean
+* something at the corners only, and the skew row stays with the loop-delay bench.
 * 1 kOhm per leg is above OTA2's output resistance at the clock, so kickback is not understated.
 vsign sign 0 pulse(-1 1 {first-tclk/4} 100p 100p {tclk-100p} {2*tclk})
 vamp amp 0 pwl(0 50m {first+9*tclk-tclk/4} 50m {first+9*tclk-tclk/4+100p} 10m
