@@ -324,7 +324,8 @@ RC integrators on two-stage Miller OTAs form the loop filter, and each takes its
 switched rppd cross-coupling bank whose 7-bit code comes from pins through the configuration
 logic qdsm_cfg. Each path has a StrongARM comparator with an SR latch, a flip-flop that samples
 the latch on a delayed clock edge so that the loop delay does not follow the signal, and an NRZ
-resistor DAC fed from VREFP and VREFN, and a self-biased reference with start-up feeds both integrators.
+resistor DAC fed from VREFP and VREFN. A self-biased reference with start-up feeds both
+integrators.
 
 Pins
 ----

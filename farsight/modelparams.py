@@ -191,11 +191,11 @@ def otas(corner, codes):
 
 # COMPARATORS
 # The comparator-offset bench's ramps, one comparator a path on its own clock phase, each loaded
-# by its retiming flip-flop and DAC, in one pass of 1 mV a period, since half a millivolt of offset moves no figure of
-# the model. The threshold is the differential input at the last clock edge before each flip,
-# averaged over the up and the down ramp. The Q ramp starts two periods later, so that the two
-# comparators never meet their thresholds at the same edge. The deck takes the modulator
-# transient's options, without which it stopped at slow on a timestep too small.
+# by its retiming flip-flop and DAC, in one pass of 1 mV a period, since half a millivolt of offset
+# moves no figure of the model. The threshold is the differential input at the last clock edge
+# before each flip, averaged over the up and the down ramp. The Q ramp starts two periods later, so
+# that the two comparators never meet their thresholds at the same edge. The deck takes the
+# modulator transient's options, without which it stopped at slow on a timestep too small.
 RAMP_HOLD = {"i": 4, "q": 6}
 
 COMPARATORS = """* model parameters: comparator thresholds at {corner}
