@@ -22,17 +22,24 @@ xcint2 vg2ip vg2in vg2qp vg2qn o2ip o2in o2qp o2qn p2ip p2in p2qp p2qn cmfb2i cm
 + c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 nbias vcm VDD VSS cint2
 
 * COUPLING RESISTORS
-* 2.71 kOhm sets k2 = 0.347/Ts with C2 = 16.6 pF
+* 2.71 kOhm sets k2 = 0.347/Ts with C2 = 16.6 pF. The coefficient tool gives 2.70 kOhm and Rdac2
+* 4.70 kOhm at the retimed loop delay of 1.09 ns (tt). With 2.71 and 4.76 kOhm the ideal loop keeps
+* 56.8 dB SQNR or more at 0.79 and 1.68 ns (fast, slow), within 0.4 dB of the best of the pairs
+* tried between 2.63 and 2.86 kOhm and 4.5 and 5.0 kOhm, so both stay as built.
 xrcip oip vg2ip VSS rppd w=2u l=20.7u b=0 m=1
 xrcin oin vg2in VSS rppd w=2u l=20.7u b=0 m=1
 xrcqp oqp vg2qp VSS rppd w=2u l=20.7u b=0 m=1
 xrcqn oqn vg2qn VSS rppd w=2u l=20.7u b=0 m=1
 
 * QUANTISERS
-* The first integrator inverts, so DAC1 feeds the opposite virtual grounds to subtract.
-xclk CLK clki clkq VDD VSS clkbuf
-xcmpi o2ip o2in clki DOUTI doutbi VDD VSS comparator
-xcmpq o2qp o2qn clkq DOUTQ doutbq VDD VSS comparator
+* Each comparator's SR latch is sampled on the delayed clock edge, so that the DAC switches at a
+* fixed time however long the decision takes. DOUTI and DOUTQ are the retimed bits, which the DACs
+* feed back. The first integrator inverts, so DAC1 feeds the opposite virtual grounds to subtract.
+xclk CLK clki clkq clkdi clkdq VDD VSS clkbuf
+xcmpi o2ip o2in clki cmpi cmpbi VDD VSS comparator
+xcmpq o2qp o2qn clkq cmpq cmpbq VDD VSS comparator
+xrti cmpi cmpbi clkdi DOUTI doutbi VDD VSS retime
+xrtq cmpq cmpbq clkdq DOUTQ doutbq VDD VSS retime
 xdaci DOUTI doutbi vg1in vg1ip vg2ip vg2in VREFP VREFN VDD VSS dac
 xdacq DOUTQ doutbq vg1qn vg1qp vg2qp vg2qn VREFP VREFN VDD VSS dac
 
@@ -54,6 +61,12 @@ cwvg2qp vg2qp VSS 25f
 cwvg2qn vg2qn VSS 25f
 cwclki clki VSS 10f
 cwclkq clkq VSS 10f
+cwclkdi clkdi VSS 10f
+cwclkdq clkdq VSS 10f
+cwcmpi cmpi VSS 5f
+cwcmpbi cmpbi VSS 5f
+cwcmpq cmpq VSS 5f
+cwcmpbq cmpbq VSS 5f
 .ends qdsm_core
 
 * TOP
