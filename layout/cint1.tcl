@@ -445,8 +445,8 @@ proc bank {x y} {
         foreach {string from vg} $strings {
             set tap bank_tap_${string}$bit
             lappend resistors [list rchain bank_r${string}$bit 0.5 $l [expr {$bends + 1}] o$from $tap]
-            lappend pmos [list mos bank_p${string}$bit sg13_lv_pmos 3.2 0.18 $fingers $vg c${bit}b $tap]
-            lappend nmos [list mos bank_n${string}$bit sg13_lv_nmos 1.6 0.4 $fingers $vg c$bit $tap]
+            lappend pmos [list mos bank_p${string}$bit sg13_lv_pmos 3.8 0.18 $fingers $vg c${bit}b $tap]
+            lappend nmos [list mos bank_n${string}$bit sg13_lv_nmos 1.8 0.4 $fingers $vg c$bit $tap]
         }
         lappend pmos [list mos bank_pinv$bit sg13_lv_pmos 2 0.13 1 c${bit}b c$bit VDD]
         lappend nmos [list mos bank_ninv$bit sg13_lv_nmos 1 0.13 1 c${bit}b c$bit VSS]

@@ -115,8 +115,8 @@ N 0 50 80 50 {}
 N 80 50 160 50 {}
 N 160 50 160 70 {}
 C {lab_pin.sym} 80 50 0 1 {name=l44 sig_type=std_logic lab=tap_ip6}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 100 0 0 {name=M15 l=0.18u w=204.8u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 100 2 1 {name=M16 l=0.4u w=102.4u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 100 0 0 {name=M15 l=0.18u w=243.2u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 100 2 1 {name=M16 l=0.4u w=115.2u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 100 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 160 100 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 100 0 0 {name=l47 sig_type=std_logic lab=c6b}
@@ -133,8 +133,8 @@ N 340 50 420 50 {}
 N 420 50 500 50 {}
 N 500 50 500 70 {}
 C {lab_pin.sym} 420 50 0 1 {name=l51 sig_type=std_logic lab=tap_ip5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 100 0 0 {name=M17 l=0.18u w=102.4u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 2 1 {name=M18 l=0.4u w=51.2u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 100 0 0 {name=M17 l=0.18u w=121.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 2 1 {name=M18 l=0.4u w=57.6u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 100 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 100 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 100 0 0 {name=l54 sig_type=std_logic lab=c5b}
@@ -151,8 +151,8 @@ N 680 50 760 50 {}
 N 760 50 840 50 {}
 N 840 50 840 70 {}
 C {lab_pin.sym} 760 50 0 1 {name=l58 sig_type=std_logic lab=tap_ip4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 100 0 0 {name=M19 l=0.18u w=51.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 100 2 1 {name=M20 l=0.4u w=25.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 100 0 0 {name=M19 l=0.18u w=60.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 100 2 1 {name=M20 l=0.4u w=28.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 100 0 1 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 100 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 100 0 0 {name=l61 sig_type=std_logic lab=c4b}
@@ -169,8 +169,8 @@ N 1020 50 1100 50 {}
 N 1100 50 1180 50 {}
 N 1180 50 1180 70 {}
 C {lab_pin.sym} 1100 50 0 1 {name=l65 sig_type=std_logic lab=tap_ip3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 100 0 0 {name=M21 l=0.18u w=25.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 100 2 1 {name=M22 l=0.4u w=12.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 100 0 0 {name=M21 l=0.18u w=30.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 100 2 1 {name=M22 l=0.4u w=14.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 100 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 100 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 100 0 0 {name=l68 sig_type=std_logic lab=c3b}
@@ -187,8 +187,8 @@ N 1360 50 1440 50 {}
 N 1440 50 1520 50 {}
 N 1520 50 1520 70 {}
 C {lab_pin.sym} 1440 50 0 1 {name=l72 sig_type=std_logic lab=tap_ip2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 100 0 0 {name=M23 l=0.18u w=12.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 2 1 {name=M24 l=0.4u w=6.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 100 0 0 {name=M23 l=0.18u w=15.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 2 1 {name=M24 l=0.4u w=7.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 100 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 100 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 100 0 0 {name=l75 sig_type=std_logic lab=c2b}
@@ -205,8 +205,8 @@ N 1700 50 1780 50 {}
 N 1780 50 1860 50 {}
 N 1860 50 1860 70 {}
 C {lab_pin.sym} 1780 50 0 1 {name=l79 sig_type=std_logic lab=tap_ip1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 100 0 0 {name=M25 l=0.18u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 100 2 1 {name=M26 l=0.4u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 100 0 0 {name=M25 l=0.18u w=7.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 100 2 1 {name=M26 l=0.4u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 100 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 100 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 100 0 0 {name=l82 sig_type=std_logic lab=c1b}
@@ -223,8 +223,8 @@ N 2040 50 2120 50 {}
 N 2120 50 2200 50 {}
 N 2200 50 2200 70 {}
 C {lab_pin.sym} 2120 50 0 1 {name=l86 sig_type=std_logic lab=tap_ip0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 100 0 0 {name=M27 l=0.18u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 100 2 1 {name=M28 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 100 0 0 {name=M27 l=0.18u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 100 2 1 {name=M28 l=0.4u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 100 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2200 100 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2000 100 0 0 {name=l89 sig_type=std_logic lab=c0b}
@@ -242,8 +242,8 @@ N 0 350 80 350 {}
 N 80 350 160 350 {}
 N 160 350 160 370 {}
 C {lab_pin.sym} 80 350 0 1 {name=l93 sig_type=std_logic lab=tap_in6}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 400 0 0 {name=M29 l=0.18u w=204.8u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 400 2 1 {name=M30 l=0.4u w=102.4u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 400 0 0 {name=M29 l=0.18u w=243.2u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 400 2 1 {name=M30 l=0.4u w=115.2u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 400 0 1 {name=l94 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 160 400 0 1 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 400 0 0 {name=l96 sig_type=std_logic lab=c6b}
@@ -260,8 +260,8 @@ N 340 350 420 350 {}
 N 420 350 500 350 {}
 N 500 350 500 370 {}
 C {lab_pin.sym} 420 350 0 1 {name=l100 sig_type=std_logic lab=tap_in5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=M31 l=0.18u w=102.4u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 2 1 {name=M32 l=0.4u w=51.2u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=M31 l=0.18u w=121.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 400 2 1 {name=M32 l=0.4u w=57.6u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 400 0 1 {name=l101 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 400 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 400 0 0 {name=l103 sig_type=std_logic lab=c5b}
@@ -278,8 +278,8 @@ N 680 350 760 350 {}
 N 760 350 840 350 {}
 N 840 350 840 370 {}
 C {lab_pin.sym} 760 350 0 1 {name=l107 sig_type=std_logic lab=tap_in4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 400 0 0 {name=M33 l=0.18u w=51.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 400 2 1 {name=M34 l=0.4u w=25.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 400 0 0 {name=M33 l=0.18u w=60.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 400 2 1 {name=M34 l=0.4u w=28.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 400 0 1 {name=l108 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 400 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 400 0 0 {name=l110 sig_type=std_logic lab=c4b}
@@ -296,8 +296,8 @@ N 1020 350 1100 350 {}
 N 1100 350 1180 350 {}
 N 1180 350 1180 370 {}
 C {lab_pin.sym} 1100 350 0 1 {name=l114 sig_type=std_logic lab=tap_in3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M35 l=0.18u w=25.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 400 2 1 {name=M36 l=0.4u w=12.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M35 l=0.18u w=30.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 400 2 1 {name=M36 l=0.4u w=14.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 400 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 400 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 400 0 0 {name=l117 sig_type=std_logic lab=c3b}
@@ -314,8 +314,8 @@ N 1360 350 1440 350 {}
 N 1440 350 1520 350 {}
 N 1520 350 1520 370 {}
 C {lab_pin.sym} 1440 350 0 1 {name=l121 sig_type=std_logic lab=tap_in2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 400 0 0 {name=M37 l=0.18u w=12.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 2 1 {name=M38 l=0.4u w=6.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 400 0 0 {name=M37 l=0.18u w=15.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 2 1 {name=M38 l=0.4u w=7.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 400 0 1 {name=l122 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 400 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 400 0 0 {name=l124 sig_type=std_logic lab=c2b}
@@ -332,8 +332,8 @@ N 1700 350 1780 350 {}
 N 1780 350 1860 350 {}
 N 1860 350 1860 370 {}
 C {lab_pin.sym} 1780 350 0 1 {name=l128 sig_type=std_logic lab=tap_in1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 400 0 0 {name=M39 l=0.18u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 400 2 1 {name=M40 l=0.4u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 400 0 0 {name=M39 l=0.18u w=7.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 400 2 1 {name=M40 l=0.4u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 400 0 1 {name=l129 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 400 0 1 {name=l130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 400 0 0 {name=l131 sig_type=std_logic lab=c1b}
@@ -350,8 +350,8 @@ N 2040 350 2120 350 {}
 N 2120 350 2200 350 {}
 N 2200 350 2200 370 {}
 C {lab_pin.sym} 2120 350 0 1 {name=l135 sig_type=std_logic lab=tap_in0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 400 0 0 {name=M41 l=0.18u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 400 2 1 {name=M42 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 400 0 0 {name=M41 l=0.18u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 400 2 1 {name=M42 l=0.4u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 400 0 1 {name=l136 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2200 400 0 1 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2000 400 0 0 {name=l138 sig_type=std_logic lab=c0b}
@@ -369,8 +369,8 @@ N 0 650 80 650 {}
 N 80 650 160 650 {}
 N 160 650 160 670 {}
 C {lab_pin.sym} 80 650 0 1 {name=l142 sig_type=std_logic lab=tap_qn6}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 700 0 0 {name=M43 l=0.18u w=204.8u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 700 2 1 {name=M44 l=0.4u w=102.4u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 700 0 0 {name=M43 l=0.18u w=243.2u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 700 2 1 {name=M44 l=0.4u w=115.2u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 700 0 1 {name=l143 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 160 700 0 1 {name=l144 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 700 0 0 {name=l145 sig_type=std_logic lab=c6b}
@@ -387,8 +387,8 @@ N 340 650 420 650 {}
 N 420 650 500 650 {}
 N 500 650 500 670 {}
 C {lab_pin.sym} 420 650 0 1 {name=l149 sig_type=std_logic lab=tap_qn5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 700 0 0 {name=M45 l=0.18u w=102.4u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 700 2 1 {name=M46 l=0.4u w=51.2u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 700 0 0 {name=M45 l=0.18u w=121.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 700 2 1 {name=M46 l=0.4u w=57.6u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 700 0 1 {name=l150 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 700 0 1 {name=l151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 700 0 0 {name=l152 sig_type=std_logic lab=c5b}
@@ -405,8 +405,8 @@ N 680 650 760 650 {}
 N 760 650 840 650 {}
 N 840 650 840 670 {}
 C {lab_pin.sym} 760 650 0 1 {name=l156 sig_type=std_logic lab=tap_qn4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 700 0 0 {name=M47 l=0.18u w=51.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 700 2 1 {name=M48 l=0.4u w=25.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 700 0 0 {name=M47 l=0.18u w=60.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 700 2 1 {name=M48 l=0.4u w=28.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 700 0 1 {name=l157 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 700 0 1 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 700 0 0 {name=l159 sig_type=std_logic lab=c4b}
@@ -423,8 +423,8 @@ N 1020 650 1100 650 {}
 N 1100 650 1180 650 {}
 N 1180 650 1180 670 {}
 C {lab_pin.sym} 1100 650 0 1 {name=l163 sig_type=std_logic lab=tap_qn3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 700 0 0 {name=M49 l=0.18u w=25.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 700 2 1 {name=M50 l=0.4u w=12.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 700 0 0 {name=M49 l=0.18u w=30.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 700 2 1 {name=M50 l=0.4u w=14.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 700 0 1 {name=l164 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 700 0 1 {name=l165 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 700 0 0 {name=l166 sig_type=std_logic lab=c3b}
@@ -441,8 +441,8 @@ N 1360 650 1440 650 {}
 N 1440 650 1520 650 {}
 N 1520 650 1520 670 {}
 C {lab_pin.sym} 1440 650 0 1 {name=l170 sig_type=std_logic lab=tap_qn2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 700 0 0 {name=M51 l=0.18u w=12.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 2 1 {name=M52 l=0.4u w=6.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 700 0 0 {name=M51 l=0.18u w=15.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 2 1 {name=M52 l=0.4u w=7.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 700 0 1 {name=l171 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 700 0 1 {name=l172 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 700 0 0 {name=l173 sig_type=std_logic lab=c2b}
@@ -459,8 +459,8 @@ N 1700 650 1780 650 {}
 N 1780 650 1860 650 {}
 N 1860 650 1860 670 {}
 C {lab_pin.sym} 1780 650 0 1 {name=l177 sig_type=std_logic lab=tap_qn1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 700 0 0 {name=M53 l=0.18u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 700 2 1 {name=M54 l=0.4u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 700 0 0 {name=M53 l=0.18u w=7.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 700 2 1 {name=M54 l=0.4u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 700 0 1 {name=l178 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 700 0 1 {name=l179 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 700 0 0 {name=l180 sig_type=std_logic lab=c1b}
@@ -477,8 +477,8 @@ N 2040 650 2120 650 {}
 N 2120 650 2200 650 {}
 N 2200 650 2200 670 {}
 C {lab_pin.sym} 2120 650 0 1 {name=l184 sig_type=std_logic lab=tap_qn0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 700 0 0 {name=M55 l=0.18u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 700 2 1 {name=M56 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 700 0 0 {name=M55 l=0.18u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 700 2 1 {name=M56 l=0.4u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 700 0 1 {name=l185 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2200 700 0 1 {name=l186 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2000 700 0 0 {name=l187 sig_type=std_logic lab=c0b}
@@ -496,8 +496,8 @@ N 0 950 80 950 {}
 N 80 950 160 950 {}
 N 160 950 160 970 {}
 C {lab_pin.sym} 80 950 0 1 {name=l191 sig_type=std_logic lab=tap_qp6}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 1000 0 0 {name=M57 l=0.18u w=204.8u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 140 1000 2 1 {name=M58 l=0.4u w=102.4u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 1000 0 0 {name=M57 l=0.18u w=243.2u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 1000 2 1 {name=M58 l=0.4u w=115.2u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 1000 0 1 {name=l192 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 160 1000 0 1 {name=l193 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 1000 0 0 {name=l194 sig_type=std_logic lab=c6b}
@@ -514,8 +514,8 @@ N 340 950 420 950 {}
 N 420 950 500 950 {}
 N 500 950 500 970 {}
 C {lab_pin.sym} 420 950 0 1 {name=l198 sig_type=std_logic lab=tap_qp5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1000 0 0 {name=M59 l=0.18u w=102.4u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1000 2 1 {name=M60 l=0.4u w=51.2u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1000 0 0 {name=M59 l=0.18u w=121.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1000 2 1 {name=M60 l=0.4u w=57.6u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1000 0 1 {name=l199 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 1000 0 1 {name=l200 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 1000 0 0 {name=l201 sig_type=std_logic lab=c5b}
@@ -532,8 +532,8 @@ N 680 950 760 950 {}
 N 760 950 840 950 {}
 N 840 950 840 970 {}
 C {lab_pin.sym} 760 950 0 1 {name=l205 sig_type=std_logic lab=tap_qp4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 1000 0 0 {name=M61 l=0.18u w=51.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 1000 2 1 {name=M62 l=0.4u w=25.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1000 0 0 {name=M61 l=0.18u w=60.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 1000 2 1 {name=M62 l=0.4u w=28.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 1000 0 1 {name=l206 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 840 1000 0 1 {name=l207 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 1000 0 0 {name=l208 sig_type=std_logic lab=c4b}
@@ -550,8 +550,8 @@ N 1020 950 1100 950 {}
 N 1100 950 1180 950 {}
 N 1180 950 1180 970 {}
 C {lab_pin.sym} 1100 950 0 1 {name=l212 sig_type=std_logic lab=tap_qp3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=M63 l=0.18u w=25.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1000 2 1 {name=M64 l=0.4u w=12.8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1000 0 0 {name=M63 l=0.18u w=30.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1000 2 1 {name=M64 l=0.4u w=14.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1000 0 1 {name=l213 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 1000 0 1 {name=l214 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1000 0 0 {name=l215 sig_type=std_logic lab=c3b}
@@ -568,8 +568,8 @@ N 1360 950 1440 950 {}
 N 1440 950 1520 950 {}
 N 1520 950 1520 970 {}
 C {lab_pin.sym} 1440 950 0 1 {name=l219 sig_type=std_logic lab=tap_qp2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 1000 0 0 {name=M65 l=0.18u w=12.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 2 1 {name=M66 l=0.4u w=6.4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 1000 0 0 {name=M65 l=0.18u w=15.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 2 1 {name=M66 l=0.4u w=7.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 1000 0 1 {name=l220 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 1000 0 1 {name=l221 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 1000 0 0 {name=l222 sig_type=std_logic lab=c2b}
@@ -586,8 +586,8 @@ N 1700 950 1780 950 {}
 N 1780 950 1860 950 {}
 N 1860 950 1860 970 {}
 C {lab_pin.sym} 1780 950 0 1 {name=l226 sig_type=std_logic lab=tap_qp1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1000 0 0 {name=M67 l=0.18u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 1000 2 1 {name=M68 l=0.4u w=3.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1000 0 0 {name=M67 l=0.18u w=7.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 1000 2 1 {name=M68 l=0.4u w=3.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 1000 0 1 {name=l227 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1860 1000 0 1 {name=l228 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 1000 0 0 {name=l229 sig_type=std_logic lab=c1b}
@@ -604,8 +604,8 @@ N 2040 950 2120 950 {}
 N 2120 950 2200 950 {}
 N 2200 950 2200 970 {}
 C {lab_pin.sym} 2120 950 0 1 {name=l233 sig_type=std_logic lab=tap_qp0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1000 0 0 {name=M69 l=0.18u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 1000 2 1 {name=M70 l=0.4u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 1000 0 0 {name=M69 l=0.18u w=3.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2180 1000 2 1 {name=M70 l=0.4u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 1000 0 1 {name=l234 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2200 1000 0 1 {name=l235 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2000 1000 0 0 {name=l236 sig_type=std_logic lab=c0b}
@@ -616,36 +616,38 @@ N 2040 1050 2200 1050 {}
 C {lab_pin.sym} 2200 1050 0 1 {name=l238 sig_type=std_logic lab=vgqp}
 T {bit 6: R 2.995k at tt with heads
 l 5.62u, b 0, w 0.5u
-TG 204.8u/102.4u: Ron/R 4.4 %
-at ss, 1.08 V, -40 C} -60 1180 0 0 0.25 0.25 {}
+TG 243.2u/115.2u: Ron/R 4.7 %
+at ss, bcs rppd, 1.08 V, -40 C} -60 1180 0 0 0.25 0.25 {}
 T {bit 5: R 5.99k at tt with heads
 l 11.52u, b 0, w 0.5u
-TG 102.4u/51.2u: Ron/R 4.4 %
-at ss, 1.08 V, -40 C} 280 1180 0 0 0.25 0.25 {}
+TG 121.6u/57.6u: Ron/R 4.7 %
+at ss, bcs rppd, 1.08 V, -40 C} 280 1180 0 0 0.25 0.25 {}
 T {bit 4: R 11.98k at tt with heads
 l 23.32u, b 0, w 0.5u
-TG 51.2u/25.6u: Ron/R 4.4 %
-at ss, 1.08 V, -40 C} 620 1180 0 0 0.25 0.25 {}
+TG 60.8u/28.8u: Ron/R 4.7 %
+at ss, bcs rppd, 1.08 V, -40 C} 620 1180 0 0 0.25 0.25 {}
 T {bit 3: R 23.96k at tt with heads
 l 46.91u, b 0, w 0.5u
-TG 25.6u/12.8u: Ron/R 4.4 %
-at ss, 1.08 V, -40 C} 960 1180 0 0 0.25 0.25 {}
+TG 30.4u/14.4u: Ron/R 4.7 %
+at ss, bcs rppd, 1.08 V, -40 C} 960 1180 0 0 0.25 0.25 {}
 T {bit 2: R 47.93k at tt with heads
 l 46.69u, b 1, w 0.5u
-TG 12.8u/6.4u: Ron/R 4.4 %
-at ss, 1.08 V, -40 C} 1300 1180 0 0 0.25 0.25 {}
+TG 15.2u/7.2u: Ron/R 4.7 %
+at ss, bcs rppd, 1.08 V, -40 C} 1300 1180 0 0 0.25 0.25 {}
 T {bit 1: R 95.85k at tt with heads
 l 46.57u, b 3, w 0.5u
-TG 6.4u/3.2u: Ron/R 4.4 %
-at ss, 1.08 V, -40 C} 1640 1180 0 0 0.25 0.25 {}
+TG 7.6u/3.6u: Ron/R 4.7 %
+at ss, bcs rppd, 1.08 V, -40 C} 1640 1180 0 0 0.25 0.25 {}
 T {bit 0: R 191.7k at tt with heads
 l 46.52u, b 7, w 0.5u
-TG 3.2u/1.6u: Ron/R 4.4 %
-at ss, 1.08 V, -40 C} 1980 1180 0 0 0.25 0.25 {}
+TG 3.8u/1.8u: Ron/R 4.7 %
+at ss, bcs rppd, 1.08 V, -40 C} 1980 1180 0 0 0.25 0.25 {}
 T {Bit k is 2^k x G_lsb, G_lsb = 5.215 uS (50 kHz with 16.6 pF). Switch widths scale with bit weight, so Ron/R is equal on every bit.
 The nMOS has L 0.4u because on this kit its threshold falls steeply with length: at 0.13u it is off at slow and cold, at 0.4u it carries
 half the current there. The pMOS at L 0.18u gave the lowest Ron x C. Drains, the smaller diffusion, sit on the virtual grounds.
-An off switch leaves its resistor tied to the integrator output only.} -40 1310 0 0 0.3 0.3 {}
+An off switch leaves its resistor tied to the integrator output only.
+The unit finger is 3.8u/1.8u because ss transistors with bcs rppd at 1.08 V and -40 C are the worst case: 3.2u/1.6u read 5.6 %
+there and 3.8u/1.8u reads 4.7 %, for 250 to 300 fF more on each virtual ground at code 127. A 0.13u pMOS of equal width read 7.0 %.} -40 1310 0 0 0.3 0.3 {}
 C {capa.sym} 2440 0 0 0 {name=Cw1 m=1 value=6f}
 C {lab_pin.sym} 2440 -30 0 0 {name=l239 sig_type=std_logic lab=vgip}
 C {lab_pin.sym} 2440 30 0 0 {name=l240 sig_type=std_logic lab=VSS}
