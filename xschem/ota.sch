@@ -32,7 +32,8 @@ C {lab_pin.sym} -280 220 0 1 {name=l13 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} -320 250 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} -280 280 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -280 250 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {M10-M13: replica of the pair and tail at 1/12 current.} -560 330 0 0 0.25 0.25 {}
+T {M10-M13: replica of the pair and tail at 1/12 current (M10 one unit of M3, M11 M12 20/0.75);} -560 305 0 0 0.25 0.25 {}
+T {M13 4 x 4/1, so that M4 M5 carry five times its current.} -560 330 0 0 0.25 0.25 {}
 T {The loads M4 M5 follow the tail current as it moves with the} -560 355 0 0 0.25 0.25 {}
 T {input common mode. Without them, C1 and the tail output} -560 380 0 0 0.25 0.25 {}
 T {conductance close a positive common-mode loop.} -560 405 0 0 0.25 0.25 {}
@@ -41,22 +42,22 @@ C {lab_pin.sym} 20 -330 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l18 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -270 0 1 {name=l19 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 20 -300 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M6 l=0.5u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 -300 0 0 {name=l22 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 220 -270 0 1 {name=l23 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 220 -300 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M8 l=0.3u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M8 l=0.3u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 -300 0 0 {name=l26 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 420 -270 0 1 {name=l27 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 420 -300 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 1 {name=M9 l=0.3u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 1 {name=M9 l=0.3u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -330 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -300 0 1 {name=l30 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 580 -270 0 0 {name=l31 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 580 -300 0 0 {name=l32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 1 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 1 {name=M7 l=0.5u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -330 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -300 0 1 {name=l34 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 780 -270 0 0 {name=l35 sig_type=std_logic lab=firstn}
@@ -81,10 +82,11 @@ C {lab_pin.sym} 520 220 0 1 {name=l49 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 480 250 0 0 {name=l50 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 520 280 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 250 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {M4 M5 20 x 4/1: 100 uA each, strong inversion for low noise gm} -40 -440 0 0 0.25 0.25 {}
-T {M6 M7 2/0.5: 10 uA each, trimmed by cmc; short, so cmc carries little gate capacitance} -40 -415 0 0 0.25 0.25 {}
-T {M8 M9 2.6/0.3: cross-coupled, cancels about two thirds of the} -40 -390 0 0 0.25 0.25 {}
-T {first-stage output conductance for gain} -40 -365 0 0 0.25 0.25 {}
+T {M4 M5 20 x 4/1: 100 uA each, strong inversion so that their gm and noise stay low. At 2 um} -40 -490 0 0 0.25 0.25 {}
+T {the pbias pole cut the common-mode margin to 35 degrees, for no gain: the pair's gds dominates} -40 -465 0 0 0.25 0.25 {}
+T {M6 M7 2.2/0.5: about 10 uA each, so the cmfb pair runs balanced; short, so cmc carries little gate capacitance} -40 -440 0 0 0.25 0.25 {}
+T {M8 M9 2.25/0.3: cross-coupled, cancel 84 % of the first-stage conductance at ff, wcs, 1.32 V, -40 C} -40 -415 0 0 0.25 0.25 {}
+T {(sigma 1.7 % with mismatch) and half of it at ss, 85 C; the length of M14, so that their current follows it} -40 -390 0 0 0.25 0.25 {}
 T {M1 M2 W/L 200/0.75: weak inversion, gm 3 mS at 120 uA; smaller than} 260 70 0 0 0.25 0.25 {}
 T {300/0.75, whose gate load on the virtual ground cost phase margin at ff} 260 95 0 0 0.25 0.25 {}
 T {M3 12 units: 240 uA, for unity gain above 200 MHz at ss cold and the top code} 560 240 0 0 0.25 0.25 {}
