@@ -83,5 +83,17 @@ echo "first_gain = $&first_gain"
 echo "first_diff_mv = $&first_diff_mv"
 echo "total_gain = $&total_gain"
 echo "out_cm_v = $&out_cm"
+
+* CANCELLED SHARE
+* Share of the first stage's output conductance that the cross-coupled pair cancels, from the
+* devices at the balance point: the stage latches once gm8*gm9 exceeds the product of the
+* conductances on its two nodes, so the share is the square root of their ratio.
+alter vsrc dc = $&cross_fine
+op
+let cross = @n.xota.xm8.nsg13_lv_pmos[gm]*@n.xota.xm9.nsg13_lv_pmos[gm]
+let load_p = @n.xota.xm1.nsg13_lv_nmos[gds] + @n.xota.xm4.nsg13_lv_pmos[gds] + @n.xota.xm6.nsg13_lv_pmos[gds] + @n.xota.xm8.nsg13_lv_pmos[gds]
+let load_n = @n.xota.xm2.nsg13_lv_nmos[gds] + @n.xota.xm5.nsg13_lv_pmos[gds] + @n.xota.xm7.nsg13_lv_pmos[gds] + @n.xota.xm9.nsg13_lv_pmos[gds]
+let cancelled_pct = 100*sqrt(cross/(load_p*load_n))
+echo "cancelled_pct = $&cancelled_pct"
 .endc
 .end
