@@ -110,13 +110,13 @@ C {lab_pin.sym} 1800 220 0 0 {name=l65 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1840 250 0 1 {name=l66 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1800 280 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 250 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1520 -120 0 0 {name=R1 w=2e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 -120 0 0 {name=R1 w=2e-6 l=4.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -150 0 1 {name=l69 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 1520 -90 0 1 {name=l70 sig_type=std_logic lab=zp}
 C {sg13g2_pr/cap_cmim.sym} 1520 0 0 0 {name=C1 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l71 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1520 30 0 1 {name=l72 sig_type=std_logic lab=outp}
-C {sg13g2_pr/rppd.sym} 1680 -120 0 0 {name=R2 w=2e-6 l=5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 -120 0 0 {name=R2 w=2e-6 l=4.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -150 0 1 {name=l73 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 1680 -90 0 1 {name=l74 sig_type=std_logic lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C2 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
