@@ -92,6 +92,50 @@ def merge(text, min_cap=0.0):
     return "\n".join(out) + "\n", before, len(groups)
 
 
+def node_capacitance(text, cell, node):
+    """Capacitors on NODE inside the first definition of subcircuit CELL, summed by the net at
+    their other end (lower case, in farads). The node must be a port or a net of the cell."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    node = node.lower()
+    body, inside = [], False
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if not inside and words[0] == ".subckt" and len(words) > 1 and words[1] == cell.lower():
+            inside, ports = True, words[2:]
+        elif inside and words[0] == ".ends":
+            break
+        elif inside and not words[0].startswith("*"):
+            body.append(words)
+    else:
+        if not inside:
+            raise NetlistError(f"no subcircuit {cell}")
+        raise NetlistError(f"subcircuit {cell} has no .ends")
+    if node not in ports and not any(node in words[1:] for words in body):
+        raise NetlistError(f"no net {node} in {cell}")
+
+    loads = {}
+    for words in body:
+        if not words[0].startswith("c"):
+            continue
+        if len(words) < 4:
+            raise NetlistError(f"unreadable capacitor {' '.join(words)!r} in {cell}")
+        first, second = words[1:3]
+        if node not in (first, second) or first == second:
+            continue
+        params = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+        farads = value(words[3]) * value(params.get("m", "1"))
+        other = second if first == node else first
+        loads[other] = loads.get(other, 0.0) + farads
+    return loads
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="extracted", description=__doc__.splitlines()[0])
     parser.add_argument("netlist", help="extracted netlist, as signoff extract writes it")

@@ -4,7 +4,7 @@ import argparse
 import re
 import sys
 
-from farsight import held, measure, spice
+from farsight import extracted, held, measure, spice
 
 SWEEP = "dec 40 10 10g"
 
@@ -12,14 +12,38 @@ SWEEP = "dec 40 10 10g"
 # 40 kHz), the highest that the product uses and so the heaviest bank load on every OTA.
 TOP_CODES = (89, 119)
 
-STAGES = {
-    1: dict(prefix="", out=("oip", "oin"), plate=("pip", "pin"), other=("oqp", "oqn", "pqp", "pqn"),
-            cmfb=("cmfbi", "cmci"), cmfb_other=("cmfbq", "cmcq"), vg=("xcore.vg1ip", "xcore.vg1in"),
-            codes="c1", resistors=("w=2.83u l=35.8u", "w=2.83u l=35.8u")),
-    2: dict(prefix="ota2_", out=("o2ip", "o2in"), plate=("p2ip", "p2in"), other=("o2qp", "o2qn", "p2qp", "p2qn"),
-            cmfb=("cmfb2i", "cmc2i"), cmfb_other=("cmfb2q", "cmc2q"), vg=("xcore.vg2ip", "xcore.vg2in"),
-            codes="c2", resistors=("w=2u l=20.7u", "w=2u l=36.5u")),
-}
+# Codes for FC = 0.5 MHz, BW = 2 MHz at the fast corner (bank LSB of 60.6 kHz), the lowest that
+# the product uses: the lightest bank load leaves the most feedback at the crossing. Bank 1 takes
+# code 4 in place of the tool's 0, because at code 0 the held first integrators have no DC path
+# and an OTA1 output sat 649 mV off the common mode at fast, -40 C. Four LSBs add about 21 uS
+# beside the 0.6 mS of Rin and Rdac1.
+LOW_CODES = (4, 18)
+
+
+def stage_spec(stage, path):
+    """Nets of OTA1 or OTA2 on the I or Q path, and where the wire load of its virtual grounds is read.
+
+    Each load source is (file, cell, then the p and n virtual grounds, C1 plates and outputs); a
+    file of None is the bench's own cell netlist, which holds the extraction of cint1.
+    """
+    other = "q" if path == "i" else "i"
+    if stage == 1:
+        return dict(prefix="", out=(f"o{path}p", f"o{path}n"), plate=(f"p{path}p", f"p{path}n"),
+                    other=(f"o{other}p", f"o{other}n", f"p{other}p", f"p{other}n"),
+                    cmfb=(f"cmfb{path}", f"cmc{path}"), cmfb_other=(f"cmfb{other}", f"cmc{other}"),
+                    vg=(f"xcore.vg1{path}p", f"xcore.vg1{path}n"), codes="c1",
+                    resistors=("w=2.83u l=35.8u", "w=2.83u l=35.8u"),
+                    loads=[(None, "cint1", f"vg{path}p", f"vg{path}n", f"p{path}p", f"p{path}n", f"o{path}p", f"o{path}n")])
+    return dict(prefix="ota2_", out=(f"o2{path}p", f"o2{path}n"), plate=(f"p2{path}p", f"p2{path}n"),
+                other=(f"o2{other}p", f"o2{other}n", f"p2{other}p", f"p2{other}n"),
+                cmfb=(f"cmfb2{path}", f"cmc2{path}"), cmfb_other=(f"cmfb2{other}", f"cmc2{other}"),
+                vg=(f"xcore.vg2{path}p", f"xcore.vg2{path}n"), codes="c2",
+                resistors=("w=2u l=20.7u", "w=2u l=36.5u"),
+                loads=[(spice.ROOT / "spice/cint2.spice", "cint2", f"vg{path}p", f"vg{path}n", f"p{path}p", f"p{path}n",
+                        f"o{path}p", f"o{path}n"),
+                       (spice.ROOT / "spice/qdsm.spice", "qdsm_core", f"vg2{path}p", f"vg2{path}n",
+                        f"p2{path}p", f"p2{path}n", f"o2{path}p", f"o2{path}n")])
+
 
 # COPY OF THE VIRTUAL GROUND
 # The plates of the OTA under test close the loop at DC only (1 GH), so at AC the OTA drives a
@@ -29,6 +53,9 @@ STAGES = {
 # pair and its replica, read from the OTA's own netlist, with their tails from a reference of
 # their own and their drains held at the common mode. The first stage has little gain at the
 # unity-gain frequency, so the pair's Miller share is left out.
+# The wire load is read from the netlists as the bench runs, for OTA1 from the extraction of
+# cint1. Coupling between the two virtual grounds stays between the copy's two nodes, coupling
+# to a node's own C1 plate goes beside the copy of C1, and the rest goes to ground.
 COPY = """xcopyp copyp {outp} cap_cmim {c1_size}
 xcopyn copyn {outn} cap_cmim {c1_size}
 xrfirstp copyp vcmcopy 0 rppd {r_first} b=0 m=1
@@ -36,8 +63,7 @@ xrfirstn copyn vcmcopy 0 rppd {r_first} b=0 m=1
 xrsecondp copyp vcmcopy 0 rppd {r_second} b=0 m=1
 xrsecondn copyn vcmcopy 0 rppd {r_second} b=0 m=1
 xbankcopy vcmcopy vcmcopy vcmcopy vcmcopy copyp copyn vcmcopy vcmcopy {code_names} VDD 0 xbank
-cwirep copyp 0 25f
-cwiren copyn 0 25f
+{wire}
 xbiascopy nbiascopy VDD 0 bias
 {pair}
 vcopy vcmcopy 0 {vcm}
@@ -65,6 +91,66 @@ def device_line(netlist, cell, name, model):
     if not device:
         raise spice.SimulationError(f"{cell} device {name} not found in {netlist}")
     return device.group(2)
+
+
+def wire_capacitance(sources, netlist):
+    """Wire load of a pair of virtual grounds, their C1 plates and their OTA outputs, from the
+    capacitors in each source (file, cell, then the p and n nets of each). Keys: vg_ground_p,
+    vg_between, vg_beside_p (beside C1), plate_ground_p, plate_between, out_ground_p,
+    out_between, and the same for n. A virtual ground's coupling to its own plate or output goes
+    beside C1, and to any other net but its partner to ground. Plates and outputs leave out
+    coupling within their side and to the virtual grounds, which those count. Coupling between
+    the two sides is split evenly between its two ends."""
+    load = dict.fromkeys(("vg_ground_p", "vg_ground_n", "vg_between", "vg_beside_p", "vg_beside_n",
+                          "plate_ground_p", "plate_ground_n", "plate_between",
+                          "out_ground_p", "out_ground_n", "out_between"), 0.0)
+    for path, cell, *nets in sources:
+        path = path or netlist
+        try:
+            text = open(path).read()
+        except OSError as error:
+            raise spice.SimulationError(f"can't read the netlist {path}: {error}") from error
+        vg, plate, out = dict(p=nets[0], n=nets[1]), dict(p=nets[2], n=nets[3]), dict(p=nets[4], n=nets[5])
+        for side, other_side in (("p", "n"), ("n", "p")):
+            own = {vg[side].lower(), plate[side].lower(), out[side].lower()}
+            opposite = {vg[other_side].lower(), plate[other_side].lower(), out[other_side].lower()}
+            for group, node in (("vg", vg[side]), ("plate", plate[side]), ("out", out[side])):
+                try:
+                    loads = extracted.node_capacitance(text, cell, node)
+                except extracted.NetlistError as error:
+                    raise spice.SimulationError(f"{path}: {error}") from error
+                for other, farads in loads.items():
+                    if group == "vg" and other == vg[other_side].lower():
+                        load["vg_between"] += farads / 2
+                    elif group == "vg" and other in own:
+                        load[f"vg_beside_{side}"] += farads
+                    elif group == "vg":
+                        load[f"vg_ground_{side}"] += farads
+                    elif other in own or other in (vg["p"].lower(), vg["n"].lower()):
+                        continue
+                    elif other in opposite:
+                        load[f"{group}_between"] += farads / 2
+                    else:
+                        load[f"{group}_ground_{side}"] += farads
+    return load
+
+
+def wire_load(sources, netlist, outp, outn):
+    """Deck lines for the copy's wire load: its virtual grounds and the plates of the OTA's C1,
+    which the gain deck holds apart from the outputs at AC."""
+    load = wire_capacitance(sources, netlist)
+    lines = [f"cwirep copyp 0 {load['vg_ground_p']:.6g}", f"cwiren copyn 0 {load['vg_ground_n']:.6g}"]
+    optional = (("cwirepn copyp copyn", "vg_between"), (f"cwireplatep copyp {outp}", "vg_beside_p"),
+                (f"cwireplaten copyn {outn}", "vg_beside_n"), (f"cwireoutp {outp} 0", "plate_ground_p"),
+                (f"cwireoutn {outn} 0", "plate_ground_n"), (f"cwireoutpn {outp} {outn}", "plate_between"))
+    lines += [f"{element} {load[key]:.6g}" for element, key in optional if load[key]]
+    return "\n".join(lines)
+
+
+def wire_params(netlist):
+    """.param lines of OTA1's wire load on the I path, for decks that can't read the extraction."""
+    load = wire_capacitance(stage_spec(1, "i")["loads"], netlist)
+    return "\n".join(f".param cwire_{name}={farads:.6g}" for name, farads in load.items())
 
 
 def pair_copy(netlist):
@@ -173,29 +259,31 @@ wrdata tian.txt ac1.va ac1.ia vc ic
 """
 
 
-def stage_fields(stage, corner, codes):
-    spec = STAGES[stage]
+def stage_fields(stage, corner, codes, path="i"):
+    spec = stage_spec(stage, path)
     code_names, _ = held.code_pins(spec["codes"], codes[stage - 1], corner.vdd)
     fields = dict(stage=stage, corner=corner.name, sweep=SWEEP, vdd=corner.vdd, outp=spec["out"][0], outn=spec["out"][1],
                   platep=spec["plate"][0], platen=spec["plate"][1], oqp=spec["other"][0], oqn=spec["other"][1],
                   pqp=spec["other"][2], pqn=spec["other"][3], cmfb=spec["cmfb"][0], cmc=spec["cmfb"][1],
                   cmfbq=spec["cmfb_other"][0], cmcq=spec["cmfb_other"][1], vgp=spec["vg"][0], vgn=spec["vg"][1],
-                  joined=held.FIRST_JOINED if stage == 2 else "")
+                  joined=held.FIRST_JOINED if stage == 2 else "", prefix=spec["prefix"])
     fields["copy"] = COPY.format(outp=fields["outp"], outn=fields["outn"], c1_size=held.C1_SIZE,
                                  r_first=spec["resistors"][0], r_second=spec["resistors"][1],
-                                 code_names=code_names, vcm=corner.vcm, pair=pair_copy(corner.netlist))
+                                 code_names=code_names, vcm=corner.vcm, pair=pair_copy(corner.netlist),
+                                 wire=wire_load(spec["loads"], corner.netlist, fields["outp"], fields["outn"]))
     balance = SECOND_BALANCE.format(rdac2=device_line(corner.netlist, "dac", "XR2", "rppd"))
-    fields["held"] = lambda ac_i=0: held.held_modulator(corner, ac_i=ac_i, codes=codes, open_second=stage == 2,
-                                                        extra=balance)
+    fields["held"] = lambda ac=0: held.held_modulator(corner, ac_i=ac if path == "i" else 0,
+                                                      ac_q=ac if path == "q" else 0, codes=codes,
+                                                      open_second=stage == 2, extra=balance)
     return fields
 
 
-def measure_stage(stage, corner, codes):
-    fields = stage_fields(stage, corner, codes)
+def measure_stage(stage, corner, codes, path="i"):
+    fields = stage_fields(stage, corner, codes, path)
     make_held = fields.pop("held")
     folder = corner.folder / f"ota{stage}"
 
-    held.check_hold(held.run(GAIN.format(held=make_held(ac_i=0.5), **fields), folder / "gain", "gain"))
+    held.check_hold(held.run(GAIN.format(held=make_held(ac=0.5), **fields), folder / "gain", "gain"))
     freq, (gain,) = measure.read_ac(folder / "gain" / "gain.txt", 1)
 
     held.check_hold(held.run(DIFFERENTIAL.format(held=make_held(), **fields), folder / "dm", "dm"))
@@ -206,7 +294,7 @@ def measure_stage(stage, corner, codes):
     freq_cm, (va, ia, vc, ic) = measure.read_ac(folder / "cm" / "tian.txt", 4)
     loop_cm = measure.tian_loop_gain(va, ia, vc, ic)
 
-    prefix = STAGES[stage]["prefix"]
+    prefix = fields["prefix"]
     return {
         f"{prefix}gain_db": measure.dc_gain_db(freq, gain),
         f"{prefix}ugb_mhz": measure.unity_crossing(freq, gain) / 1e6,
@@ -218,14 +306,21 @@ def measure_stage(stage, corner, codes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="otabench")
-    parser.add_argument("--codes", choices=("typical", "top"), default="typical")
+    parser.add_argument("--codes", choices=("typical", "top", "low"), default="typical")
+    parser.add_argument("--path", choices=("i", "q"), default="i")
+    parser.add_argument("--wire-params", metavar="NETLIST",
+                        help="print OTA1's wire load read from NETLIST as .param lines, and stop")
     args = parser.parse_args(argv)
+    if args.wire_params:
+        print(f"* OTA1's virtual-ground wire load, generated by python3 -m farsight.otabench from {args.wire_params}")
+        print(wire_params(args.wire_params))
+        return 0
     corner = spice.Corner.from_environment()
-    codes = TOP_CODES if args.codes == "top" else held.nominal_codes()
+    codes = {"top": TOP_CODES, "low": LOW_CODES}.get(args.codes) or held.nominal_codes()
 
     figures = {}
-    for stage in STAGES:
-        figures.update(measure_stage(stage, corner, codes))
+    for stage in (1, 2):
+        figures.update(measure_stage(stage, corner, codes, args.path))
     figures["code1"], figures["code2"] = codes
     spice.print_figures(figures)
     return 0

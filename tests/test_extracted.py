@@ -61,3 +61,33 @@ def test_small_capacitors_left_out_at_the_threshold():
     assert len(merged.splitlines()) == 4
     with pytest.raises(extracted.NetlistError, match="capacitor"):
         extracted.merge("C1 a 0\n", 1e-15)
+
+
+LOADS = Path(__file__).parent / "cases" / "vg_loads.spice"
+
+
+def test_node_capacitance_sums_by_the_far_net():
+    loads = extracted.node_capacitance(LOADS.read_text(), "cint1", "vgip")
+    assert sorted(loads) == ["pip", "vdd", "vgin", "vss"]
+    assert loads["vss"] == pytest.approx(200e-15)
+    assert loads["vgin"] == pytest.approx(60e-15)
+    assert loads["pip"] == pytest.approx(40e-15)
+    assert loads["vdd"] == pytest.approx(10e-15)
+
+
+def test_node_capacitance_reads_the_first_definition_and_continued_ports():
+    assert extracted.node_capacitance(LOADS.read_text(), "CINT1", "VGIN") == pytest.approx(
+        {"vss": 150e-15, "vgip": 60e-15, "pin": 30e-15})
+    assert extracted.node_capacitance(LOADS.read_text(), "cint1", "spare") == {}
+
+
+def test_node_capacitance_fails_on_missing_or_garbled_input():
+    text = LOADS.read_text()
+    with pytest.raises(extracted.NetlistError, match="no subcircuit cint2"):
+        extracted.node_capacitance(text, "cint2", "vgip")
+    with pytest.raises(extracted.NetlistError, match="no net vgqp"):
+        extracted.node_capacitance(text, "cint1", "vgqp")
+    with pytest.raises(extracted.NetlistError, match="unreadable number"):
+        extracted.node_capacitance(text.replace("200f", "200x"), "cint1", "vgip")
+    with pytest.raises(extracted.NetlistError, match="no .ends"):
+        extracted.node_capacitance(text.split(".ends")[0], "cint1", "vgip")

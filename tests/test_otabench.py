@@ -36,3 +36,53 @@ def test_top_codes_cover_the_highest_centre_frequency_at_slow():
     from farsight import coeffs
     design = coeffs.design(4e6, 2e6, lsb_hz=40e3, count=2048)
     assert design.codes == otabench.TOP_CODES
+
+
+LOADS = Path(__file__).parent / "cases" / "vg_loads.spice"
+
+
+SOURCE = (None, "cint1", "vgip", "vgin", "pip", "pin", "oip", "oin")
+
+
+def test_wire_load_splits_ground_coupling_and_plate():
+    lines = otabench.wire_load([SOURCE], LOADS, "oip", "oin").splitlines()
+    assert lines == ["cwirep copyp 0 2.1e-13", "cwiren copyn 0 1.5e-13", "cwirepn copyp copyn 6e-14",
+                     "cwireplatep copyp oip 4e-14", "cwireplaten copyn oin 3e-14", "cwireoutp oip 0 2e-14",
+                     "cwireoutpn oip oin 8e-15"]
+
+
+def test_wire_params_keep_the_outputs_apart_from_the_plates():
+    params = dict(line.split()[1].split("=") for line in otabench.wire_params(LOADS).splitlines())
+    assert float(params["cwire_out_ground_p"]) == pytest.approx(9e-15)
+    assert float(params["cwire_plate_ground_p"]) == pytest.approx(20e-15)
+    assert float(params["cwire_plate_ground_n"]) == 0
+    assert float(params["cwire_vg_between"]) == pytest.approx(60e-15)
+
+
+def test_wire_load_adds_every_source(tmp_path):
+    second = tmp_path / "core.spice"
+    second.write_text(".subckt core vg2ip vg2in p2ip p2in o2ip o2in\ncw1 vg2ip 0 25f\ncw2 vg2in 0 25f\n.ends\n")
+    sources = [SOURCE, (second, "core", "vg2ip", "vg2in", "p2ip", "p2in", "o2ip", "o2in")]
+    lines = otabench.wire_load(sources, LOADS, "oip", "oin").splitlines()
+    assert lines[:2] == ["cwirep copyp 0 2.35e-13", "cwiren copyn 0 1.75e-13"]
+
+
+def test_wire_load_fails_without_its_netlist_or_node(tmp_path):
+    with pytest.raises(spice.SimulationError, match="can't read"):
+        otabench.wire_load([SOURCE], tmp_path / "missing.spice", "oip", "oin")
+    with pytest.raises(spice.SimulationError, match="no net vgqp"):
+        otabench.wire_load([(None, "cint1", "vgqp", "vgqn", "pqp", "pqn", "oqp", "oqn")], LOADS, "oqp", "oqn")
+
+
+def test_stage_nets_follow_the_path():
+    assert otabench.stage_spec(1, "q")["vg"] == ("xcore.vg1qp", "xcore.vg1qn")
+    assert otabench.stage_spec(1, "q")["other"] == ("oip", "oin", "pip", "pin")
+    assert otabench.stage_spec(2, "i")["cmfb"] == ("cmfb2i", "cmc2i")
+    assert otabench.stage_spec(2, "q")["loads"][1][2:] == ("vg2qp", "vg2qn", "p2qp", "p2qn", "o2qp", "o2qn")
+
+
+def test_low_codes_cover_the_lowest_centre_frequency_at_fast():
+    from farsight import coeffs
+    design = coeffs.design(0.5e6, 2e6, lsb_hz=60.6e3, count=2048)
+    assert design.codes == (0, otabench.LOW_CODES[1])
+    assert otabench.LOW_CODES[0] == 4
