@@ -54,7 +54,7 @@ noise: setup netlists
 CROSSED := ss_hot:85 ff_cold:-40 ff_low_hot:85 ss_bcs_cold:-40 ss_bcs_hot:85 ff_wcs_cold:-40 ff_wcs_hot:85
 CROSSED_BENCHES := ota_block comparator_block dac_block clkbuf_block xbank_block startup ota
 
-crossed: setup netlists
+crossed: setup netlists build/layout/cint1_reduced.spice build/layout/cint1_wire.spice
 	@echo "# written by make crossed from corners/crossed.toml" > corners/crossed.log
 	@for pair in $(CROSSED); do \
 	  corner=$${pair%:*}; temp=$${pair#*:}; \
@@ -127,10 +127,15 @@ build/layout/cint1_reduced.spice: build/layout/cint1.gds build/layout/cint1.spic
 	signoff extract signoff/cint1.toml cint1
 	$(PYTHON) -m farsight.extracted build/extracted/cint1.spice $@ --min-cap 1f
 
+# OTA1's virtual-ground wire load as .param lines, for ota_block
+build/layout/cint1_wire.spice: build/layout/cint1_reduced.spice farsight/otabench.py farsight/extracted.py
+	$(PYTHON) -m farsight.otabench --wire-params $< > $@
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists $(MODEL_BINARY) logic build/layout/cint1.gds build/layout/cint1.spice build/layout/cint1_reduced.spice
+signoff: setup netlists $(MODEL_BINARY) logic build/layout/cint1.gds build/layout/cint1.spice build/layout/cint1_reduced.spice \
+  build/layout/cint1_wire.spice
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

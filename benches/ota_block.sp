@@ -9,59 +9,83 @@ vdd_a vdd_a 0 {vdd}
 vcm vcm 0 {vcm}
 
 * INTEGRATOR
-* Rin from the source, Rdac with the DAC held at mid level, bank strings at typical code to the
-* other path, switch capacitance. The loop is opened between each OTA output and its C1 plate
-* (vprobe, iprobe) and between the cmfb output and cmc (vcm_probe, icm_probe).
+* Rin from the source, Rdac with the DAC held at mid level, Rc into the second integrator, each
+* of the analog top's size, and the bank cell at code 9 with the other path at the common mode.
+* The loop is opened between each OTA output and its C1 plate (vprobe, iprobe) and between the
+* cmfb output and cmc (vcm_probe, icm_probe).
 vsrc_p srcp vcm dc 0 ac 0
 vsrc_n srcn vcm dc 0 ac 0
-rin_p srcp vgn 3.3k
-rin_n srcn vgp 3.3k
-rdac_p vgn vcm 3.3k
-rdac_n vgp vcm 3.3k
-rbank_in_p vgn vcm 23k
-rbank_in_n vgp vcm 23k
-csw_p vgn 0 0.3p
-csw_n vgp 0 0.3p
+xrin_p srcp vgn 0 rppd w=2.83u l=35.8u b=0 m=1
+xrin_n srcn vgp 0 rppd w=2.83u l=35.8u b=0 m=1
+xrdac_p vgn vcm 0 rppd w=2.83u l=35.8u b=0 m=1
+xrdac_n vgp vcm 0 rppd w=2.83u l=35.8u b=0 m=1
 xota vgp vgn outp outn cmc nbias_a vdd_a 0 ota
 vprobe_p plate_p outp dc 0 ac 0
 vprobe_n plate_n outn dc 0 ac 0
-iprobe_p 0 plate_p dc 0 ac 0
-iprobe_n 0 plate_n dc 0 ac 0
+iprobe_p 0 outp dc 0 ac 0
+iprobe_n 0 outn dc 0 ac 0
 xc1_p plate_p vgn cap_cmim w=105.2u l=105.2u m=1
 xc1_n plate_n vgp cap_cmim w=105.2u l=105.2u m=1
-rc_p outp vcm 3.3k
-rc_n outn vcm 3.3k
-rbank_out_p outp vcm 23k
-rbank_out_n outn vcm 23k
+xrc_p outp vcm 0 rppd w=2u l=20.7u b=0 m=1
+xrc_n outn vcm 0 rppd w=2u l=20.7u b=0 m=1
+xbank outp outn vcm vcm vgn vgp vcm vcm b6 b5 b4 b3 b2 b1 b0 vdd 0 xbank
 xcmfb outp outn vcm cmfb_out nbias_a vdd_a 0 cmfb
 vcm_probe cmc cmfb_out dc 0 ac 0
 icm_probe 0 cmc dc 0 ac 0
 
+* WIRE LOAD
+* OTA1's, from the extraction of cint1 (make writes the file). vgn and vgp stand for vgip and
+* vgin, whose C1 plates are on outp and outn.
+.include build/layout/cint1_wire.spice
+cwire_n vgn 0 {cwire_vg_ground_p}
+cwire_p vgp 0 {cwire_vg_ground_n}
+cwire_np vgn vgp {cwire_vg_between}
+cwire_beside_n vgn plate_p {cwire_vg_beside_p}
+cwire_beside_p vgp plate_n {cwire_vg_beside_n}
+cwire_plate_p plate_p 0 {cwire_plate_ground_p}
+cwire_plate_n plate_n 0 {cwire_plate_ground_n}
+cwire_plate_pn plate_p plate_n {cwire_plate_between}
+cwire_out_p outp 0 {cwire_out_ground_p}
+cwire_out_n outn 0 {cwire_out_ground_n}
+cwire_out_pn outp outn {cwire_out_between}
+
+* BANK CODE 9
+vb6 b6 0 0
+vb5 b5 0 0
+vb4 b4 0 0
+vb3 b3 0 {vdd}
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 {vdd}
+
 * OPEN-LOOP COPY
 * Inputs driven directly. Each output drives its 16.6 pF into a stand-in for the opposite
-* virtual ground that carries the same resistors and switch capacitance but no feedback, so
-* no signal reaches the output through C1. cin stands for the gate capacitance of the input
-* pair (0.6 pF at tt from the operating point).
+* virtual ground that carries the same resistors, bank and wire load but no feedback, so no
+* signal reaches the output through C1. cin stands for the gate capacitance of the input pair
+* (0.6 pF at tt from the operating point).
 vdrive inp_b inn_b dc 0 ac 1
 vhold inn_b vcm dc 0
 xota_b inp_b inn_b outp_b outn_b cmc_b nbias_b vdd 0 ota
 xcmfb_b outp_b outn_b vcm cmc_b nbias_b vdd 0 cmfb
 xc1_bp outp_b vgn_b cap_cmim w=105.2u l=105.2u m=1
 xc1_bn outn_b vgp_b cap_cmim w=105.2u l=105.2u m=1
-rin_bp vgp_b vcm 3.3k
-rin_bn vgn_b vcm 3.3k
-rdac_bp vgp_b vcm 3.3k
-rdac_bn vgn_b vcm 3.3k
-rbank_in_bp vgp_b vcm 23k
-rbank_in_bn vgn_b vcm 23k
-csw_bp vgp_b 0 0.3p
-csw_bn vgn_b 0 0.3p
+xrin_bp vgp_b vcm 0 rppd w=2.83u l=35.8u b=0 m=1
+xrin_bn vgn_b vcm 0 rppd w=2.83u l=35.8u b=0 m=1
+xrdac_bp vgp_b vcm 0 rppd w=2.83u l=35.8u b=0 m=1
+xrdac_bn vgn_b vcm 0 rppd w=2.83u l=35.8u b=0 m=1
 cin_bp vgp_b 0 0.6p
 cin_bn vgn_b 0 0.6p
-rc_bp outp_b vcm 3.3k
-rc_bn outn_b vcm 3.3k
-rbank_bp outp_b vcm 23k
-rbank_bn outn_b vcm 23k
+xrc_bp outp_b vcm 0 rppd w=2u l=20.7u b=0 m=1
+xrc_bn outn_b vcm 0 rppd w=2u l=20.7u b=0 m=1
+xbank_b outp_b outn_b vcm vcm vgn_b vgp_b vcm vcm b6 b5 b4 b3 b2 b1 b0 vdd 0 xbank
+cwire_bn vgn_b 0 {cwire_vg_ground_p}
+cwire_bp vgp_b 0 {cwire_vg_ground_n}
+cwire_bnp vgn_b vgp_b {cwire_vg_between}
+cwire_beside_bn vgn_b outp_b {cwire_vg_beside_p}
+cwire_beside_bp vgp_b outn_b {cwire_vg_beside_n}
+cwire_out_bp outp_b 0 {cwire_plate_ground_p + cwire_out_ground_p}
+cwire_out_bn outn_b 0 {cwire_plate_ground_n + cwire_out_ground_n}
+cwire_out_bpn outp_b outn_b {cwire_plate_between + cwire_out_between}
 
 .control
 set num_threads=1
@@ -83,27 +107,29 @@ echo "tail_vds_mv = $&tail_vds_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
 
 * DIFFERENTIAL LOOP
-* Middlebrook's double injection at the output break, voltage run then current run:
-* T = (Tv*Ti - 1)/(Tv + Ti + 2), with Ti = i/(0.5 - i) for a half-unit current on each side.
-alter vprobe_p acmag=0.5
-alter vprobe_n acmag=-0.5
+* Tian's probe at the output break, as in the ota bench: odd voltage run, then odd current run
+* into the outputs, T = -x/(x + 1) with x = 2*(va*ic - ia*vc) + va + ic.
+alter vprobe_p acmag=1
+alter vprobe_n acmag=-1
 ac dec 20 1 1e10
-let tv = -(v(outp) - v(outn))/(v(plate_p) - v(plate_n))
+let va = (v(outp) - v(outn))/2
+let ia = (i(vprobe_p) - i(vprobe_n))/2
 let gain = (v(outp) - v(outn))/(v(vgp) - v(vgn))
 let gain_db = db(gain[0])
 echo "gain_db = $&gain_db"
 alter vprobe_p acmag=0
 alter vprobe_n acmag=0
-alter iprobe_p acmag=0.5
-alter iprobe_n acmag=-0.5
+alter iprobe_p acmag=1
+alter iprobe_n acmag=-1
 ac dec 20 1 1e10
-let iy = (i(vprobe_p) - i(vprobe_n))/2
-let ti = iy/(0.5 - iy)
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let vc = (v(outp) - v(outn))/2
+let ic = (i(vprobe_p) - i(vprobe_n))/2
+let cross = 2*(ac1.va*ic - ac1.ia*vc) + ac1.va + ic
+let t = -cross/(cross + 1)
 let tdb = db(t)
 let pm = 180 + 180/pi*cph(t)
-meas ac fc when tdb=0 fall=1
-meas ac pm_deg find pm when tdb=0 fall=1
+meas ac fc when tdb=0 fall=last
+meas ac pm_deg find pm when tdb=0 fall=last
 let fc_mhz = fc/1e6
 echo "fc_mhz = $&fc_mhz"
 echo "pm_deg = $&pm_deg"
