@@ -125,8 +125,9 @@ C {lab_pin.sym} 1680 30 0 1 {name=l76 sig_type=std_logic lab=outn}
 T {M14 M15 W/L 300/0.3: gm 9 mS at 0.7 mA into about 2.9 kOhm,} 1320 -440 0 0 0.25 0.25 {}
 T {Vdsat 0.18 V for outputs up to 0.9 V} 1320 -415 0 0 0.25 0.25 {}
 T {M16 M17 40 units: 0.8 mA, Vdsat 0.15 V for outputs down to 0.3 V} 1320 330 0 0 0.25 0.25 {}
-T {R1 R2 about 650 Ohm: left-half-plane zero near 250 MHz} 1880 -130 0 0 0.25 0.25 {}
-T {C1 C2 1.2 pF: with the zero of R1 R2, unity gain above 200 MHz at ss cold and the top code, and 55 degrees at ff after extraction} 1880 -10 0 0 0.25 0.25 {}
+T {R1 R2 2/4.75, about 620 Ohm: left-half-plane zero. Longer lifts the loop crossing into the output pole} 1880 -155 0 0 0.25 0.25 {}
+T {(2/6: 48.7 degrees on OTA2 at fast, -40 C); shorter costs unity gain at slow (2/4: 206 MHz on OTA2 at the top code)} 1880 -130 0 0 0.25 0.25 {}
+T {C1 C2 1.2 pF: with the zero of R1 R2, unity gain above 200 MHz at slow, -40 C and the top code, and 58 degrees at fast, -40 C on the extracted first integrator} 1880 -10 0 0 0.25 0.25 {}
 T {Cw1-Cw4: wire-load estimates} -560 520 0 0 0.25 0.25 {}
 C {capa.sym} -520 600 0 0 {name=Cw1 m=1 value=3f}
 C {lab_pin.sym} -520 570 0 1 {name=l77 sig_type=std_logic lab=firstp}
