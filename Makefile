@@ -35,9 +35,10 @@ build/xschem/%.spice: xschem/%.sch
 coeffs: setup
 	$(PYTHON) -m farsight.coeffs --fc $(FC) --bw $(BW)
 
-# What the transistor benches read: the leaf netlists, the extracted first integrator and the model
+# What the transistor benches read: the leaf netlists, the extracted first integrator, its wire load
+# for the block benches and the model
 # that the modulator bench runs beside the transistors
-BENCH_INPUTS := netlists $(MODEL_BINARY) build/layout/cint1_reduced.spice
+BENCH_INPUTS := netlists $(MODEL_BINARY) build/layout/cint1_reduced.spice build/layout/cint1_wire.spice
 
 typ: setup $(BENCH_INPUTS)
 	signoff sim signoff/qdsm.toml modulator --corner tt
@@ -130,6 +131,10 @@ doc/cint1_layout.png: build/layout/cint1.gds layout/plot.py
 build/layout/cint1_reduced.spice: build/layout/cint1.gds build/layout/cint1.spice farsight/extracted.py
 	signoff extract signoff/cint1.toml cint1
 	$(PYTHON) -m farsight.extracted build/extracted/cint1.spice $@ --min-cap 1f
+
+# OTA1's virtual-ground wire load as .param lines, for ota_block
+build/layout/cint1_wire.spice: build/layout/cint1_reduced.spice farsight/otabench.py farsight/extracted.py
+	$(PYTHON) -m farsight.otabench --wire-params $< > $@
 
 test: setup
 	$(PYTHON) -m pytest -q tests

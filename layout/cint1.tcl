@@ -362,10 +362,10 @@ proc ota {side x y} {
         m12 n 20  0.75 2  1  pbias  inn    rtail
         m10 n 10  1    2  1  rtail  nbias  VSS
         m4  p 4   1    1  20 firstp pbias  VDD
-        m6  p 2   0.5  1  1  firstp cmc    VDD
-        m8  p 2.6 0.3  1  1  firstp firstn VDD
-        m9  p 2.6 0.3  1  1  firstn firstp VDD
-        m7  p 2   0.5  1  1  firstn cmc    VDD
+        m6  p 2.2 0.5  1  1  firstp cmc    VDD
+        m8  p 2.25 0.3 1  1  firstp firstn VDD
+        m9  p 2.25 0.3 1  1  firstn firstp VDD
+        m7  p 2.2 0.5  1  1  firstn cmc    VDD
         m5  p 4   1    1  20 firstn pbias  VDD
         m1  n 200 0.75 20 1  firstp inp    tail
         m2  n 200 0.75 20 1  firstn inn    tail
@@ -379,7 +379,7 @@ proc ota {side x y} {
     set interdigitated {m1 m2}
     set folded {m16 m17}
     # zero resistors and Miller capacitors: name, w, l or name, w
-    set resistors {r1 2 5 firstp zp   r2 2 5 firstn zn}
+    set resistors {r1 2 4.75 firstp zp   r2 2 4.75 firstn zn}
     set capacitors {c1 28.2 zp outp   c2 28.2 zn outn}
 
     set map [dict create inp vg${side}n inn vg${side}p outp o${side}p outn o${side}n \
