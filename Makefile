@@ -36,8 +36,7 @@ coeffs: setup
 	$(PYTHON) -m farsight.coeffs --fc $(FC) --bw $(BW)
 
 # What the transistor benches read: the leaf netlists, the extracted first integrator, its wire load
-# for the block benches and the model
-# that the modulator bench runs beside the transistors
+# for the block benches, and the model that the modulator bench runs beside the transistors
 BENCH_INPUTS := netlists $(MODEL_BINARY) build/layout/cint1_reduced.spice build/layout/cint1_wire.spice
 
 typ: setup $(BENCH_INPUTS)
