@@ -379,8 +379,8 @@ proc ota {side x y} {
     set interdigitated {m1 m2}
     set folded {m16 m17}
     # zero resistors and Miller capacitors: name, w, l or name, w
-    set resistors {r1 2 4.75 firstp zp   r2 2 4.75 firstn zn}
-    set capacitors {c1 28.2 zp outp   c2 28.2 zn outn}
+    set resistors {r1 2 5.0 firstp zp   r2 2 5.0 firstn zn}
+    set capacitors {c1 29.4 zp outp   c2 29.4 zn outn}
 
     set map [dict create inp vg${side}n inn vg${side}p outp o${side}p outn o${side}n \
         cmc cmc$side nbias nbias VDD VDD VSS VSS]

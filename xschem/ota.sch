@@ -110,24 +110,24 @@ C {lab_pin.sym} 1800 220 0 0 {name=l65 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1840 250 0 1 {name=l66 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 1800 280 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 250 0 0 {name=l68 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1520 -120 0 0 {name=R1 w=2e-6 l=4.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 -120 0 0 {name=R1 w=2e-6 l=5.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 -150 0 1 {name=l69 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 1520 -90 0 1 {name=l70 sig_type=std_logic lab=zp}
-C {sg13g2_pr/cap_cmim.sym} 1520 0 0 0 {name=C1 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1520 0 0 0 {name=C1 model=cap_cmim w=29.4e-6 l=29.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l71 sig_type=std_logic lab=zp}
 C {lab_pin.sym} 1520 30 0 1 {name=l72 sig_type=std_logic lab=outp}
-C {sg13g2_pr/rppd.sym} 1680 -120 0 0 {name=R2 w=2e-6 l=4.75e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1680 -120 0 0 {name=R2 w=2e-6 l=5.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 -150 0 1 {name=l73 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 1680 -90 0 1 {name=l74 sig_type=std_logic lab=zn}
-C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C2 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C2 model=cap_cmim w=29.4e-6 l=29.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 1 {name=l75 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 1680 30 0 1 {name=l76 sig_type=std_logic lab=outn}
 T {M14 M15 W/L 300/0.3: gm 9 mS at 0.7 mA into about 2.9 kOhm,} 1320 -440 0 0 0.25 0.25 {}
 T {Vdsat 0.18 V for outputs up to 0.9 V} 1320 -415 0 0 0.25 0.25 {}
 T {M16 M17 40 units: 0.8 mA, Vdsat 0.15 V for outputs down to 0.3 V} 1320 330 0 0 0.25 0.25 {}
-T {R1 R2 2/4.75, about 620 Ohm: left-half-plane zero. Longer lifts the loop crossing into the output pole} 1880 -155 0 0 0.25 0.25 {}
-T {(2/6: 48.7 degrees on OTA2 at fast, -40 C); shorter costs unity gain at slow (2/4: 206 MHz on OTA2 at the top code)} 1880 -130 0 0 0.25 0.25 {}
-T {C1 C2 1.2 pF: with the zero of R1 R2, unity gain above 200 MHz at slow, -40 C and the top code, and 58 degrees at fast, -40 C on the extracted first integrator} 1880 -10 0 0 0.25 0.25 {}
+T {R1 R2 2/5, about 650 Ohm: left-half-plane zero. Longer lifts the loop crossing into the output pole,} 1880 -155 0 0 0.25 0.25 {}
+T {shorter costs unity gain at slow (with C1 C2 at 1.2 pF, 2/6: 48.7 degrees on OTA2 at fast, -40 C; 2/4: 206 MHz at slow)} 1880 -130 0 0 0.25 0.25 {}
+T {C1 C2 1.3 pF with R1 R2 2/5: 204 MHz at slow, -40 C and the top code and 59.3 degrees at fast, -40 C on the Q path at the low codes, both on the extracted first integrator with the bank's wider switches, where 1.2 pF with 2/4.75 read 199.7 MHz and 58.6 degrees} 1880 -10 0 0 0.25 0.25 {}
 T {Cw1-Cw4: wire-load estimates} -560 520 0 0 0.25 0.25 {}
 C {capa.sym} -520 600 0 0 {name=Cw1 m=1 value=3f}
 C {lab_pin.sym} -520 570 0 1 {name=l77 sig_type=std_logic lab=firstp}
