@@ -29,9 +29,10 @@ TOP_NETLIST = spice.ROOT / "spice" / "qdsm.spice"
 # The 32 us record stopped at 8.5 us on a timestep too small at VREFP with ten Newton iterations a
 # time point. With a hundred the 16 us record runs through at tt (161 s of CPU a simulated us), and
 # the bench's own record takes the same option. At slow the record still stopped the same way, at a
-# different time for each pair of codes. A 1 TOhm shunt on every node (rshunt) carries those runs
-# through, where a larger gmin did not. The likely cause is the comparators' tail and integration
-# nodes, which float in reset with leakage far below a picoampere at -40 C.
+# different time for each pair of codes. A 1 TOhm shunt on every node (rshunt) carried the 4.5 us
+# records through, where a larger gmin did not. With the shunt a 16 us record at slow still stopped,
+# which the step limit in the transient deck mends. Whether the shunt is still needed with that limit
+# has not been run.
 TRAN_OPTIONS = "itl4=100 rshunt=1e12"
 
 # OTA figures of the first code choice, before the OTAs are measured at those codes
@@ -93,6 +94,12 @@ echo "r_dac2_ohm = $&rdac2"
 # At reltol 1e-4 the record took 300 s of CPU a microsecond. At 1e-3 both gear and trapezoidal
 # integration stopped on a timestep too small at the reference node, whose decoupling cap_cmim
 # has a 0.55 ps internal node, unless vntol and abstol are tightened.
+# Steps are held to 0.1 ns. With 0.5 ns a 16 us record at slow (extracted cint1, codes 11 and 41,
+# tone at 1.0625 MHz) stopped on a timestep too small, named at VREFP, at 9.79 us, and with itl4=500
+# at 7.40 us. Both stops came 1.1 ns after a falling clock edge, with both DACs idle, both
+# comparators in reset after a decision with setb low, and steps grown past 300 ps. Nothing moved at
+# VREFP. With 0.1 ns the same record ran through, at 244 s of CPU a simulated microsecond against
+# 161 s with 0.5 ns.
 TRAN_DECK = """* modulator at {corner}
 {preamble}
 .options reltol=1e-3 method=gear vntol=1e-5 abstol=1e-10 {options}
@@ -122,7 +129,7 @@ cloadq DOUTQ 0 10f
 .control
 set num_threads=1
 save v(douti) v(doutq) {outputs} i(vvdd) i(vvrefp) i(vvrefn)
-tran 0.1n {stop} 0 0.5n
+tran 0.1n {stop} 0 0.1n
 set wr_singlescale
 wrdata tran.txt v(douti) v(doutq) {outputs} i(vvdd) i(vvrefp) i(vvrefn)
 .endc
