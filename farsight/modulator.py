@@ -99,7 +99,7 @@ echo "r_dac2_ohm = $&rdac2"
 # at 7.40 us. Both stops came 1.1 ns after a falling clock edge, with both DACs idle, both
 # comparators in reset after a decision with setb low, and steps grown past 300 ps. Nothing moved at
 # VREFP. With 0.1 ns the same record ran through, at 244 s of CPU a simulated microsecond against
-# 161 s with 0.5 ns.
+# 161 s with 0.5 ns. With 0.2 ns it ran through as well, at 182 s.
 TRAN_DECK = """* modulator at {corner}
 {preamble}
 .options reltol=1e-3 method=gear vntol=1e-5 abstol=1e-10 {options}
