@@ -182,7 +182,7 @@ def otas(corner, codes):
         fields = otabench.stage_fields(stage, corner, codes)
         make_held = fields.pop("held")
         folder = corner.folder / f"model_ota{stage}"
-        held.check_hold(held.run(otabench.GAIN.format(held=make_held(ac_i=0.5), **fields), folder, "gain"))
+        held.check_hold(held.run(otabench.GAIN.format(held=make_held(ac=0.5), **fields), folder, "gain"))
         freq, (gain,) = measure.read_ac(folder / "gain.txt", 1)
         figures[f"a0_{stage}"] = 10 ** (measure.dc_gain_db(freq, gain) / 20)
         figures[f"gbw_{stage}"] = measure.unity_crossing(freq, gain)
