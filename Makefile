@@ -87,12 +87,13 @@ flow: setup
 # From the last sign-off run of each configuration, make model's runs and make long's record, each
 # made first where it is missing
 DATASHEET_RUNS := build/signoff/qdsm/spec/values.csv build/signoff/cint1/spec/values.csv \
+  build/signoff/crossed/spec/values.csv \
   build/signoff/model/spec/model/tt/built.json build/long/bits_i.txt
 
 datasheet: setup $(MODEL_BINARY) doc/cint1_layout.png $(DATASHEET_RUNS)
 	$(PYTHON) -m farsight.datasheet
 
-build/signoff/qdsm/spec/values.csv build/signoff/cint1/spec/values.csv:
+build/signoff/qdsm/spec/values.csv build/signoff/cint1/spec/values.csv build/signoff/crossed/spec/values.csv:
 	$(MAKE) signoff
 
 build/signoff/model/spec/model/tt/built.json:

@@ -352,13 +352,15 @@ held as mean plus and minus three sigma give that figure.
 
 {performance}
 
-The figures come from ``signoff run signoff/qdsm.toml`` ({qdsm_run}) and ``signoff run
-signoff/cint1.toml`` ({cint1_run}).
+The figures come from ``signoff run signoff/qdsm.toml`` ({qdsm_run}), ``signoff run
+signoff/cint1.toml`` ({cint1_run}) and ``signoff run signoff/crossed.toml`` ({crossed_run}), whose
+rows hold at the two crossed corners that set a block row (ff transistors with wcs passives at
+1.32 V, -40 C, and ss transistors with bcs passives at 1.08 V, -40 C) and at tt.
 
 * The input noise is an estimate from ngspice's .noise with the clock held, because ngspice has
   no periodic noise analysis and its devices are silent in a transient.
-* Power at tt is {power:.2f} mW from the supply and both references, over the modulator
-  transient.
+* Power at tt is {power:.2f} mW drawn from VDD over the modulator transient, with each reference
+  counted as a buffer on VDD would draw it (sourced current at VDD, sunk current as nothing).
 * The first integrator, drawn, takes {area:.3f} mm².
 * The model's SNDR is measured on 2^17 samples after settling with a Blackman-Harris window,
   noise and distortion from 0 to 2 MHz, with the tone on the prime bin nearest 1 MHz.
@@ -427,7 +429,8 @@ def area_um2(run):
 
 def build(args):
     out = Path(args.out)
-    table = performance([(ROOT / "signoff" / "qdsm.toml", args.qdsm_run), (ROOT / "signoff" / "cint1.toml", args.cint1_run)])
+    table = performance([(ROOT / "signoff" / "qdsm.toml", args.qdsm_run), (ROOT / "signoff" / "cint1.toml", args.cint1_run),
+                         (ROOT / "signoff" / "crossed.toml", args.crossed_run)])
     codes, built, otas, parameters = model_run(args.model_run)
     plot_spectra(parameters, codes, args.long, out / "datasheet_spectrum.png")
     plot_levels(parameters, codes, out / "datasheet_sndr_level.png")
@@ -439,7 +442,7 @@ def build(args):
         raise DatasheetError("the power row has no figure")
 
     text = DOCUMENT.format(
-        qdsm_run=args.qdsm_run, cint1_run=args.cint1_run, model_run=args.model_run,
+        qdsm_run=args.qdsm_run, cint1_run=args.cint1_run, crossed_run=args.crossed_run, model_run=args.model_run,
         long=args.long,
         pins=rst_table(("Pin", "Direction", "Function"), PINS),
         conditions=rst_table(("Condition", "Min", "Typ", "Max", "Unit"), CONDITIONS),
@@ -455,6 +458,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet", description=__doc__)
     parser.add_argument("--qdsm-run", default="build/signoff/qdsm", help="signoff run of signoff/qdsm.toml")
     parser.add_argument("--cint1-run", default="build/signoff/cint1", help="signoff run of signoff/cint1.toml")
+    parser.add_argument("--crossed-run", default="build/signoff/crossed", help="signoff run of signoff/crossed.toml")
     parser.add_argument("--model-run", default="build/signoff/model", help="make model's run")
     parser.add_argument("--long", default="build/long", help="make long's record")
     parser.add_argument("--out", default="doc")
