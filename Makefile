@@ -56,7 +56,7 @@ noise: setup $(BENCH_INPUTS)
 # Each block's shortest bench once at every crossed corner, outside CI. The block rows sweep
 # temperature themselves, so each corner's own temperature is passed again with --at.
 CROSSED := ss_hot:85 ff_cold:-40 ff_low_hot:85 ss_bcs_cold:-40 ss_bcs_hot:85 ff_wcs_cold:-40 ff_wcs_hot:85
-CROSSED_BENCHES := ota_block comparator_block dac_block clkbuf_block xbank_block startup ota
+CROSSED_BENCHES := ota_block comparator_block dac_block clkbuf_block xbank_block startup ota loop_delay_sweep
 
 crossed: setup $(BENCH_INPUTS)
 	@echo "# written by make crossed from corners/crossed.toml" > corners/crossed.log
