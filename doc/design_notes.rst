@@ -302,15 +302,261 @@ OTA figures are gain in dB, unity gain in MHz, and differential and common-mode 
      - 23.5 uA
      - 0.19, 0.18 ns
 
-* The bank's Ron/R misses its 5 % at ss transistors with bcs passives, 1.08 V, -40 C (5.57 %).
-  The bcs resistors are 10 % lower while the switches are as slow as at slow. Switches 1.2 times
-  wider would meet it but add about 0.3 pF to each virtual ground at code 127, which the top-code
-  OTA rows pay for. The case is listed, not mended, and stays as the ``bank_switch_ratio`` row of
-  the crossed configuration.
+* The bank's Ron/R missed its 5 % at ss transistors with bcs passives, 1.08 V, -40 C (5.57 %),
+  because the bcs resistors are 10 % lower while the switches are as slow as at slow. The section
+  on the bank switches below gives the fix.
 * OTA2's gain read 39 and 41 dB at ff, 1.08 V, 85 C and at ss with bcs passives, 85 C in the first
   crossed run. That was the held modulator setting OTA2's outputs 0.37 V off the common mode (see
   the OTA section). With DAC2's held current cancelled it reads 53.4 and 53.1 dB.
 * The comparators decide 1 mV correctly at every crossed corner.
+
+OTA first stage
+---------------
+
+* At ff transistors with wcs passives, 1.32 V, -40 C the cross-coupled loads (2.6/0.3) cancelled
+  95.1 % of the first stage's output conductance (sigma 2.0 %, 20 samples), and the first-stage
+  gain reached 3,931 V/V in 20 samples and 36,233 V/V in 100. Most of that conductance is the
+  input pair's own gds (81 uS against 8.8 uS of the loads and 1.4 uS of the cmc devices), and it
+  falls more at ff and cold than the cross-coupled gm does. The share runs from 59 % at slow, 85 C
+  to 96 % at ff with wcs passives, -40 C.
+* Loads of 4/2 in place of 4/1 gave the same first-stage gain (32.4 V/V at slow, 85 C), since
+  the pair's gds dominates, and cut the common-mode margin of ``ota_block`` at slow, 85 C from
+  84.9 to 35.2 degrees through the slower pbias pole. A cascode on the pair does not fit, because
+  the pair has about 0.23 V from drain to tail at ss, -40 C. Larger cross-coupled devices (3.5/0.6
+  and 5.5/1) cut the share's sigma only from 1.97 to 1.69 and 1.67 % over 20 samples and tracked
+  the second stage less well.
+* The cross-coupled pair is now 2.25/0.3, the length of M14 so that its current follows the second
+  stage, and the cmc devices 2.2/0.5 to keep the output common mode at 0.621 V at tt. The gain at
+  the top code at slow, 85 C fell from 49.2 to 47.8 dB (``ota_top``).
+* ``ota_match`` prints the cancelled share, the square root of gm8 gm9 over the product of the two
+  sides' other conductances at the balance point. On the nominal deck it gives the measured
+  first-stage gain within 0.05 %. Over 100 samples (``signoff sim corners/crossed.toml ota_match
+  --samples 100``):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Cancelled share, mean and sigma
+       - Range
+       - First-stage gain
+     * - ff, wcs, 1.32 V, -40 C
+       - 83.67 %, 2.00 %
+       - 79.56 to 89.51 %
+       - 143 to 281 V/V
+     * - tt, 27 C
+       - 61.71 %, 1.11 %
+       - 59.52 to 65.00 %
+       - 50 to 58 V/V
+     * - ss, bcs, 1.08 V, -40 C
+       - 68.58 %, 1.62 %
+       - 65.25 to 73.31 %
+       - 63 to 82 V/V
+
+  Five sigma at the worst corner is 93.7 %, so the stage sits 8.2 sigma from latching.
+
+OTA margins on the extracted load
+---------------------------------
+
+* The ota bench's virtual-ground copy had 25 fF of wire load. It now reads each virtual ground's
+  capacitance from cint1's extraction as it runs: coupling between the two virtual grounds stays
+  between the copy's two nodes, coupling to the node's own C1 plate goes beside the copy of C1, and
+  the rest goes to ground. OTA2 takes the schematic's estimates from cint2 and the top level.
+* ``ota_block`` read 51.1 degrees against the ota bench's 57.6 at fast, -40 C. Its 0.3 pF switch
+  stand-in was too small, its Rc was an ideal 3.3 kOhm against 2.7 kOhm, and its Middlebrook
+  formula read 1.4 degrees below a Tian probe on the same deck. It now has the bank cell at code 9,
+  rppd resistors of the real sizes, a Tian probe and the extracted wire load, and agrees with the
+  ota bench within 0.7 degrees at every corner and crossed corner.
+* With the extracted load and the nulling resistors of 2/5 the margin at fast, -40 C fell to 57.7
+  degrees on OTA2 at the low codes. A first fix shortened the nulling resistors to 2/4.75 (OTA2 at
+  fast, -40 C and the low codes, and at slow, -40 C and the top code, Cc at 1.2 pF):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - R1, R2
+       - Margin, fast, -40 C
+       - Unity gain, slow, -40 C
+     * - 2/4
+       - 65.7 deg
+       - 206 MHz
+     * - 2/4.5
+       - 62.2 deg
+       - 225 MHz
+     * - 2/5
+       - 57.7 deg
+       - 247 MHz
+     * - 2/6
+       - 48.7 deg
+       - 293 MHz
+
+* With the wider bank switches below, OTA1 at code 89 then read 199.7 MHz at slow, -40 C
+  (``ota_top``), under the 200 MHz row, and 58.6 degrees on the Q path at the low codes at fast,
+  -40 C. A smaller Cc (1.14 pF with 2/4.5) lowered both, to 195.8 MHz and 58.1 degrees. A larger
+  Cc with a longer resistor raised both: 1.3 pF with 2/5 gives 203.6 MHz and 59.3 degrees, and is
+  kept. At 1.35 pF with 2/5.25 the margin on OTA2 fell to 57.5 degrees and the held deck at slow,
+  -40 C did not balance.
+* The least margins of the kept OTA, from the ota benches at every corner and at -40 and 85 C on
+  the extracted cint1, are 59.9 (I path, codes 9 and 33), 59.7 (Q path), 59.3 (Q path, codes 4
+  and 18, which ``ota_low`` measures) and 64.3 degrees (codes 89 and 119), all at fast, -40 C. The
+  I path at the low codes read 59.5 degrees there.
+* With mismatch at fast, -40 C on the Q path at the low codes, ten samples read 56.6 to 59.2
+  degrees on OTA1 with the 1.2 pF capacitors and 2/4.75 resistors. That set was not run again with
+  the kept 1.3 pF and 2/5.
+
+Bank switches at the crossed corner
+-----------------------------------
+
+* At ss transistors with bcs resistors, 1.08 V, -40 C (``xbank_block``) the switch sizes a unit
+  finger gave:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - pMOS, nMOS
+       - Ron/R
+       - Virtual ground at code 127
+     * - 3.2/0.18, 1.6/0.4
+       - 5.57 %
+       - 1476 fF
+     * - 3.2/0.13, 1.6/0.4
+       - 7.03 %
+       - 1219 fF
+     * - 3.2/0.18, 1.6/0.25
+       - 7.15 %
+       - 1169 fF
+     * - 4.4/0.18, 1.2/0.4
+       - 4.97 %
+       - 1623 fF
+     * - 3.8/0.18, 1.8/0.4
+       - 4.72 %
+       - 1728 fF
+     * - 3.8/0.25, 1.8/0.4
+       - 4.58 %
+       - 2117 fF
+
+  Both devices carry at that corner, and in this kit both conduct more per width at longer
+  channels near the minimum, so shorter switches are worse. The unit finger is 3.8/1.8, which adds
+  192 fF to each virtual ground at code 89 at slow, -40 C and 68 fF at code 9.
+
+Retimed loop delay
+------------------
+
+* The StrongARM's decision time grows with the log of its input, and the DAC followed it. Clock
+  pin to DAC1 current, mean over edges and both paths (``loop_delay_sweep``), in ns:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - 50 mV
+       - 10 mV
+       - 2 mV
+       - 0.5 mV
+     * - tt, comparator to DAC
+       - 0.617
+       - 0.670
+       - 0.721
+       - 0.757
+     * - slow, comparator to DAC
+       - 0.938
+       - 1.024
+       - 1.128
+       - 1.214
+     * - fast, comparator to DAC
+       - 0.461
+       - 0.499
+       - 0.534
+       - 0.558
+     * - tt, retimed
+       - 1.056
+       - 1.057
+       - 1.058
+       - 1.060
+     * - slow, retimed
+       - 1.629
+       - 1.631
+       - 1.632
+       - 1.652
+     * - fast, retimed
+       - 0.769
+       - 0.770
+       - 0.771
+       - 0.772
+
+* Each path's SR latch now feeds a master-slave flip-flop (``retime``) clocked by a delayed edge
+  that the clock buffer makes from one shared chain of two slow inverters. The edge reaches the
+  flip-flops 0.69 ns after the clock pin at tt and 1.05 ns at slow. The least setup time at 0.5 mV
+  is 130 ps at slow, 119 ps at tt and 85 ps at fast, and hold is over 15 ns. The worst edge gives
+  1.676 ns at slow, 1.089 ns at tt and 0.793 ns at fast, which the coefficient tool and the model
+  take.
+* Loaded by MIM capacitors the delay chain was 2.4 times slower at slow than at fast, against 2.0
+  to 2.2 for the comparator, and at fast the retiming edge came before a 0.5 mV decision. Gate
+  loads of 3.5/1 nMOS track it (ratio 2.0).
+* Two single-ended masters with their own keepers, caught during a 0.5 mV decision at slow,
+  resolved apart and left d and db both high. The master is now one clocked cross-coupled pair on
+  both latch outputs, so d and db always come out complementary.
+* With 1 um input pass gates and the edge at 0.96 ns, 0.5 mV decisions at slow reached the DAC
+  103 ps late. The pass gates are 2 um and the edge 1.05 ns.
+* 5 fF route estimates on the comparator outputs raised the spread at 0.5 mV at slow from 8 to
+  23 ps. The estimates stay, and the row ``loop_delay_spread`` holds it under 30 ps.
+* Rc and Rdac2 stay at 2.71 and 4.76 kOhm. The coefficient tool chooses 2.70 and 4.70 kOhm at
+  1.09 ns (tt), 2.84 and 4.19 kOhm at 1.68 ns (slow) and 2.80 and 5.72 kOhm at 0.79 ns (fast).
+  Seven pairs between 2.63 and 2.86 kOhm and 4.5 and 5.0 kOhm were scored on the tool's ideal loop
+  at all three delays (16384 points), and the built pair gives 58.3, 57.4 and 56.8 dB, within
+  0.4 dB of the best pair.
+
+Power count
+-----------
+
+* The power row counted VREFP at 0.9 V and subtracted VREFN's sink. It now counts what VDD
+  supplies, with each reference as a buffer on VDD would draw it: sourced current at VDD, sunk
+  current as nothing. At tt that reads 10.75 mW against 10.55 mW before (``make typ`` on a fresh
+  clone, before retiming), and the bench prints the power at 1.32 V beside it (12.60 mW).
+
+Long record at slow
+-------------------
+
+* With rshunt in place a 16 us record at slow (extracted cint1, codes 11 and 41, tone at
+  1.0625 MHz) stopped on a timestep too small named at VREFP. Each run below is the modulator
+  bench's own deck, lengthened:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change
+       - Result
+       - CPU
+     * - none (0.5 ns steps, itl4=100, rshunt)
+       - stopped at 9.79153 us, the same time when every node was saved
+       - 1575 s
+     * - itl4=500
+       - stopped at 7.40076 us
+       - 1306 s
+     * - restarts from saved node voltages at eight points before the stop
+       - each ran through its 20 to 40 ns
+       - seconds
+     * - steps held to 0.1 ns
+       - ran through to 16.5 us
+       - 4023 s, 244 s a us
+     * - steps held to 0.2 ns
+       - ran through to 16.5 us
+       - 2998 s, 182 s a us
+
+* Both stops came 1.1 ns after a falling clock edge, with both DACs idle, both comparators in
+  reset after a decision with setb rising through 0.34 to 0.45 V, and time steps grown to 300 to
+  330 ps. VREFP sat flat at 0.89971 V for the last 3 ns, so the node in the message is not where
+  the step failed. The device that triggers it was not found. The transient now holds its steps to
+  0.2 ns. The runs with 0.1 and 0.2 ns read -0.22 dB and 89.9 and 89.6 degrees. Whether rshunt
+  is still needed with the step limit was not run, so it stays.
+
+Fresh clone
+-----------
+
+* On a fresh clone ``make typ`` stopped after 4 s on the missing extraction of cint1, and then on
+  the missing model binary. Each bench target now builds the netlists, the extraction, its
+  wire-load file and the model first. ``make typ`` then ran through on a fresh clone with an
+  empty HOME in 13 min 53 s.
 
 Model
 -----

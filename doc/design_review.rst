@@ -7,7 +7,9 @@ loop, and reported faults that they could show. A second reading of the plan lat
 D1 and D2. The cases F1 to F8 and L1 to L5 come from a review of the first landing, in which single
 blocks were simulated at one corner each, and of the plan for the corners, the layout, the model
 and the logic. N1 and N2 were met later, while the model, the logic and the comparator were
-built. The table keeps each failing case, its severity, the fix, and the test or run that
+built. The cases G1 to G13 and P1 to P5 come from a review of the built specification and of the
+plan for the robust core, in which the landed design was simulated at crossed corners, with
+mismatch and on cases that no bench covered. The table keeps each failing case, its severity, the fix, and the test or run that
 covers it. A status of *open* means the covering part is not built yet, and the part stands in
 ``signoff/pending``.
 
@@ -123,10 +125,11 @@ covers it. A status of *open* means the covering part is not built yet, and the 
    * - F2
      - The bank's Ron/R passes 5 % at ss transistors with bcs passives, 1.08 V, -40 C (5.28 %).
      - serious
-     - Listed, not mended. Switches 1.2 times wider would bring Ron/R under 5 % there, but they
-       add about 0.3 pF to each virtual ground at code 127, which the top-code OTA rows pay for.
-       The case runs as the ``bank_switch_ratio`` row of the crossed configuration.
-     - ``make crossed`` (corner ss_bcs_cold); missed there (5.57 %) and listed in the design notes.
+     - Each switch's unit finger is 3.8/1.8 um (pMOS at 0.18 um, nMOS at 0.4 um) in place of
+       3.2/1.6 um, which gives 4.72 % there and adds 192 fF to each virtual ground at code 89
+       (slow, -40 C). The OTA's Miller network was reworked for the unity gain that this costs
+       (see G13).
+     - ``bank_switch_ratio_crossed`` in the crossed configuration; ``bank_switch_ratio``.
    * - F3
      - No bench read the kit's mismatch sections, so the image rejection had no mismatch source.
        The eight Rin and Rdac1 resistors alone give 0.30 % of I/Q gain error (sigma).
@@ -235,5 +238,82 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        bench's comparator deck did the same at slow.
      - serious
      - Both take rshunt=1e12, a 1 TOhm shunt on every node, which carried the replayed stops
-       through where a larger gmin did not. The cause is not shown.
+       through where a larger gmin did not. The shunt alone did not carry a 16 us record (G12).
      - ``tone_amplitude`` and ``model_sndr`` at slow; the design notes record the replays.
+   * - G1
+     - At ff transistors with wcs passives, 1.32 V, -40 C the OTA's cross-coupled loads cancelled
+       about 95 % of the first stage's output conductance, and with mismatch the first-stage gain
+       reached 36,233 V/V over 100 samples, about 2.6 % of OTAs latched.
+     - serious
+     - Most of the first stage's conductance is the input pair's own gds, so longer loads gave no
+       gain and a cascode does not fit at 1.08 V. The cross-coupled pair is 2.25/0.3 um in place of
+       2.6/0.3 um, which cancels 83.7 % (sigma 2.0 %) there. The gain at the top code fell from
+       49.2 to 47.8 dB.
+     - ``ota_first_stage_crossed``: 100 samples at each crossed corner, none above 300 V/V.
+   * - G2
+     - The StrongARM decides later the smaller its input, and the DAC followed it: clock to DAC was
+       0.62 ns at 50 mV and 0.76 ns at 0.5 mV at tt, so the loop delay followed the signal.
+     - serious
+     - Each path's bits are retimed by a flip-flop on a delayed clock edge from the clock buffer
+       before they reach the DAC. Clock to DAC moves by 4 ps at tt and 23 ps at slow between 50
+       and 0.5 mV of overdrive.
+     - ``loop_delay_sweep`` at every corner and the row ``loop_delay_spread``; the model takes the
+       retimed delay from ``loop_delay``.
+   * - G6
+     - The ota bench's virtual-ground copy carried 25 fF of wire load where the extraction of cint1
+       gives 631 to 676 fF.
+     - serious
+     - The copy takes each virtual ground's capacitance from the extracted netlist as the bench
+       runs, and ``ota_block`` takes the same load from a file that make writes from the
+       extraction.
+     - ``test_otabench.py`` and ``test_extracted.py``; every ota row.
+   * - G8
+     - On a fresh clone ``make typ`` stopped after 4 s on the missing extraction of cint1, and
+       then on the missing model binary. ``make corners`` and ``make noise`` stopped the same way.
+     - serious
+     - Every bench target builds the netlists, the extraction, its wire-load file and the model
+       binary first.
+     - ``make typ`` and ``.ci/run`` on a fresh clone with an empty HOME.
+   * - G9
+     - The power row subtracted VREFN's sink and counted VREFP at 0.9 V.
+     - minor
+     - Power is what VDD supplies, with each reference counted as a buffer on VDD would draw it:
+       sourced current at VDD, sunk current as nothing. The typical corner also prints the power
+       at 1.32 V.
+     - ``power_typ``; ``test_drawn_power_counts_references_from_vdd``.
+   * - G11
+     - On a busy machine two of three modulator corners passed their 30-minute limit.
+     - moderate
+     - The modulator bench's limit is 60 minutes, and the configurations run side by side.
+     - ``.ci/run``.
+   * - G12
+     - With rshunt in place a 16 us record at slow stopped at 9.79 us on a timestep too small
+       named at VREFP.
+     - serious
+     - The stops came 1.1 ns after a falling clock edge with both comparators in reset and time
+       steps grown past 300 ps, while nothing moved at VREFP. The transient's steps are held to
+       0.2 ns, and the same record then ran through.
+     - The 16 us records at slow with 0.2 and 0.1 ns steps, recorded in the design notes.
+   * - G13
+     - The differential phase margin at fast, -40 C was 57.0 degrees on the Q path and 56.98
+       degrees at low codes, about 2 degrees over the limit.
+     - moderate
+     - The Miller capacitors are 1.3 pF with 2/5 um nulling resistors. With the extracted load the
+       least margin is 59.3 degrees (Q path, low codes, fast, -40 C), and ``ota_block`` agrees
+       with the ota bench within 0.7 degrees.
+     - ``ota_phase_margin_q`` and ``ota_phase_margin_low`` with their OTA2 rows, at every corner.
+   * - P2
+     - Retiming lengthens the loop delay to about 1.5 ns at slow, and the coefficient tool's code
+       choice ignores delay and moves only Rc and Rdac2, which are built fixed.
+     - serious
+     - Rc and Rdac2 stay at 2.71 and 4.76 kOhm. The tool's own choices at the three corners'
+       retimed delays differ from them by less than 0.4 dB of ideal SQNR, and the model keeps at
+       least 56 dB at every corner.
+     - ``model_sndr`` at every corner with the retimed delay.
+   * - P5
+     - The gate on the first stage tripped only at about 96.5 % cancellation, while a five-sigma
+       rule asks for about 88 % at most.
+     - serious
+     - The crossed configuration holds the first-stage gain under 300 V/V on every one of 100
+       samples at both crossed corners, and the OTA cancels 83.7 % nominal.
+     - ``ota_first_stage_crossed``.

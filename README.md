@@ -9,18 +9,20 @@ integrators, set from pins, so the same core serves other centre frequencies and
 
 ```
             +---------- cint1 ----------------------+      +------- cint2 -------+
- INI± --Rin-+->[OTA1 I]--+--Rc------------------------------+->[OTA2 I]--+--> CMP I --> DOUTI
+ INI± --Rin-+->[OTA1 I]--+--Rc------------------------------+->[OTA2 I]--+--> CMP I --> FF --> DOUTI
             |  ^  C1I    |   xbank1 (code C1<6:0>)          |  ^  C2I    |   |
             |  +--Q->I---+   I->Q and Q->I, 7-bit rppd      |  +-Q->I----+   |
- INQ± --Rin-+->[OTA1 Q]--+--Rc------------------------------+->[OTA2 Q]--+--> CMP Q --> DOUTQ
+ INQ± --Rin-+->[OTA1 Q]--+--Rc------------------------------+->[OTA2 Q]--+--> CMP Q --> FF --> DOUTQ
             ^                                               ^                 |
             +---- DAC1 (Rdac1, VREFP/VREFN) <---------------+---- DAC2 <------+  one DAC per path
 ```
 
 Each integrator is an RC integrator on a fully differential two-stage Miller OTA with continuous
-resistive-sense common-mode feedback. The quantisers are StrongARM comparators with SR latches, the
-feedback is an NRZ resistor DAC per path between the bench references VREFP and VREFN, and a
-self-biased reference with start-up feeds every OTA. Capacitors are cap_cmim and resistors rppd.
+resistive-sense common-mode feedback. The quantisers are StrongARM comparators with SR latches,
+each retimed by a flip-flop on a delayed clock edge so that the loop delay does not depend on how
+long a decision takes. The feedback is an NRZ resistor DAC per path between the bench references
+VREFP and VREFN, and a self-biased reference with start-up feeds every OTA. Capacitors are cap_cmim
+and resistors rppd.
 
 ## Results
 
@@ -138,7 +140,7 @@ Other targets:
 | `make noise` | first-integrator input noise at 85 C |
 | `make netlists` | xschem netlists of the leaf cells into `build/xschem` |
 | `make layout` | draws the first integrator (`build/layout/cint1.gds`), its LVS schematic and `doc/cint1_layout.png` |
-| `make crossed` | each block's shortest bench at the crossed corners of `corners/crossed.toml`, outside CI, into `corners/crossed.log` |
+| `make crossed` | each block's shortest bench at every crossed corner of `corners/crossed.toml`, outside CI, into `corners/crossed.log`; the two crossed corners that set a block row are also signed off in CI by `signoff/crossed.toml` |
 | `make long` | the whole modulator at tt over a 16 us record, outside CI, into `build/long` |
 | `make model` | the model bench at tt, slow and fast and over ten mismatch seeds at tt: SNDR, image rejection, the sweep of centre-frequency codes and the model's CPU time |
 | `make logic` | builds the logic bench (Verilator) and the reset test (Icarus) into `build/logic` |
@@ -216,7 +218,7 @@ CLK cycle, so the two zeros never move apart.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: ota, cmfb, xbank, comparator, dac, bias, clkbuf |
+| `xschem/` | leaf cells: ota, cmfb, xbank, comparator, retime, dac, bias, clkbuf |
 | `spice/` | cint1, cint2 and the top, qdsm (with qdsm_core, which brings out the loop breaks) |
 | `layout/` | the Magic script that draws cint1, the GDS fix-up for rppd and the plot of the layout |
 | `model/` | the real-number model `qdsm_model.sv` and its plain testbench, run in Verilator |
@@ -225,6 +227,6 @@ CLK cycle, so the two zeros never move apart.
 | `corners/` | the crossed-corner configuration and its last log |
 | `farsight/` | coefficient tool, demodulator, measurements and the command benches |
 | `benches/` | block benches (plain ngspice decks) |
-| `signoff/` | the sign-off configurations (qdsm, and cint1 of kind analog), the locked limits, the own rows in `signoff/rows/` and the pending list |
+| `signoff/` | the sign-off configurations (qdsm, the crossed corners, and cint1 of kind analog), the locked limits, the own rows in `signoff/rows/` and the pending list |
 | `tests/` | pytest of the coefficient tool, the demodulator and every measurement; the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table and design notes |
