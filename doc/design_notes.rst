@@ -239,8 +239,10 @@ Crossed corners
 ---------------
 
 ``make crossed`` ran each block's shortest bench once at the crossed corners of
-``corners/crossed.toml`` (the ota bench at the typical codes, on the reduced extraction of cint1).
-OTA figures are gain in dB, unity gain in MHz, and differential and common-mode margin in degrees.
+``corners/crossed.toml`` (the ota bench at the typical codes, on the reduced extraction of cint1),
+with the retimed quantiser, the OTA and the bank switches of the sections below. OTA figures are
+gain in dB, unity gain in MHz, and differential and common-mode margin in degrees. The loop-delay
+spread is the change of clock to DAC1 from 50 to 0.5 mV of comparator overdrive.
 
 .. list-table::
    :header-rows: 1
@@ -252,63 +254,72 @@ OTA figures are gain in dB, unity gain in MHz, and differential and common-mode 
      - Tail Vds
      - Iref
      - Comparator, DAC delay
+     - Loop-delay spread
    * - ss, wcs, 1.08 V, 85 C
-     - 50.8, 297, 71.7, 80.5
-     - 54.0, 326, 76.8, 84.7
-     - 2.37 %
+     - 49.4, 251, 75.0, 79.2
+     - 52.5, 315, 79.7, 83.4
+     - 2.03 %
      - 310 mV
      - 19.6 uA
-     - 0.52, 0.40 ns
+     - 0.56, 0.46 ns
+     - 4.0 ps
    * - ff, bcs, 1.32 V, -40 C
-     - 70.5, 482, 57.3, 68.1
-     - 68.9, 518, 58.3, 74.4
-     - 0.72 %
+     - 63.3, 406, 59.9, 68.3
+     - 64.0, 502, 60.5, 74.4
+     - 0.63 %
      - 326 mV
      - 18.9 uA
-     - 0.19, 0.17 ns
+     - 0.22, 0.21 ns
+     - 23.7 ps
    * - ff, bcs, 1.08 V, 85 C
-     - 50.4, 409, 61.2, 75.2
-     - 53.4, 440, 64.4, 79.8
-     - 1.29 %
+     - 49.2, 347, 64.2, 74.0
+     - 52.1, 425, 67.2, 78.6
+     - 1.12 %
      - 373 mV
      - 27.5 uA
-     - 0.29, 0.26 ns
+     - 0.36, 0.29 ns
+     - 1.7 ps
    * - ss, bcs, 1.08 V, -40 C
-     - 58.6, 324, 66.0, 73.7
-     - 63.1, 356, 73.4, 78.8
-     - **5.57 %**
+     - 55.5, 278, 69.4, 72.9
+     - 59.5, 341, 76.3, 78.0
+     - 4.72 %
      - 246 mV
      - 15.3 uA
-     - 0.78, 0.41 ns
+     - 0.62, 0.46 ns
+     - 22.8 ps
    * - ss, bcs, 1.08 V, 85 C
-     - 49.9, 341, 65.4, 75.7
-     - 53.1, 374, 71.2, 80.5
-     - 2.87 %
+     - 48.6, 292, 68.7, 74.5
+     - 51.8, 360, 74.2, 79.2
+     - 2.46 %
      - 298 mV
      - 24.9 uA
-     - 0.52, 0.40 ns
+     - 0.56, 0.46 ns
+     - 4.0 ps
    * - ff, wcs, 1.32 V, -40 C
-     - 81.0, 429, 59.7, 75.7
-     - 73.8, 460, 58.9, 81.1
-     - 0.59 %
+     - 66.6, 360, 61.7, 75.4
+     - 66.5, 447, 60.6, 80.6
+     - 0.51 %
      - 333 mV
      - 15.0 uA
-     - 0.19, 0.17 ns
+     - 0.22, 0.21 ns
+     - 23.7 ps
    * - ff, wcs, 1.32 V, 85 C
-     - 57.5, 424, 60.0, 77.7
-     - 58.6, 454, 58.9, 82.8
-     - 0.72 %
+     - 55.2, 355, 62.0, 77.0
+     - 56.7, 441, 60.8, 82.0
+     - 0.63 %
      - 391 mV
      - 23.5 uA
-     - 0.19, 0.18 ns
+     - 0.24, 0.22 ns
+     - 2.8 ps
 
+* Every row was met at every crossed corner. The comparators decide 1 mV correctly at each of
+  them, and ``ota_block`` agrees with the ota bench within 0.7 degrees.
 * The bank's Ron/R missed its 5 % at ss transistors with bcs passives, 1.08 V, -40 C (5.57 %),
   because the bcs resistors are 10 % lower while the switches are as slow as at slow. The section
   on the bank switches below gives the fix.
 * OTA2's gain read 39 and 41 dB at ff, 1.08 V, 85 C and at ss with bcs passives, 85 C in the first
   crossed run. That was the held modulator setting OTA2's outputs 0.37 V off the common mode (see
   the OTA section). With DAC2's held current cancelled it reads 53.4 and 53.1 dB.
-* The comparators decide 1 mV correctly at every crossed corner.
 
 OTA first stage
 ---------------

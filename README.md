@@ -26,34 +26,34 @@ and resistors rppd.
 
 ## Results
 
-The figures below were printed by `signoff run` on both configurations (`make signoff`), which
-ended in SIGNOFF PASS for each (tt: 1.2 V, 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff,
-1.32 V, 85 C, bcs passives). The first integrator, cint1, is simulated from its extracted layout
-and the other blocks are schematics with estimated wire loads, which is why signoff reports every
-transistor row as met on the schematic. Worst is over every corner and, for the block rows, over
--40 and 85 C at each corner. `doc/datasheet.rst` (`make datasheet`) lists every row with its
-source.
+The figures below were printed by `signoff run` on the three configurations (`make signoff`, which
+runs them side by side), which ended in SIGNOFF PASS for each (tt: 1.2 V, 27 C; slow: ss, 1.08 V,
+-40 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). The first integrator, cint1, is
+simulated from its extracted layout and the other blocks are schematics with estimated wire
+loads, which is why signoff reports every transistor row as met on the schematic. Worst is over
+every corner and, for the block rows, over -40 and 85 C at each corner. `doc/datasheet.rst`
+(`make datasheet`) lists every row with its source.
 
 | Row | Worst | Where | Limit | Bench |
 |---|---|---|---|---|
-| Tone amplitude error, -6 dBFS at +1 MHz | -0.219 dB | slow | ±1.5 dB | modulator |
-| Tone amplitude error, typical | -0.215 dB | tt | ±0.75 dB | modulator |
-| Q lag behind I | 89.99 deg | slow | 84 to 96 deg | modulator |
-| Q lag behind I, typical | 90.17 deg | tt | 87 to 93 deg | modulator |
-| Integrator headroom, typical | 374 mV | tt | at least 100 mV | modulator |
-| Integrator headroom, every corner (own row) | 325 mV | slow | at least 100 mV | modulator |
-| Power, typical (supply and reference) | 10.55 mW | tt | at most 11 mW | modulator |
-| OTA1 DC gain | 50.8 dB | slow, 85 C | at least 45 dB | ota |
-| OTA1 unity-gain frequency | 275 MHz | slow, -40 C | at least 200 MHz | ota |
-| OTA1 differential phase margin | 57.3 deg | fast, -40 C | at least 55 deg | ota |
-| OTA1 common-mode phase margin | 68.1 deg | fast, -40 C | at least 45 deg | ota |
+| Tone amplitude error, -6 dBFS at +1 MHz | -0.203 dB | fast | ±1.5 dB | modulator |
+| Tone amplitude error, typical | -0.195 dB | tt | ±0.75 dB | modulator |
+| Q lag behind I | 90.98 deg | tt | 84 to 96 deg | modulator |
+| Q lag behind I, typical | 90.98 deg | tt | 87 to 93 deg | modulator |
+| Integrator headroom, typical | 361 mV | tt | at least 100 mV | modulator |
+| Integrator headroom, every corner (own row) | 319 mV | slow | at least 100 mV | modulator |
+| Power drawn from VDD, typical, references as buffers on VDD | 10.78 mW | tt | at most 11 mW | modulator |
+| OTA1 DC gain | 49.4 dB | slow, 85 C | at least 45 dB | ota |
+| OTA1 unity-gain frequency | 235 MHz | slow, -40 C | at least 200 MHz | ota |
+| OTA1 differential phase margin | 59.9 deg | fast, -40 C | at least 55 deg | ota |
+| OTA1 common-mode phase margin | 68.3 deg | fast, -40 C | at least 45 deg | ota |
 | Reference current after a 1 ms ramp, full load | 12.0 uA | slow, -40 C | at least 5 uA | startup |
-| First-integrator input noise at 85 C (estimate from .noise, clock held) | 24.41 nV/rtHz | slow | at most 25 nV/rtHz | noise |
-| Model SNDR at -6 dBFS | 57.05 dB | slow | at least 54 dB | model |
-| Model image rejection, ten seeds (every sample) | 50.7 dB | tt, seed 6 | at least 40 dB | model |
-| Model against transistors, demodulated amplitude | 0.033 dB | slow | at most 0.5 dB | modulator |
-| Model SNDR, stretch | 57.05 dB, missed | slow | at least 60 dB | model |
-| Model SNDR spread over FC = 0.5 to 4 MHz, stretch | 4.74 dB | fast | at most 6 dB | model |
+| First-integrator input noise at 85 C (estimate from .noise, clock held) | 24.37 nV/rtHz | slow | at most 25 nV/rtHz | noise |
+| Model SNDR at -6 dBFS | 56.19 dB | slow | at least 54 dB | model |
+| Model image rejection, ten seeds (every sample) | 50.6 dB | tt, seed 7 | at least 40 dB | model |
+| Model against transistors, demodulated amplitude | 0.011 dB | fast | at most 0.5 dB | modulator |
+| Model SNDR, stretch | 56.19 dB, missed | slow | at least 60 dB | model |
+| Model SNDR spread over FC = 0.5 to 4 MHz, stretch | 4.95 dB | fast | at most 6 dB | model |
 | Logic bench failures | 0 | | 0 | logic |
 | Unknown outputs after reset | 0 | | 0 | reset |
 | Flow setup and hold slack, 5 % derate | 1.645 ns, 0.150 ns | slow, fast Liberty | at least 0 | flow |
@@ -63,56 +63,67 @@ The project's own rows, from the same run:
 
 | Row | Worst | Where | Limit | Bench |
 |---|---|---|---|---|
-| OTA1 at code 89: gain, unity gain | 49.2 dB, 231 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
-| OTA1 at code 89: margins | 61.6 deg, 73.0 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
-| OTA2 at code 33: gain, unity gain | 54.0 dB, 301 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota |
-| OTA2 at code 33: margins | 58.3 deg, 74.4 deg | fast, -40 C | 55 deg, 45 deg | ota |
-| OTA2 at code 119: gain, unity gain | 50.2 dB, 248 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
-| OTA2 at code 119: margins | 64.1 deg, 77.3 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
-| Bank switch Ron/R | 4.57 % | slow, -40 C | at most 5 % | xbank_block |
-| OTA tail drain-source voltage, real reference | 254 mV | slow, -40 C | at least 100 mV | ota_block |
+| OTA1 at code 89: gain, unity gain | 47.8 dB, 204 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
+| OTA1 at code 89: margins | 64.3 deg, 72.5 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
+| OTA1 and OTA2 of the Q path at codes 9 and 33: margin | 59.6 deg, 60.5 deg | fast, -40 C | 55 deg | ota_q |
+| OTA1 and OTA2 of the Q path at codes 4 and 18 (FC = 0.5 MHz): margin | 59.3 deg, 59.6 deg | fast, -40 C | 55 deg | ota_low |
+| OTA2 at code 33: gain, unity gain | 52.5 dB, 291 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota |
+| OTA2 at code 33: margins | 60.5 deg, 74.4 deg | fast, -40 C | 55 deg, 45 deg | ota |
+| OTA2 at code 119: gain, unity gain | 48.7 dB, 238 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
+| OTA2 at code 119: margins | 66.6 deg, 76.7 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
+| Bank switch Ron/R | 3.87 % | slow, -40 C | at most 5 % | xbank_block |
+| OTA tail drain-source voltage, real reference | 253 mV | slow, -40 C | at least 100 mV | ota_block |
+| Retimed loop delay, change from 50 to 0.5 mV of comparator overdrive | 22.8 ps | slow | at most 30 ps | loop_delay_sweep |
+
+`signoff run signoff/crossed.toml` holds the block rows that a crossed corner sets, at ff
+transistors with wcs passives (1.32 V, -40 C) and ss transistors with bcs passives (1.08 V, -40 C):
+
+| Row | Worst | Where | Limit | Bench |
+|---|---|---|---|---|
+| OTA1 first-stage gain, 100 mismatch samples at each crossed corner (every sample) | 281 V/V | ff, wcs, -40 C, sample 57 | 0 to 300 V/V | ota_match |
+| OTA tail drain-source voltage | 246 mV | ss, bcs, -40 C | at least 100 mV | ota_block |
+| OTA differential and common-mode margin on the block bench | 61.8 deg, 72.1 deg | ff, wcs and ss, bcs, -40 C | 55 deg, 45 deg | ota_block |
+| Bank switch Ron/R | 4.72 % | ss, bcs, -40 C | at most 5 % | xbank_block |
 
 Mismatch rows run ten fixed-seed samples at tt:
 
 | Row | Worst | Limit | Bench |
 |---|---|---|---|
-| OTA1 and OTA2 gain, unity gain, margins (every sample) | 56.2 dB, 365 MHz, 63.1 deg, 74.2 deg | specification's | ota |
+| OTA1 and OTA2 gain, unity gain, margins (every sample) | 53.9 dB, 307 MHz, 65.9 deg, 73.4 deg | specification's | ota |
 | OTA1 input offset at the pins (mean ± 3 sigma) | 1.95 mV | ±2.7 mV | ota_match |
-| OTA1 first-stage gain, cross-coupled load holding (every sample) | 64.8 V/V at least | 0 to 1000 | ota_match |
+| OTA1 first-stage gain, cross-coupled load holding (every sample) | 50.5 V/V at least | 0 to 1000 | ota_match |
 | I/Q gain of Rin against DAC1 (mean ± 3 sigma) | -0.81 % | ±1 % | iq_match |
-| C1 of I against Q (mean ± 3 sigma) | -0.027 % | ±1 % | iq_match |
+| C1 of I against Q (mean ± 3 sigma) | -0.039 % | ±1 % | iq_match |
 | Bank I→Q against Q→I at code 9 (mean ± 3 sigma) | -1.37 % | ±2 % | iq_match |
 | Image rejection implied by those and the skew limit (every sample) | 52.4 dB | at least 46 dB | iq_match |
-| Clock-to-DAC skew between I and Q (every sample) | 12.8 ps | at most 60 ps | loop_delay |
-| Comparator offset (mean ± 3 sigma) | 13.8 mV | ±15 mV | comparator_offset |
+| Clock-to-DAC skew between I and Q (every sample) | 13.1 ps | at most 60 ps | loop_delay |
+| Comparator offset (mean ± 3 sigma) | -9.5 mV | ±15 mV | comparator_offset |
 
 At each corner the modulator bench also printed:
 
 | Corner | Codes | Bank LSB | Loop delay | OTA1 gain, unity gain | Amplitude I, Q | Power | Transient CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 9, 33 | 49.4 kHz | 0.62 ns | 56.7 dB, 381 MHz | -6.24, -6.19 dBFS | 10.55 mW | 654 s |
-| slow | 11, 40 | 40.0 kHz | 0.96 ns | 61.3 dB, 273 MHz | -6.32, -6.12 dBFS | 5.82 mW | 869 s |
-| fast | 7, 26 | 60.6 kHz | 0.46 ns | 56.4 dB, 475 MHz | -6.22, -6.18 dBFS | 17.2 mW | 641 s |
+| tt | 9, 32 | 49.5 kHz | 1.09 ns | 54.4 dB, 321 MHz | -6.12, -6.27 dBFS | 10.78 mW | 1499 s |
+| slow | 11, 40 | 40.2 kHz | 1.68 ns | 57.3 dB, 233 MHz | -6.30, -6.07 dBFS | 5.99 mW | 1307 s |
+| fast | 7, 26 | 60.6 kHz | 0.79 ns | 54.3 dB, 400 MHz | -6.34, -6.07 dBFS | 17.5 mW | 1107 s |
 
-The transient covers 0.5 us of settling and four tone periods (4 us) at 64 MHz, and its CPU
-above is from `make signoff`. `.ci/run` on a fresh clone with an empty HOME printed the same
-figures and took 27 minutes on eight cores, with the transient at 742, 895 and 729 s of CPU at
-tt, slow and fast beside the other benches. The model runs
-the same corner's parameters through 2^17 samples in 1.5 to 1.9 s of CPU, about 0.8 ms a
-simulated microsecond, against 143 s a microsecond for the transistors (`make long`, tt, 16 us,
--0.199 dB and 90.50 degrees). `make model` gives 57.82, 57.05 and 58.15 dB of SNDR at tt, slow
-and fast, and 50.7 to 60.7 dB of image rejection over the ten seeds.
+The power at tt at 1.32 V is 12.63 mW, from a 1 us record of its own that the bench runs beside
+the main transient. The transient covers 0.5 us of settling and four tone periods (4 us) at
+64 MHz with its steps held to 0.2 ns. Its CPU above is from a `make signoff` that shared the
+machine with `make long` and `make crossed`, so it reads high. The model runs the same corner's
+parameters through 2^17 samples in under 2 s of CPU. In the same run the model bench gives
+57.24, 56.19 and 56.84 dB of SNDR at tt, slow and fast, and 50.6 to 57.5 dB of image rejection
+over the ten seeds.
 
 `signoff run signoff/cint1.toml` draws, checks and extracts the first integrator: zero DRC errors,
-an LVS match, and its complex pole at the code that follows RC within 2.9 % of the coefficient
-tool's target at every corner (`cint1_pole`, limit ±8 %). cint1 is 0.293 mm², with 7.9 pF of
-extracted wiring capacitance. The four planted faults are caught: the bias resistor's length
-(start-up), a bank bit entered at the wrong length on one direction (the model's image rejection,
-34 dB), the LOAD edge detector on the wrong stage (the logic bench) and a gap in the layout (DRC).
+an LVS match, and its complex pole at the code that follows RC within 3.1 % of the coefficient
+tool's target at every corner (`cint1_pole`, limit ±8 %). cint1 is 0.294 mm². The four planted
+faults are caught: the bias resistor's length (start-up), a bank bit entered at the wrong length
+on one direction (the model's image rejection), the LOAD edge detector on the wrong stage (the
+logic bench) and a gap in the layout (DRC).
 
-Still listed in `signoff/pending`: the bank's Ron/R misses its 5 % at one crossed corner (ss
-transistors with bcs passives, 1.08 V, -40 C: 5.57 %), which `make crossed` prints. The stretch
-row for 60 dB of model SNDR is printed as missed and gates nothing.
+`signoff/pending` is empty. The stretch row for 60 dB of model SNDR is printed as missed and gates
+nothing.
 
 ## Use
 
