@@ -31,8 +31,10 @@ runs them side by side), which ended in SIGNOFF PASS for each (tt: 1.2 V, 27 C; 
 -40 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). The first integrator, cint1, is
 simulated from its extracted layout and the other blocks are schematics with estimated wire
 loads, which is why signoff reports every transistor row as met on the schematic. Worst is over
-every corner and, for the block rows, over -40 and 85 C at each corner. `doc/datasheet.rst`
-(`make datasheet`) lists every row with its source.
+every corner and, for the block rows, over -40 and 85 C at each corner. `make datasheet` writes
+`doc/datasheet.rst` with every row and its source. The committed datasheet and its plots are
+still those of the design before the retimed quantiser, the new OTA compensation and the wider
+bank switches, because `make long` and `make datasheet` have not been run on this design.
 
 | Row | Worst | Where | Limit | Bench |
 |---|---|---|---|---|
