@@ -227,6 +227,9 @@ def design(fc=1e6, bw=2e6, fs=FS, delay=LOOP_DELAY, obg=2.5, lsb_hz=LSB_HZ,
     gbw_2_hz = gbw_hz if gbw_2_hz is None else gbw_2_hz
     if not 0 < bw < fs / 8:
         raise RangeError(f"bandwidth {bw:g} Hz is outside (0, fs/8)")
+    if fc < 0:
+        raise RangeError(f"centre frequency {fc:g} Hz is negative: the banks set a positive centre "
+                         f"only, so design for {-fc:g} Hz and swap I with Q at the inputs and at the outputs")
     if not 0 < fc < fs / 8:
         raise RangeError(f"centre frequency {fc:g} Hz is outside (0, fs/8)")
     if not 0 <= delay < 1 / fs:
@@ -279,7 +282,24 @@ def report(d, fs=FS):
     return "\n".join(lines + [f"note: {n}" for n in d.notes])
 
 
+def joined_numbers(argv):
+    """Options with their values joined, so that a negative value such as -1e6 is not an option."""
+    joined = []
+    for arg in argv:
+        if joined and joined[-1].startswith("--") and "=" not in joined[-1] and arg.startswith("-"):
+            try:
+                float(arg)
+            except ValueError:
+                pass
+            else:
+                joined[-1] = f"{joined[-1]}={arg}"
+                continue
+        joined.append(arg)
+    return joined
+
+
 def main(argv=None):
+    argv = joined_numbers(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(prog="coeffs", description=__doc__)
     parser.add_argument("--fc", type=float, default=1e6)
     parser.add_argument("--bw", type=float, default=2e6)

@@ -93,6 +93,19 @@ def test_out_of_range_refused(capsys):
     assert "above the bank" in capsys.readouterr().err
 
 
+@pytest.mark.parametrize("argv", [["--fc", "-1e6", "--bw", "2e6"], ["--fc=-1e6", "--bw=2e6"]])
+def test_negative_centre_refused_with_its_own_message(argv, capsys):
+    assert coeffs.main(argv) == 2
+    error = capsys.readouterr().err
+    assert "negative" in error and "swap I with Q" in error
+
+
+def test_negative_option_values_joined():
+    assert coeffs.joined_numbers(["--fc", "-1e6", "--bw", "2e6"]) == ["--fc=-1e6", "--bw", "2e6"]
+    assert coeffs.joined_numbers(["--fc", "-x"]) == ["--fc", "-x"]
+    assert coeffs.joined_numbers(["--fc=-2e6", "-h"]) == ["--fc=-2e6", "-h"]
+
+
 def test_robust_search_scales_every_integrator_gain(monkeypatch):
     seen = []
 
