@@ -22,10 +22,11 @@ xcint2 vg2ip vg2in vg2qp vg2qn o2ip o2in o2qp o2qn p2ip p2in p2qp p2qn cmfb2i cm
 + c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 nbias vcm VDD VSS cint2
 
 * COUPLING RESISTORS
-* 2.71 kOhm sets k2 = 0.347/Ts with C2 = 16.6 pF. The coefficient tool gives 2.70 kOhm and Rdac2
-* 4.70 kOhm at the retimed loop delay of 1.09 ns (tt). With 2.71 and 4.76 kOhm the ideal loop keeps
-* 56.8 dB SQNR or more at 0.79 and 1.68 ns (fast, slow), within 0.4 dB of the best of the pairs
-* tried between 2.63 and 2.86 kOhm and 4.5 and 5.0 kOhm, so both stay as built.
+* 2.71 kOhm sets k2 = 0.347/Ts with C2 = 16.6 pF. At the loop delay of the sense-amplifier
+* retiming (1.24, 1.88 and 0.91 ns at tt, slow and fast) the coefficient tool gives 2.54, 2.86 and
+* 2.75 kOhm with Rdac2 4.37, 4.15 and 4.87 kOhm. With 2.71 and 4.76 kOhm the ideal loop keeps 56.0 dB
+* SQNR or more at all three, 1.5 dB under the best pair tried (2.63 and 4.5 kOhm), and both stay as
+* built (design notes, retiming at the comparator's threshold).
 xrcip oip vg2ip VSS rppd w=2u l=20.7u b=0 m=1
 xrcin oin vg2in VSS rppd w=2u l=20.7u b=0 m=1
 xrcqp oqp vg2qp VSS rppd w=2u l=20.7u b=0 m=1
@@ -35,6 +36,8 @@ xrcqn oqn vg2qn VSS rppd w=2u l=20.7u b=0 m=1
 * Each comparator's SR latch is sampled on the delayed clock edge, so that the DAC switches at a
 * fixed time however long the decision takes. DOUTI and DOUTQ are the retimed bits, which the DACs
 * feed back. The first integrator inverts, so DAC1 feeds the opposite virtual grounds to subtract.
+* The pins stay on the flip-flops' d outputs, because the held benches set the retimed bits with a
+* source there, so each db carries a matching 10 fF and d and db switch together.
 xclk CLK clki clkq clkdi clkdq VDD VSS clkbuf
 xcmpi o2ip o2in clki cmpi cmpbi VDD VSS comparator
 xcmpq o2qp o2qn clkq cmpq cmpbq VDD VSS comparator
@@ -67,6 +70,10 @@ cwcmpi cmpi VSS 5f
 cwcmpbi cmpbi VSS 5f
 cwcmpq cmpq VSS 5f
 cwcmpbq cmpbq VSS 5f
+
+* PIN LOAD MATCH
+cmdoutbi doutbi VSS 10f
+cmdoutbq doutbq VSS 10f
 .ends qdsm_core
 
 * TOP

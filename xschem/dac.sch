@@ -158,8 +158,8 @@ T {Rdac1 drivers pMOS 136/0.13, nMOS 72/0.13: Ron under 1 % of 3.3 kOhm at ss,
 Rdac2 drivers pMOS 45/0.13, nMOS 24/0.13: the same Ron share of Rdac2.
 pMOS wells at VREFP, so Ron does not move with VDD.} 260 220 0 0 0.25 0.25 {}
 T {R1, R3 rppd 2.83/35.8: Rdac1 3.3 kOhm, twice the area of 2/25.27 for 0.15 % matching
-R2, R4 rppd 2/36.5: Rdac2 4.76 kOhm (k3 = 0.198/Ts), set by l at the same width. It holds for
-the retimed loop delay from 0.79 to 1.68 ns, as Rc does (analog top, coupling resistors)} 260 320 0 0 0.25 0.25 {}
+R2, R4 rppd 2/36.5: Rdac2 4.76 kOhm (k3 = 0.198/Ts), set by l at the same width. It stays for
+the loop delay of 0.91 to 1.88 ns, as Rc does (design notes, retiming at the comparator's threshold)} 260 320 0 0 0.25 0.25 {}
 C {capa.sym} 900 -600 0 0 {name=Cw1 m=1 value=5f}
 C {lab_pin.sym} 900 -630 0 1 {name=l99 lab=gatep}
 C {lab_pin.sym} 900 -570 0 1 {name=l100 lab=VSS}
