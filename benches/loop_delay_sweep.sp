@@ -1,5 +1,5 @@
-loop delay against overdrive: clock pin to comparator output, retiming clock and DAC1 current at 50, 10, 2 and 0.5 mV
-.param tclk=15.625n first=4n
+loop delay near the comparator's flip point: clock pin to differential DAC1 current, dropped decisions, d to db skew and DAC1 common mode
+.param tclk=15.625n first=1n pre=-50m test=50m
 
 * SUPPLIES AND REFERENCES
 * reference from 1 Ohm with the top level's decoupling
@@ -21,181 +21,350 @@ cwclkq clkq 0 10f
 cwclkdi clkdi 0 10f
 cwclkdq clkdq 0 10f
 
-* COMPARATOR INPUTS
-* The sign alternates every period and the amplitude steps down every six periods (50, 10, 2 and
-* 0.5 mV), each value set a quarter period before its clock edge. Three periods at 50 mV come first.
-* A mismatch sample's offset can exceed 10 mV (comparator offset bench), so the small steps mean
-* something at the corners only, and the skew row stays with the loop-delay bench.
+* COMPARATOR INPUT
+* One decision at pre, then the one under test at test, set a quarter period before its edge.
 * 1 kOhm per leg is above OTA2's output resistance at the clock, so kickback is not understated.
-vsign sign 0 pulse(-1 1 {first-tclk/4} 100p 100p {tclk-100p} {2*tclk})
-vamp amp 0 pwl(0 50m {first+9*tclk-tclk/4} 50m {first+9*tclk-tclk/4+100p} 10m
-+ {first+15*tclk-tclk/4} 10m {first+15*tclk-tclk/4+100p} 2m
-+ {first+21*tclk-tclk/4} 2m {first+21*tclk-tclk/4+100p} 0.5m)
-bip ips 0 v={vcm}+v(amp)*v(sign)/2
-bin ins 0 v={vcm}-v(amp)*v(sign)/2
+vdiff diff 0 pwl(0 {pre} {first+0.75*tclk} {pre} {first+0.75*tclk+100p} {test})
+bip ips 0 v={vcm}+v(diff)/2
+bin ins 0 v={vcm}-v(diff)/2
 rip ips cip 1k
 rin ins cin 1k
-rqp ips cqp 1k
-rqn ins cqn 1k
 cwip cip 0 40f
 cwin cin 0 40f
-cwqp cqp 0 40f
-cwqn cqn 0 40f
 
-* COMPARATORS, RETIMING FLIP-FLOPS AND DACS, ONE PER PATH
+* PATH I: COMPARATOR, RETIMING FLIP-FLOP AND DAC
+* d is DOUTI with its 10 fF pin load, and db carries the top level's matching 10 fF.
 xcmpi cip cin clki qi qbi vdd 0 comparator
-xcmpq cqp cqn clkq qq qbq vdd 0 comparator
 cwqi qi 0 5f
 cwqbi qbi 0 5f
+xrti qi qbi clkdi di dbi vdd 0 retime
+xdaci di dbi d1ip d1in d2ip d2in vrefp vrefn vdd 0 dac
+cdouti di 0 10f
+cdoutbi dbi 0 10f
+
+* PATH Q AS THE CLOCK BUFFER'S OTHER LOAD, AWAY FROM ITS THRESHOLD
+vqp cqp 0 {vcm+25m}
+vqn cqn 0 {vcm-25m}
+xcmpq cqp cqn clkq qq qbq vdd 0 comparator
+xrtq qq qbq clkdq dq dbq vdd 0 retime
 cwqq qq 0 5f
 cwqbq qbq 0 5f
-xrti qi qbi clkdi douti doutbi vdd 0 retime
-xrtq qq qbq clkdq doutq doutbq vdd 0 retime
-cdouti douti 0 10f
-cdoutq doutq 0 10f
-xdaci douti doutbi d1ip d1in d2ip d2in vrefp vrefn vdd 0 dac
-xdacq doutq doutbq d1qp d1qn d2qp d2qn vrefp vrefn vdd 0 dac
+cdq dq 0 10f
+cdbq dbq 0 10f
 
 * VIRTUAL-GROUND LOADS
 * Each DAC1 port meets C1 and Rin as in the first integrator. At the clock the OTA output behind C1
 * is taken as 100 Ohm to VCM, and Rin returns to the 50 Ohm input source. DAC2 ports meet C2 and Rc.
 vs1ip d1ip vg1ip 0
-vs1qp d1qp vg1qp 0
 vs1in d1in vg1in 0
-vs1qn d1qn vg1qn 0
 xc1ip vg1ip o1ip cap_cmim w=105.15u l=105.15u
 xc1in vg1in o1in cap_cmim w=105.15u l=105.15u
-xc1qp vg1qp o1qp cap_cmim w=105.15u l=105.15u
-xc1qn vg1qn o1qn cap_cmim w=105.15u l=105.15u
 ro1ip o1ip vcm 100
 ro1in o1in vcm 100
-ro1qp o1qp vcm 100
-ro1qn o1qn vcm 100
 xrinip vg1ip s1ip 0 rppd w=2.83u l=35.8u b=0 m=1
 xrinin vg1in s1in 0 rppd w=2.83u l=35.8u b=0 m=1
-xrinqp vg1qp s1qp 0 rppd w=2.83u l=35.8u b=0 m=1
-xrinqn vg1qn s1qn 0 rppd w=2.83u l=35.8u b=0 m=1
 rs1ip s1ip vcm 50
 rs1in s1in vcm 50
-rs1qp s1qp vcm 50
-rs1qn s1qn vcm 50
 cw1ip vg1ip 0 25f
 cw1in vg1in 0 25f
-cw1qp vg1qp 0 25f
-cw1qn vg1qn 0 25f
 xc2ip d2ip o2ip cap_cmim w=105.15u l=105.15u
 xc2in d2in o2in cap_cmim w=105.15u l=105.15u
-xc2qp d2qp o2qp cap_cmim w=105.15u l=105.15u
-xc2qn d2qn o2qn cap_cmim w=105.15u l=105.15u
 ro2ip o2ip vcm 100
 ro2in o2in vcm 100
-ro2qp o2qp vcm 100
-ro2qn o2qn vcm 100
 xrcip d2ip vcm 0 rppd w=2u l=20.7u b=0 m=1
 xrcin d2in vcm 0 rppd w=2u l=20.7u b=0 m=1
-xrcqp d2qp vcm 0 rppd w=2u l=20.7u b=0 m=1
-xrcqn d2qn vcm 0 rppd w=2u l=20.7u b=0 m=1
 
 .control
 set num_threads=1
-save v(clk) v(vdd) v(qi) v(qq) v(clkdi) v(clkdq) i(vs1ip) i(vs1qp)
-tran 5p 440n 0 20p
+save v(vdd) v(clk) v(qi) v(di) v(dbi) i(vs1ip) i(vs1in)
 
-* DELAYS FOR EACH OVERDRIVE
-* Each segment's first edge follows a larger decision and is left out. For each edge the DAC1
-* current's mid level lies halfway between its value before the edge and one period later, and the
-* comparator output's last crossing of half supply within half a period counts. Setup is the time
-* from that crossing to the retiming clock's rising edge. Hold is the time from the retiming edge to
-* the comparator output's first crossing after the next clock edge.
-let half = v(vdd)[0]/2
+* Each run makes one decision at pre and then one at test. The decision under test is read from
+* the SR latch (qi) and from the differential DAC1 current (p half minus n half) 4 ns after its
+* clock edge. The current's mid level lies halfway between its value before the edge and at the
+* end. A decision whose current does not reach the input's sign by the end is dropped.
+* The common-mode current is half the sum of both halves, which each virtual ground takes. The
+* bench's virtual grounds settle from the operating point with about 27 ns, so the kick is read
+* against the common-mode current 0.5 ns before the edge, and its charge over 1 ns around the
+* DAC1 edge.
 let period = 15.625e-9
-let segment = 0
-let spread_low = 1
-let spread_high = 0
-let hold = 1
-foreach overdrive 50 10 2 0p5
-  let first_edge = 3 + 6*segment
-  let dac_sum = 0
-  let dac_worst = 0
-  let q_sum = 0
-  let q_worst = 0
-  let clkd_sum = 0
-  let setup = 1
-  let count = 0
-  foreach offset 1 2 3 4 5 6
-    let nominal = 4e-9 + (first_edge + $offset)*period
-    let start = nominal - 1e-9
-    let before = nominal - 0.5e-9
-    let after = nominal + period - 0.5e-9
+let edge_nominal = 1e-9 + period
+let t_end = edge_nominal + 4e-9
+let t_before = edge_nominal - 0.5e-9
+let t_window = edge_nominal - 1e-9
+let limit = 30e-12
+let tmax = 50e-12
+let half = 0.6
+let skew_worst = 0
+let cm_worst = 0
+let charge_worst = 0
+let runs = 0
+let low = 0
+let high = 0
+let pre_value = 0
+let test_value = 0
+let lower = 0
+let upper = 0
+let dac50 = 0*vector(2)
+let spread = 0*vector(2)
+let flip = 0*vector(2)
+let late = 0*vector(9)
+let lost = 0*vector(9)
+compose distances values 1e-3 562e-6 316e-6 178e-6 100e-6 56.2e-6 31.6e-6 17.8e-6 10e-6
+
+* REFERENCE AT 50 MV AND THE SPREAD AT 10, 2 AND 0.5 MV, FROM ZERO
+* Index 0 follows a -50 mV decision (the current rises), index 1 a +50 mV one.
+let sign_of = vector(2)
+let sign_of[0] = 1
+let sign_of[1] = -1
+foreach side 0 1
+  let low = 1
+  let high = 0
+  foreach overdrive 50000 10000 2000 500
+    let pre_value = -0.05*sign_of[$side]
+    let test_value = 1e-6*$overdrive*sign_of[$side]
+    alterparam pre = $&pre_value
+    alterparam test = $&test_value
+    reset
+    tran 5p $&t_end 0 $&tmax
+    let half = v(vdd)[0]/2
+    let runs = runs + 1
+    let idiff = i(vs1ip) - i(vs1in)
+    let icm = (i(vs1ip) + i(vs1in))/2
     let edge = 0
-    meas tran edge when v(clk)=$&half td=$&start rise=1
-    if edge < start
-      echo "clock edge missing at $overdrive mV"
+    meas tran edge when v(clk)=$&half td=$&t_window rise=1
+    if edge < t_window
+      echo "clock edge missing at $overdrive uV"
       quit 1
     end
-    let window = edge + period/2
-    foreach path i q
-      let t_first = 0
-      let t_q = 0
-      meas tran t_first when v(q{$path})=$&half cross=1 from=$&edge to=$&window
-      if t_first < edge
-        echo "comparator output of path $path never crossed half supply at $overdrive mV"
-        quit 1
-      end
-      if $offset > 1
-        let hold = min(hold, t_first - t_clkd_$path)
-      end
-      if $offset < 6
-        let t_dac = 0
-        let t_clkd_$path = 0
-        meas tran i_before find i(vs1{$path}p) at=$&before
-        meas tran i_after find i(vs1{$path}p) at=$&after
-        if abs(i_after - i_before) < 50e-6
-          echo "no DAC1 step on path $path at $overdrive mV"
-          quit 1
-        end
-        let mid = (i_before + i_after)/2
-        meas tran t_dac when i(vs1{$path}p)=$&mid td=$&edge cross=1
-        meas tran t_q when v(q{$path})=$&half cross=last from=$&edge to=$&window
-        meas tran t_clkd_$path when v(clkd{$path})=$&half td=$&edge rise=1
-        if t_dac < edge
-          echo "DAC1 current of path $path never crossed its mid level at $overdrive mV"
-          quit 1
-        end
-        if t_clkd_$path < edge
-          echo "retiming clock of path $path never rose at $overdrive mV"
-          quit 1
-        end
-        let dac_sum = dac_sum + t_dac - edge
-        let dac_worst = max(dac_worst, t_dac - edge)
-        let q_sum = q_sum + t_q - edge
-        let q_worst = max(q_worst, t_q - edge)
-        let clkd_sum = clkd_sum + t_clkd_$path - edge
-        let setup = min(setup, t_clkd_$path - t_q)
-        let count = count + 1
-      end
+    let i_before = 1
+    meas tran i_before find idiff at=$&t_before
+    if abs(i_before) > 0.1
+      echo "no DAC1 current before the edge"
+      quit 1
     end
+    let cm_base = 1
+    meas tran cm_base find icm at=$&t_before
+    if abs(cm_base) > 0.1
+      echo "no DAC1 common-mode current before the edge"
+      quit 1
+    end
+    let kick = icm - cm_base
+    let i_after = idiff[length(idiff) - 1]
+    if (i_after - i_before)*sign_of[$side] < 50e-6
+      echo "decision at $overdrive uV never reached DAC1"
+      quit 1
+    end
+    let mid = (i_before + i_after)/2
+    let t_dac = 0
+    meas tran t_dac when idiff=$&mid td=$&edge cross=1
+    if t_dac < edge
+      echo "DAC1 current never crossed its mid level at $overdrive uV"
+      quit 1
+    end
+    let delay = t_dac - edge
+    let charge_from = t_dac - 0.5e-9
+    let charge_to = min(t_dac + 0.5e-9, t_end)
+    let cm_charge = 1
+    meas tran cm_charge integ kick from=$&charge_from to=$&charge_to
+    if abs(cm_charge) > 1e-9
+      echo "no DAC1 common-mode charge at $overdrive uV"
+      quit 1
+    end
+    let charge_worst = max(charge_worst, abs(cm_charge))
+    if $overdrive = 50000
+      let dac50[$side] = delay
+    end
+    let low = min(low, delay)
+    let high = max(high, delay)
+    let t_d = 0
+    let t_db = 0
+    meas tran t_d when v(di)=$&half td=$&edge cross=1
+    meas tran t_db when v(dbi)=$&half td=$&edge cross=1
+    if t_d < edge
+      echo "d never crossed half supply at $overdrive uV"
+      quit 1
+    end
+    if t_db < edge
+      echo "db never crossed half supply at $overdrive uV"
+      quit 1
+    end
+    let skew_worst = max(skew_worst, abs(t_d - t_db))
+    let cm_high = -1
+    let cm_low = 1
+    meas tran cm_high max kick from=$&edge to=$&t_end
+    meas tran cm_low min kick from=$&edge to=$&t_end
+    if cm_high < cm_low
+      echo "no DAC1 common-mode current after the edge"
+      quit 1
+    end
+    let cm_worst = max(cm_worst, max(abs(cm_high), abs(cm_low)))
+    let delay_ns = 1e9*delay
+    echo "dac_{$overdrive}uv_{$side}_ns = $&delay_ns"
   end
-  let dac_ns = 1e9*dac_sum/count
-  let dac_worst_ns = 1e9*dac_worst
-  let q_ns = 1e9*q_sum/count
-  let q_worst_ns = 1e9*q_worst
-  let clkd_ns = 1e9*clkd_sum/count
-  let setup_ps = 1e12*setup
-  echo "dac_{$overdrive}mv_ns = $&dac_ns"
-  echo "dac_{$overdrive}mv_worst_ns = $&dac_worst_ns"
-  echo "q_{$overdrive}mv_ns = $&q_ns"
-  echo "q_{$overdrive}mv_worst_ns = $&q_worst_ns"
-  echo "clkd_{$overdrive}mv_ns = $&clkd_ns"
-  echo "setup_{$overdrive}mv_ps = $&setup_ps"
-  let spread_low = min(spread_low, dac_sum/count)
-  let spread_high = max(spread_high, dac_sum/count)
-  let segment = segment + 1
+  let spread[$side] = high - low
 end
 
-let dac_spread_ps = 1e12*(spread_high - spread_low)
-let hold_ns = 1e9*hold
+* FLIP POINT AFTER A 50 MV DECISION OF EACH SIGN
+* Bisection between -1 and +1 mV, eleven steps to under 1 uV. The latch output at the end gives
+* the side; an input too close to resolve in 4 ns lies within the last step anyway. A flip point
+* outside the interval reads 2 mV.
+foreach side 0 1
+  let lower = -1e-3
+  let upper = 1e-3
+  let pre_value = -0.05*sign_of[$side]
+  alterparam pre = $&pre_value
+  foreach step 1 2 3 4 5 6 7 8 9 10 11
+    let test_value = (lower + upper)/2
+    alterparam test = $&test_value
+    reset
+    tran 5p $&t_end 0 $&tmax
+    let half = v(vdd)[0]/2
+    let runs = runs + 1
+    let q_end = v(qi)[length(v(qi)) - 1]
+    if q_end > half
+      let upper = test_value
+    else
+      let lower = test_value
+    end
+  end
+  let flip[$side] = (lower + upper)/2
+  if upper >= 1e-3
+    let flip[$side] = 2e-3
+  end
+  if lower <= -1e-3
+    let flip[$side] = -2e-3
+  end
+  let flip_mv = 1e3*flip[$side]
+  echo "flip_{$side}_mv = $&flip_mv"
+end
+
+* BOTH SIDES OF THE FLIP POINT, FOUR POINTS A DECADE FROM 1 MV TO 10 UV
+* Each input lies on the side that reverses the previous decision: above the flip point after
+* -50 mV, below it after +50 mV. A decision is late when clock to DAC1 leaves its 50 mV value
+* by more than 30 ps. The clean distance is the smallest distance from which no decision that
+* reached DAC1 is late, and dropped decisions are counted from there out.
+foreach side 0 1
+  let pre_value = -0.05*sign_of[$side]
+  alterparam pre = $&pre_value
+  foreach point 0 1 2 3 4 5 6 7 8
+    let test_value = flip[$side] + distances[$point]*sign_of[$side]
+    alterparam test = $&test_value
+    reset
+    tran 5p $&t_end 0 $&tmax
+    let half = v(vdd)[0]/2
+    let runs = runs + 1
+    let idiff = i(vs1ip) - i(vs1in)
+    let icm = (i(vs1ip) + i(vs1in))/2
+    let edge = 0
+    meas tran edge when v(clk)=$&half td=$&t_window rise=1
+    if edge < t_window
+      echo "clock edge missing near the flip point"
+      quit 1
+    end
+    let i_before = 1
+    meas tran i_before find idiff at=$&t_before
+    if abs(i_before) > 0.1
+      echo "no DAC1 current before the edge"
+      quit 1
+    end
+    let cm_base = 1
+    meas tran cm_base find icm at=$&t_before
+    if abs(cm_base) > 0.1
+      echo "no DAC1 common-mode current before the edge"
+      quit 1
+    end
+    let kick = icm - cm_base
+    let i_after = idiff[length(idiff) - 1]
+    let uv = 1e6*distances[$point]
+    if (i_after - i_before)*sign_of[$side] < 50e-6
+      let lost[$point] = lost[$point] + 1
+      echo "dropped decision at $&uv uV from the flip point, side $side"
+    else
+      let mid = (i_before + i_after)/2
+      let t_dac = 0
+      meas tran t_dac when idiff=$&mid td=$&edge cross=1
+      if t_dac < edge
+        echo "DAC1 current never crossed its mid level near the flip point"
+        quit 1
+      end
+      let delay = t_dac - edge
+      let charge_from = t_dac - 0.5e-9
+      let charge_to = min(t_dac + 0.5e-9, t_end)
+      let cm_charge = 1
+      meas tran cm_charge integ kick from=$&charge_from to=$&charge_to
+      if abs(cm_charge) > 1e-9
+        echo "no DAC1 common-mode charge near the flip point"
+        quit 1
+      end
+      let charge_worst = max(charge_worst, abs(cm_charge))
+      if abs(delay - dac50[$side]) > limit
+        let late[$point] = 1
+      end
+      let delay_ns = 1e9*delay
+      echo "dac_{$point}_{$side}_ns = $&delay_ns"
+      let t_d = 0
+      let t_db = 0
+      meas tran t_d when v(di)=$&half td=$&edge cross=1
+      meas tran t_db when v(dbi)=$&half td=$&edge cross=1
+      if t_d < edge
+        echo "d never crossed half supply near the flip point"
+        quit 1
+      end
+      if t_db < edge
+        echo "db never crossed half supply near the flip point"
+        quit 1
+      end
+      let skew_worst = max(skew_worst, abs(t_d - t_db))
+    end
+    let cm_high = -1
+    let cm_low = 1
+    meas tran cm_high max kick from=$&edge to=$&t_end
+    meas tran cm_low min kick from=$&edge to=$&t_end
+    if cm_high < cm_low
+      echo "no DAC1 common-mode current after the edge"
+      quit 1
+    end
+    let cm_worst = max(cm_worst, max(abs(cm_high), abs(cm_low)))
+  end
+end
+
+* FIGURES
+* With a late decision at 1 mV the clean distance reads 2 mV, beyond the sweep.
+let clean = 2e-3
+let dropped = 0
+let inside = 1
+foreach point 0 1 2 3 4 5 6 7 8
+  if inside = 1
+    if late[$point] = 0
+      let clean = distances[$point]
+    else
+      let inside = 0
+    end
+  end
+end
+foreach point 0 1 2 3 4 5 6 7 8
+  if distances[$point] >= clean
+    let dropped = dropped + lost[$point]
+  end
+end
+let clean_distance_uv = 1e6*clean
+let flip_point_mv = 1e3*flip[0]
+if abs(flip[1]) > abs(flip[0])
+  let flip_point_mv = 1e3*flip[1]
+end
+let skew_ps = 1e12*skew_worst
+let cm_peak_ua = 1e6*cm_worst
+let cm_charge_fc = 1e15*charge_worst
+let dac_50mv_ns = 1e9*max(dac50[0], dac50[1])
+let dac_spread_ps = 1e12*max(spread[0], spread[1])
+echo "runs = $&runs"
+echo "clean_distance_uv = $&clean_distance_uv"
+echo "dropped = $&dropped"
+echo "flip_point_mv = $&flip_point_mv"
+echo "skew_ps = $&skew_ps"
+echo "cm_peak_ua = $&cm_peak_ua"
+echo "cm_charge_fc = $&cm_charge_fc"
+echo "dac_50mv_ns = $&dac_50mv_ns"
 echo "dac_spread_ps = $&dac_spread_ps"
-echo "hold_ns = $&hold_ns"
 .endc
 .end
