@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -135,3 +136,50 @@ def test_latch_deck_holds_sr_latches_and_retimed_bits():
     sources = [line.split()[1] for line in deck.splitlines() if line.startswith("vhold")]
     assert sources == ["DOUTI", "DOUTQ", "xcore.cmpi", "xcore.cmpq"]
     assert all(f"i(v{name})" in deck for name in held.HOLDS)
+
+
+# LOOP-DELAY SWEEP ROWS
+ROOT = Path(__file__).parents[1]
+SWEEP = ROOT / "benches" / "loop_delay_sweep.sp"
+CROSSED_CORNERS = {"ff_wcs_cold", "sf_wcs_cold", "fs_wcs_cold"}
+
+
+def sweep_rows(name):
+    rows = tomllib.loads((ROOT / "signoff" / "rows" / name).read_text())["spec"]
+    return {row["figure"]: row for row in rows if row["figure"].startswith("loop_delay_sweep.")}
+
+
+def test_sweep_prints_every_figure_its_rows_read():
+    deck = SWEEP.read_text()
+    for name in ("benches.toml", "crossed_loop.toml"):
+        for figure in sweep_rows(name):
+            value = figure.split(".", 1)[1]
+            assert deck.count(f'echo "{value} = $&{value}"') == 1, figure
+
+
+def test_sweep_counts_a_dropped_decision_and_goes_on():
+    deck = SWEEP.read_text()
+    branch = deck.split('echo "dropped decision')[1].split("else")[0]
+    assert "quit" not in branch
+    assert "lost[$point] = lost[$point] + 1" in deck.split('echo "dropped decision')[0][-200:]
+
+
+def test_sweep_rows_run_cold_and_hot_at_every_corner():
+    rows = sweep_rows("benches.toml")
+    assert len(rows) == 7
+    for figure, row in rows.items():
+        if figure != "loop_delay_sweep.dac_spread_ps":
+            assert row["at"] == {"temp": [-40, 85]}, figure
+            assert "corners" not in row and row["about"]
+
+
+def test_crossed_sweep_rows_match_and_run_at_the_crossed_corners():
+    config = tomllib.loads((ROOT / "signoff" / "crossed.toml").read_text())
+    assert "signoff/rows/crossed_loop.toml" in config["include"]
+    assert CROSSED_CORNERS <= {corner["name"] for corner in config["corner"]}
+    rows = sweep_rows("benches.toml")
+    crossed = sweep_rows("crossed_loop.toml")
+    assert set(crossed) == {figure for figure, row in rows.items() if "at" in row}
+    for figure, row in crossed.items():
+        assert set(row["corners"]) == CROSSED_CORNERS and row["reason"]
+        assert (row.get("min"), row.get("max")) == (rows[figure].get("min"), rows[figure].get("max"))
