@@ -505,12 +505,16 @@ Retimed loop delay
   to 2.2 for the comparator, and at fast the retiming edge came before a 0.5 mV decision. Gate
   loads of 3.5/1 nMOS track it (ratio 2.0).
 * Two single-ended masters with their own keepers, caught during a 0.5 mV decision at slow,
-  resolved apart and left d and db both high. The master is now one clocked cross-coupled pair on
-  both latch outputs, so d and db always come out complementary.
+  resolved apart and left d and db both high. The master became one clocked cross-coupled pair on
+  both latch outputs, which kept d and db complementary down to 0.5 mV. Nearer the comparator's
+  flip point they were not: the sweep of the next section read up to 379 ps from d to db at slow
+  and dropped every decision within 100 uV of that point.
 * With 1 um input pass gates and the edge at 0.96 ns, 0.5 mV decisions at slow reached the DAC
   103 ps late. The pass gates are 2 um and the edge 1.05 ns.
 * 5 fF route estimates on the comparator outputs raised the spread at 0.5 mV at slow from 8 to
-  23 ps. The estimates stay, and the row ``loop_delay_spread`` holds it under 30 ps.
+  23 ps. The estimates stay, and the row ``loop_delay_spread`` holds it under 30 ps. That spread
+  alternates the sign at each amplitude, so it never sees a small input after a large decision of
+  the other sign, where the comparator is slowest.
 * Rc and Rdac2 stay at 2.71 and 4.76 kOhm. The coefficient tool chooses 2.70 and 4.70 kOhm at
   1.09 ns (tt), 2.84 and 4.19 kOhm at 1.68 ns (slow) and 2.80 and 5.72 kOhm at 0.79 ns (fast).
   Seven pairs between 2.63 and 2.86 kOhm and 4.5 and 5.0 kOhm were scored on the tool's ideal loop

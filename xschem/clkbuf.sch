@@ -126,3 +126,16 @@ C {lab_pin.sym} 360 430 0 1 {name=l88 lab=VSS}
 C {capa.sym} 480 400 0 0 {name=Cw5 m=1 value=5f}
 C {lab_pin.sym} 480 370 0 1 {name=l89 lab=clkdq}
 C {lab_pin.sym} 480 430 0 1 {name=l90 lab=VSS}
+T {M1, M2 W/L 6/3 (pMOS/nMOS) /0.13: about 10 fF on the 50 Ohm clock input
+M3 to M6 W/L 16/8: each drives one comparator clock (about 60 fF) with
+sharp edges, both branches identical so that their delays match} 0 500 0 0 0.25 0.25 {}
+T {M7, M8 and M10, M11 W/L 1/0.5 /0.13: two slow inverters, each loaded by the gate of an nMOS (M9, M12, W/L 4.8/1),
+delay the retiming clocks clkdi and clkdq behind clki and clkq. With MIM loads the chain was 2.4 times slower at slow
+than at fast, against 2.0 to 2.2 for the comparator's decisions from 10 to 0.5 mV, and gate loads track it better.
+At 3.5/1 a decision 17.8 uV from the comparator's flip point reached DAC1 0.93 ns late at slow. At 4.8/1 the
+retiming edge comes 1.35 ns after the clock pin at slow (loop_delay_sweep).} 0 610 0 0 0.25 0.25 {}
+T {M17, M18 W/L 1/0.5 and M19, M20 W/L 4/2: sharpen the chain's slow edge for the final inverters} 0 780 0 0 0.25 0.25 {}
+T {M13 to M16 W/L 12/6: each drives one flip-flop's sense-amplifier clock (a W 24 tail and four W 2 precharge devices)
+and its route, rising in 0.11 ns at slow. One chain feeds both, so only these two inverters differ between the paths} 0 830 0 0 0.25 0.25 {}
+T {Cw1: wire-load estimate. Cw2, Cw3: estimates of the matched routes to the comparators.
+Cw4, Cw5: estimates of the matched routes to the retiming flip-flops} 0 910 0 0 0.25 0.25 {}
