@@ -521,6 +521,536 @@ Retimed loop delay
   at all three delays (16384 points), and the built pair gives 58.3, 57.4 and 56.8 dB, within
   0.4 dB of the best pair.
 
+Retiming at the comparator's threshold
+--------------------------------------
+
+After a 50 mV decision the StrongARM reverses at an input of its own, its flip point, and near
+that point its decision time grows without bound. ``loop_delay_sweep`` therefore finds the flip
+point after a decision of each sign by bisection (eleven steps between -1 and +1 mV) and then
+reads clock pin to differential DAC1 current at four points a decade from 1 mV to 10 uV on the
+side that reverses the previous decision. A decision is late when it leaves its 50 mV value by
+more than 30 ps and dropped when DAC1 does not carry it 4 ns after the edge. With the first
+retiming flip-flop it read, on the I path, in ns (six of the nine distances shown):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - After
+       - Flip point (mV)
+       - 50 mV
+       - 10 mV
+       - 2 mV
+       - 0.5 mV
+       - 1 mV away
+       - 316 uV away
+       - 100 uV away
+       - 31.6 uV away
+       - 17.8 uV away
+       - 10 uV away
+     * - tt
+       - -50 mV
+       - -0.345
+       - 0.981
+       - 0.982
+       - 0.985
+       - 0.987
+       - 0.987
+       - 0.994
+       - 1.084
+       - 1.221
+       - dropped
+       - dropped
+     * - tt
+       - +50 mV
+       - +0.345
+       - 1.044
+       - 1.045
+       - 1.047
+       - 1.048
+       - 1.048
+       - 1.048
+       - 1.098
+       - 1.256
+       - dropped
+       - dropped
+     * - slow
+       - -50 mV
+       - -0.284
+       - 1.527
+       - 1.530
+       - 1.532
+       - 1.664
+       - 1.546
+       - 1.773
+       - dropped
+       - dropped
+       - dropped
+       - dropped
+     * - slow
+       - +50 mV
+       - +0.284
+       - 1.598
+       - 1.600
+       - 1.601
+       - 1.618
+       - 1.605
+       - 1.638
+       - dropped
+       - dropped
+       - dropped
+       - dropped
+     * - fast
+       - -50 mV
+       - -0.408
+       - 0.716
+       - 0.716
+       - 0.719
+       - 0.721
+       - 0.721
+       - 0.723
+       - 0.734
+       - 0.818
+       - dropped
+       - dropped
+     * - fast
+       - +50 mV
+       - +0.408
+       - 0.763
+       - 0.764
+       - 0.765
+       - 0.766
+       - 0.766
+       - 0.766
+       - 0.767
+       - 0.813
+       - dropped
+       - dropped
+
+That sweep still made two decisions at the first input and held its steps to 20 ps. The first
+flip-flop dropped every decision within 17.8 uV of the flip point at tt and fast and within
+100 uV at slow, where d and db also crossed up to 379 ps apart.
+
+We now use these parts:
+
+* The flip-flop is a sense amplifier (a StrongARM latch on the SR latch outputs) with an output
+  stage and a keeper. It takes ck alone, so no local ckb lags the clock, and it precharges all
+  four of its nodes while ck is low, so no decision is carried into the next.
+* The output stage drives the pull-up of d from sp through a pass gate that is held on and the
+  pull-down of db from sp through an inverter, and the same from sn. Each path holds one nMOS and
+  one pMOS, so d and db cross together at the skewed corners too. The keeper holds them while the
+  sense amplifier is precharged.
+* The clock buffer sharpens the delay chain's slow edge with two more inverters and drives each
+  flip-flop from a 12/6 inverter. The retiming clock rises in 0.11 ns (10 to 90 %) at slow.
+* Gate loads of 4.8/1 in place of 3.5/1 put the retiming edge 1.35 ns after the clock pin at slow,
+  about 0.3 ns later than before. Clock to DAC1 is then 1.88 ns at slow and 1.89 ns at slow, 85 C,
+  under the 2.0 ns that the loop keeps.
+* DOUTI and DOUTQ stay on the flip-flops' d outputs and are not buffered. The held benches set
+  the retimed bits with a source on DOUTI, and with the clock held the keeper would sit at its
+  metastable point, so a buffer's output would fight that source. The pin's 10 fF is matched by
+  10 fF on each db in the analog top and in both loop-delay benches, so d and db see equal loads.
+
+The sweep now reads, in ns (``loop_delay_sweep``):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - After
+       - Flip point (mV)
+       - 50 mV
+       - 10 mV
+       - 2 mV
+       - 0.5 mV
+       - 1 mV away
+       - 316 uV away
+       - 100 uV away
+       - 31.6 uV away
+       - 17.8 uV away
+       - 10 uV away
+     * - tt, -40 C
+       - -50 mV
+       - -0.330
+       - 1.209
+       - 1.209
+       - 1.209
+       - 1.210
+       - 1.210
+       - 1.210
+       - 1.210
+       - 1.210
+       - 1.210
+       - 1.210
+     * - tt, -40 C
+       - +50 mV
+       - +0.330
+       - 1.209
+       - 1.209
+       - 1.209
+       - 1.210
+       - 1.210
+       - 1.210
+       - 1.210
+       - 1.210
+       - 1.210
+       - 1.210
+     * - tt, 85 C
+       - -50 mV
+       - -0.251
+       - 1.254
+       - 1.254
+       - 1.255
+       - 1.255
+       - 1.255
+       - 1.255
+       - 1.255
+       - 1.255
+       - 1.255
+       - 1.255
+     * - tt, 85 C
+       - +50 mV
+       - +0.251
+       - 1.254
+       - 1.254
+       - 1.255
+       - 1.255
+       - 1.255
+       - 1.255
+       - 1.255
+       - 1.255
+       - 1.255
+       - 1.255
+     * - slow, -40 C
+       - -50 mV
+       - -0.278
+       - 1.879
+       - 1.879
+       - 1.879
+       - 1.880
+       - 1.880
+       - 1.880
+       - 1.880
+       - 1.880
+       - 1.879
+       - 1.880
+     * - slow, -40 C
+       - +50 mV
+       - +0.278
+       - 1.879
+       - 1.879
+       - 1.879
+       - 1.880
+       - 1.880
+       - 1.880
+       - 1.880
+       - 1.880
+       - 1.879
+       - 1.880
+     * - slow, 85 C
+       - -50 mV
+       - -0.268
+       - 1.892
+       - 1.892
+       - 1.892
+       - 1.893
+       - 1.893
+       - 1.893
+       - 1.894
+       - 1.894
+       - 1.894
+       - 1.894
+     * - slow, 85 C
+       - +50 mV
+       - +0.268
+       - 1.892
+       - 1.892
+       - 1.892
+       - 1.893
+       - 1.893
+       - 1.893
+       - 1.894
+       - 1.894
+       - 1.894
+       - 1.894
+     * - fast, -40 C
+       - -50 mV
+       - -0.445
+       - 0.845
+       - 0.846
+       - 0.846
+       - 0.846
+       - 0.846
+       - 0.846
+       - 0.846
+       - 0.846
+       - 0.846
+       - 0.846
+     * - fast, -40 C
+       - +50 mV
+       - +0.445
+       - 0.845
+       - 0.846
+       - 0.846
+       - 0.846
+       - 0.846
+       - 0.846
+       - 0.846
+       - 0.846
+       - 0.846
+       - 0.846
+     * - fast, 85 C
+       - -50 mV
+       - -0.345
+       - 0.901
+       - 0.901
+       - 0.902
+       - 0.902
+       - 0.902
+       - 0.902
+       - 0.902
+       - 0.902
+       - 0.902
+       - 0.902
+     * - fast, 85 C
+       - +50 mV
+       - +0.345
+       - 0.901
+       - 0.901
+       - 0.902
+       - 0.902
+       - 0.902
+       - 0.902
+       - 0.902
+       - 0.902
+       - 0.902
+       - 0.902
+
+Every row of the sweep at each corner and temperature:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Clean distance (uV)
+       - Dropped
+       - Flip point (mV)
+       - Skew (ps)
+       - Common mode (uA)
+       - Kick (fC)
+       - 50 mV (ns)
+       - Spread (ps)
+     * - tt, -40 C
+       - 10
+       - 0
+       - -0.330
+       - 0.84
+       - 83.0
+       - 3.13
+       - 1.209
+       - 0.98
+     * - tt, 85 C
+       - 10
+       - 0
+       - -0.251
+       - 0.02
+       - 81.4
+       - 3.28
+       - 1.254
+       - 0.98
+     * - slow, -40 C
+       - 10
+       - 0
+       - -0.278
+       - 1.98
+       - 32.8
+       - 1.92
+       - 1.879
+       - 1.22
+     * - slow, 85 C
+       - 10
+       - 0
+       - -0.268
+       - 0.42
+       - 34.6
+       - 2.59
+       - 1.892
+       - 0.56
+     * - fast, -40 C
+       - 10
+       - 0
+       - -0.445
+       - 0.53
+       - 131.6
+       - 3.54
+       - 0.845
+       - 0.67
+     * - fast, 85 C
+       - 10
+       - 0
+       - -0.345
+       - 0.42
+       - 117.8
+       - 3.63
+       - 0.901
+       - 0.65
+
+At the crossed corners (crossed configuration, each corner at its own -40 C):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Clean distance (uV)
+       - Dropped
+       - Flip point (mV)
+       - Skew (ps)
+       - Common mode (uA)
+       - Kick (fC)
+       - 50 mV (ns)
+       - Spread (ps)
+     * - ff_wcs_cold
+       - 10
+       - 0
+       - -0.445
+       - 0.53
+       - 108.5
+       - 2.72
+       - 0.846
+       - 0.67
+     * - sf_wcs_cold
+       - 10
+       - 0
+       - -0.354
+       - 1.03
+       - 109.1
+       - 2.97
+       - 0.995
+       - 0.89
+     * - fs_wcs_cold
+       - 10
+       - 0
+       - -0.395
+       - 0.91
+       - 106.6
+       - 3.20
+       - 1.013
+       - 0.39
+
+Failures on the way:
+
+* The first sense amplifier had a W 3 input pair and latch. Driven by a deck of the cell alone with
+  both inputs at 0.8 V and 1 mV apart, its two outputs grew by e in 220 ps at slow. The first
+  flip-flop's master read 127 ps on the same deck, and the comparator 78 ps. A W 12 pair and
+  latch read 130 ps, and that size stays. With both inputs at 0.54 V the new latch needs 310 ps,
+  because at slow and -40 C both input devices sit at their threshold there. The limit on a
+  master as fast as the comparator is not met for inputs held at mid-supply. The sweep shows no
+  sign of it: down to 10 uV from the flip point clock to DAC1 stays within 2 ps of its 50 mV value
+  at every corner and temperature, because the retiming edge now comes after the SR latch has
+  switched.
+* Input devices beside the latch devices on a shared tail (no stack) loaded the latch with their
+  own conductance. With both inputs at 1.0 V at slow it did not resolve within 3 ns, so that
+  variant was dropped.
+* With the edge 1.07 ns after the clock pin at slow (3.5/1 loads behind the new sharpening
+  inverters), a decision 17.8 uV from the flip point reached DAC1 0.93 ns late and one at 10 uV
+  was dropped. The 4.8/1 loads fixed it.
+* With the first flip-flop the flip point at slow changed sign with the number of decisions
+  before the one under test: +0.288 mV after one from the operating point, -0.288 mV after two and
+  +0.288 mV after three. With the first sense amplifier one and two decisions gave the same
+  -0.269 mV, so the sweep makes one. Steps of 50 ps in place of 20 ps gave the same flip point,
+  and a run now costs 3.5 CPU-min in place of 6.8.
+* The common-mode current first read against zero included the bench's own settling: its virtual
+  grounds start from the operating point and settle with about 27 ns, which read as 24 fC of kick
+  at slow. Read against the current just before the edge, the kick carries 2 fC.
+
+The common-mode limit comes from OTA1's input pair. Over the kick, which is shorter than 0.2 ns,
+neither OTA1 nor its common-mode loop responds, so each virtual ground and the OTA output that C1
+ties to it share the charge against their capacitance to ground: 0.64 pF of extracted wiring on
+the virtual ground and 0.39 pF on the output (``cint1_reduced``), plus the input device's gate,
+the bank switches' junctions and the output drains, about 2 pF in all. The tail's drain-source
+voltage keeps 146 mV above its 100 mV row at its worst corner (246 mV at ss, bcs, -40 C,
+``ota_block``). We give the kick 15 mV of that, a tenth, so each virtual ground may take 30 fC.
+While the skew row holds, the two halves push one way for no longer than the skew and one DAC1
+current edge. That edge takes 31 ps from 10 to 90 % at slow (the sweep's deck at slow, one run at
+50 mV), so the kick lasts at most about 51 ps and its peak may reach 590 uA. The rows hold the
+peak to 500 uA and the charge to 30 fC. The sweep reads at most 132 uA (fast, -40 C) and 3.6 fC
+(fast, 85 C), which DAC1 makes itself: with d and db within 2 ps of each other, its pMOS and nMOS
+drivers still switch apart.
+
+We kept Rc and Rdac2. The coefficient tool at the delays of ``loop_delay`` (1.24 ns at tt, 1.88 ns
+at slow, 0.91 ns at fast, the worst edge of both paths) gives 2.54 and 4.37 kOhm, 2.86 and
+4.15 kOhm, and 2.75 and 4.87 kOhm. Thirty pairs between 2.54 and 2.86 kOhm and 4.15 and 5.0 kOhm
+were scored on the tool's ideal loop at all three delays (16384 points, -6 dBFS at the centre).
+Single records spread by about 1 dB from pair to pair without a trend, so the built pair and
+eight of the ten best were scored again as the mean over three tones (the centre, +0.3125 and
+-0.4375 MHz), in dB:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Rc (kOhm)
+       - Rdac2 (kOhm)
+       - 1.24 ns
+       - 1.88 ns
+       - 0.91 ns
+       - Worst
+     * - 2.71
+       - 4.76
+       - 57.61
+       - 56.02
+       - 57.79
+       - 56.02
+     * - 2.63
+       - 4.50
+       - 57.75
+       - 57.48
+       - 58.05
+       - 57.48
+     * - 2.85
+       - 4.50
+       - 57.48
+       - 57.18
+       - 57.62
+       - 57.18
+     * - 2.80
+       - 4.15
+       - 57.44
+       - 56.81
+       - 57.16
+       - 56.81
+     * - 2.80
+       - 4.50
+       - 57.58
+       - 56.41
+       - 57.89
+       - 56.41
+     * - 2.71
+       - 4.37
+       - 57.16
+       - 56.53
+       - 57.55
+       - 56.53
+     * - 2.54
+       - 4.50
+       - 57.83
+       - 56.67
+       - 57.80
+       - 56.67
+     * - 2.85
+       - 4.15
+       - 57.14
+       - 56.76
+       - 57.01
+       - 56.76
+     * - 2.54
+       - 4.37
+       - 57.17
+       - 56.71
+       - 57.49
+       - 56.71
+
+The built pair loses 1.5 dB at slow to 2.63 and 4.5 kOhm. Changing it would also move the
+model's values and the OTA benches' loads, so the built pair stays, with 56.0 dB at 1.88 ns.
+
 Power count
 -----------
 

@@ -166,7 +166,7 @@ def test_sweep_counts_a_dropped_decision_and_goes_on():
 
 def test_sweep_rows_run_cold_and_hot_at_every_corner():
     rows = sweep_rows("benches.toml")
-    assert len(rows) == 7
+    assert len(rows) == 8
     for figure, row in rows.items():
         if figure != "loop_delay_sweep.dac_spread_ps":
             assert row["at"] == {"temp": [-40, 85]}, figure
