@@ -122,7 +122,7 @@ N 720 -410 880 -410 {lab=q}
 N 720 -410 720 -350 {lab=q}
 N 1120 -410 1280 -410 {lab=qb}
 N 1120 -410 1120 -350 {lab=qb}
-T {M9, M13 W 3: set input, drives q into the dac and 10 fF
+T {M9, M13 W 3: set input, drives q into the retiming flip-flop and its route
 M10, M14 W 1: feedback only
 M11, M12, M15, M16 W 4: series pair, feedback input at the output} 660 -620 0 0 0.25 0.25 {}
 C {capa.sym} 700 -40 0 0 {name=Cw1 m=1 value=2f}

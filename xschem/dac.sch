@@ -87,7 +87,7 @@ C {lab_pin.sym} -80 120 0 1 {name=l58 lab=VSS}
 N -120 0 -120 120 {lab=chainn2}
 N -80 30 -80 90 {lab=gaten}
 T {Predrivers W/L 1.5, 7, 30 (nMOS) /0.13, taper 4.5:
-input near 5 fF on the comparator, pMOS x2, last stage x3 because
+input near 5 fF on the retiming flip-flop, pMOS x2, last stage x3 because
 the driver nMOS turns on only near the top of the gate swing} -560 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M13 l=0.13u w=136u ng=34 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -400 0 0 {name=l59 lab=gatep}
