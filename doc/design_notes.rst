@@ -1051,6 +1051,10 @@ eight of the ten best were scored again as the mean over three tones (the centre
 The built pair loses 1.5 dB at slow to 2.63 and 4.5 kOhm. Changing it would also move the
 model's values and the OTA benches' loads, so the built pair stays, with 56.0 dB at 1.88 ns.
 
+The whole modulator at tt with the new retiming (``modulator``, tt) reads -0.20 dB of tone
+amplitude, 91.1 degrees from I to Q, 346 mV of headroom, 10.80 mW (12.67 mW at 1.32 V) and
+0.007 dB against the model, with 1.237 ns of loop delay.
+
 Power count
 -----------
 
