@@ -86,3 +86,50 @@ def test_low_codes_cover_the_lowest_centre_frequency_at_fast():
     design = coeffs.design(0.5e6, 2e6, lsb_hz=60.6e3, count=2048)
     assert design.codes == (0, otabench.LOW_CODES[1])
     assert otabench.LOW_CODES[0] == 4
+
+
+SHARE_RUNS = Path(__file__).parent / "cases" / "ota_match_runs"
+
+
+def test_share_table_groups_samples_and_puts_the_largest_five_sigma_first():
+    rows = otabench.share_table(SHARE_RUNS)
+    assert [row[0] for row in rows] == ["sf_wcs_high_cold", "ss_wcs_high_cold", "tt_wcs_high_cold"]
+    corner, count, mean, sigma, five_sigma, largest, gain = rows[0]
+    assert count == 2
+    assert mean == pytest.approx(82)
+    assert sigma == pytest.approx(8 ** 0.5)
+    assert five_sigma == pytest.approx(82 + 5 * 8 ** 0.5)
+    assert largest == 84
+    assert gain == 210
+    assert rows[1][2:6] == pytest.approx((83, 0, 83, 83))
+    assert rows[2][1:] == pytest.approx((1, 76.5, 0, 76.5, 76.5, 100))
+
+
+def test_share_table_ranks_by_spread_whichever_corner_reads_first(tmp_path):
+    for name, share in (("a_low_mean_wide_sample_1", 70), ("a_low_mean_wide_sample_2", 90),
+                        ("b_high_mean_narrow_sample_1", 84), ("b_high_mean_narrow_sample_2", 86)):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "run.log").write_text(f"first_gain = 100\ncancelled_pct = {share}\n")
+    assert [row[0] for row in otabench.share_table(tmp_path)] == ["a_low_mean_wide", "b_high_mean_narrow"]
+    for name, share in (("a_low_mean_wide_sample_1", 84), ("a_low_mean_wide_sample_2", 86),
+                        ("b_high_mean_narrow_sample_1", 70), ("b_high_mean_narrow_sample_2", 90)):
+        (tmp_path / name / "run.log").write_text(f"first_gain = 100\ncancelled_pct = {share}\n")
+    assert [row[0] for row in otabench.share_table(tmp_path)] == ["b_high_mean_narrow", "a_low_mean_wide"]
+
+
+@pytest.mark.parametrize("log, message", [
+    ("first_gain = 100\n", "cancelled_pct printed 0 times"),
+    ("first_gain = 100\ncancelled_pct = 80\ncancelled_pct = 81\n", "printed 2 times"),
+    ("first_gain = 100\ncancelled_pct = eighty\n", "unparsed cancelled_pct"),
+    ("first_gain = nan\ncancelled_pct = 80\n", "first_gain is nan"),
+])
+def test_share_table_fails_on_a_garbled_run(tmp_path, log, message):
+    (tmp_path / "sf_wcs_high_cold").mkdir()
+    (tmp_path / "sf_wcs_high_cold" / "run.log").write_text(log)
+    with pytest.raises(spice.SimulationError, match=message):
+        otabench.share_table(tmp_path)
+
+
+def test_share_table_fails_without_runs(tmp_path):
+    with pytest.raises(spice.SimulationError, match="no ota_match runs"):
+        otabench.share_table(tmp_path)
