@@ -363,8 +363,8 @@ proc ota {side x y} {
         m10 n 10  1    2  1  rtail  nbias  VSS
         m4  p 4   1    1  20 firstp pbias  VDD
         m6  p 2.2 0.5  1  1  firstp cmc    VDD
-        m8  p 2.25 0.3 1  1  firstp firstn VDD
-        m9  p 2.25 0.3 1  1  firstn firstp VDD
+        m8  p 2.0  0.3 1  1  firstp firstn VDD
+        m9  p 2.0  0.3 1  1  firstn firstp VDD
         m7  p 2.2 0.5  1  1  firstn cmc    VDD
         m5  p 4   1    1  20 firstn pbias  VDD
         m1  n 200 0.75 20 1  firstp inp    tail

@@ -47,12 +47,12 @@ C {lab_pin.sym} 220 -330 0 1 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 -300 0 0 {name=l22 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 220 -270 0 1 {name=l23 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 220 -300 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M8 l=0.3u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M8 l=0.3u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 -300 0 0 {name=l26 sig_type=std_logic lab=firstn}
 C {lab_pin.sym} 420 -270 0 1 {name=l27 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 420 -300 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 1 {name=M9 l=0.3u w=2.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 1 {name=M9 l=0.3u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -330 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -300 0 1 {name=l30 sig_type=std_logic lab=firstp}
 C {lab_pin.sym} 580 -270 0 0 {name=l31 sig_type=std_logic lab=firstn}
@@ -85,8 +85,8 @@ C {lab_pin.sym} 520 250 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {M4 M5 20 x 4/1: 100 uA each, strong inversion so that their gm and noise stay low. At 2 um} -40 -490 0 0 0.25 0.25 {}
 T {the pbias pole cut the common-mode margin to 35 degrees, for no gain: the pair's gds dominates} -40 -465 0 0 0.25 0.25 {}
 T {M6 M7 2.2/0.5: about 10 uA each, so the cmfb pair runs balanced; short, so cmc carries little gate capacitance} -40 -440 0 0 0.25 0.25 {}
-T {M8 M9 2.25/0.3: cross-coupled, cancel 84 % of the first-stage conductance at ff, wcs, 1.32 V, -40 C} -40 -415 0 0 0.25 0.25 {}
-T {(sigma 2.0 % over 100 mismatch samples) and about half at ss, 85 C; the length of M14, so that their current follows it} -40 -390 0 0 0.25 0.25 {}
+T {M8 M9 2.0/0.3: cross-coupled, cancel 81 % of the first-stage conductance at sf, wcs, 1.32 V, -40 C, the largest share} -40 -415 0 0 0.25 0.25 {}
+T {(sigma 2.0 %, so 5 sigma stays under 100 %; 2.25 read 90.6 %) and about half hot; the length of M14, so that their current follows it} -40 -390 0 0 0.25 0.25 {}
 T {M1 M2 W/L 200/0.75: weak inversion, gm 3 mS at 120 uA; smaller than} 260 70 0 0 0.25 0.25 {}
 T {300/0.75, whose gate load on the virtual ground cost phase margin at ff} 260 95 0 0 0.25 0.25 {}
 T {M3 12 units: 240 uA, for unity gain above 200 MHz at ss cold and the top code} 560 240 0 0 0.25 0.25 {}
