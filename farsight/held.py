@@ -1,6 +1,8 @@
 """The modulator with its clock held, for the small-signal benches."""
 
+import dataclasses
 import math
+import re
 
 from farsight import coeffs, spice
 
@@ -139,6 +141,48 @@ def read_nodes(path):
     return nodes
 
 
+# MISMATCH STARTING POINT
+# With mismatch at slow, -40 C the held operating point fails Newton, gmin and source stepping
+# alike, and the transient operating point that ngspice falls back on stops before the integrators
+# settle (an OTA1 output 301 mV off, after 9 CPU-min). Seeded with the nominal held solution, the
+# sample's own operating point converges directly. So a sample first solves the held state with
+# its header's mismatch sections swapped for the nominal ones.
+MISMATCH_LIB = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.I | re.M)
+
+
+def nominal_header(text):
+    """The header with each '_mismatch' library section swapped for its nominal section, or None
+    when it has no mismatch section."""
+    nominal, count = MISMATCH_LIB.subn(r"\1", text)
+    return nominal if count else None
+
+
+def nominal_corner(corner):
+    """The corner with a nominal copy of its header beside the run, or None without mismatch."""
+    try:
+        text = open(corner.header).read()
+    except OSError as error:
+        raise spice.SimulationError(f"can't read the header {corner.header}: {error}") from error
+    nominal = nominal_header(text)
+    if nominal is None:
+        return None
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    path = corner.folder / "header_nominal.spice"
+    path.write_text(nominal)
+    return dataclasses.replace(corner, header=str(path))
+
+
+def nodeset_lines(nodes):
+    return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items()))
+
+
+def solve_latch(corner, codes, extra, folder, start=""):
+    deck = LATCH.format(corner=corner.name, held=netlist(corner, codes, extra=extra) + start, vdd=corner.vdd,
+                        first_joined=FIRST_JOINED, second_joined=SECOND_JOINED)
+    check_hold(spice.run(deck, folder, "latch"))
+    return read_nodes(folder / "nodes.txt")
+
+
 _nodesets = {}
 
 
@@ -147,11 +191,11 @@ def latch_nodesets(corner, codes, extra=""):
     key = (corner.name, corner.vdd, corner.temp, str(corner.folder), tuple(codes), extra)
     if key not in _nodesets:
         folder = corner.folder / f"latch_{codes[0]}_{codes[1]}"
-        deck = LATCH.format(corner=corner.name, held=netlist(corner, codes, extra=extra), vdd=corner.vdd,
-                            first_joined=FIRST_JOINED, second_joined=SECOND_JOINED)
-        check_hold(spice.run(deck, folder, "latch"))
-        nodes = read_nodes(folder / "nodes.txt")
-        _nodesets[key] = "\n".join(f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items()))
+        start = ""
+        nominal = nominal_corner(corner)
+        if nominal is not None:
+            start = nodeset_lines(solve_latch(nominal, codes, extra, folder / "nominal")) + "\n"
+        _nodesets[key] = nodeset_lines(solve_latch(corner, codes, extra, folder, start))
     return _nodesets[key]
 
 

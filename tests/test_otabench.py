@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from farsight import otabench, spice
+from farsight import held, otabench, spice
 
 CELLS = Path(__file__).parent / "cases" / "copy_cells.spice"
 
@@ -133,3 +133,57 @@ def test_share_table_fails_on_a_garbled_run(tmp_path, log, message):
 def test_share_table_fails_without_runs(tmp_path):
     with pytest.raises(spice.SimulationError, match="no ota_match runs"):
         otabench.share_table(tmp_path)
+
+
+HEADER = Path(__file__).parent / "cases" / "header_mismatch.spice"
+HOLD_LOG = "hold_i = 1e-11\nhold_q = 1e-11\nhold_cmp_i = 2e-11\nhold_cmp_q = 2e-11\n"
+
+
+def test_nominal_header_swaps_every_mismatch_section_alone():
+    text = HEADER.read_text()
+    nominal = held.nominal_header(text)
+    libraries = [line.split()[-1] for line in nominal.splitlines() if line.startswith(".lib")]
+    assert libraries == ["mos_ss", "mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", "dio_ss"]
+    assert nominal.replace("mos_ss\n", "mos_ss_mismatch\n").replace("wcs\n", "wcs_mismatch\n") == text
+    assert held.nominal_header(nominal) is None
+
+
+def latch_runs(monkeypatch, tmp_path, header):
+    runs = []
+
+    def run(deck, folder, name):
+        runs.append((deck, Path(folder)))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "nodes.txt").write_text(f"xcore.cmpi = {len(runs)}\noip = 0.6\n")
+        return HOLD_LOG
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(held, "_nodesets", {})
+    corner = spice.Corner("slow", 1.08, -40, 0.9, 0.3, 0.6, str(header), "cells.spice", tmp_path)
+    return held.latch_nodesets(corner, (89, 119)), runs
+
+
+def test_sample_latch_starts_from_the_nominal_solution(monkeypatch, tmp_path):
+    nodesets, runs = latch_runs(monkeypatch, tmp_path, HEADER)
+    (nominal_deck, nominal_folder), (sample_deck, sample_folder) = runs
+    assert f".include {tmp_path / 'header_nominal.spice'}" in nominal_deck
+    assert "_mismatch" not in (tmp_path / "header_nominal.spice").read_text()
+    assert ".nodeset" not in nominal_deck
+    assert f".include {HEADER}" in sample_deck
+    assert ".nodeset v(xcore.cmpi)=1\n" in sample_deck
+    assert nominal_folder == sample_folder / "nominal"
+    assert nodesets == ".nodeset v(oip)=0.6\n.nodeset v(xcore.cmpi)=2"
+
+
+def test_nominal_latch_runs_once_without_mismatch(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(held.nominal_header(HEADER.read_text()))
+    nodesets, runs = latch_runs(monkeypatch, tmp_path, header)
+    assert len(runs) == 1
+    assert ".nodeset" not in runs[0][0]
+    assert nodesets == ".nodeset v(oip)=0.6\n.nodeset v(xcore.cmpi)=1"
+
+
+def test_missing_header_fails(monkeypatch, tmp_path):
+    with pytest.raises(spice.SimulationError, match="can't read the header"):
+        latch_runs(monkeypatch, tmp_path, tmp_path / "missing.spice")
