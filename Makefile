@@ -57,9 +57,14 @@ noise: setup $(BENCH_INPUTS)
 # temperature themselves, so each corner's own temperature is passed again with --at.
 CROSSED := ss_hot:85 ff_cold:-40 ff_low_hot:85 ss_bcs_cold:-40 ss_bcs_hot:85 ff_wcs_cold:-40 ff_wcs_hot:85
 CROSSED_BENCHES := ota_block comparator_block dac_block clkbuf_block xbank_block startup ota loop_delay_sweep
+# OTA1's cross-coupled share nominal at 40 corners, then 30 samples where it is largest, and the
+# top code's unity gain with 10 samples at slow, -40 C
+CROSSED_SHARE := build/signoff/latch
+CROSSED_SLOW := build/signoff/ota_slow
 
 crossed: setup $(BENCH_INPUTS)
-	@echo "# written by make crossed from corners/crossed.toml" > corners/crossed.log
+	@echo "# written by make crossed from corners/crossed.toml, corners/latch.toml and corners/ota_slow.toml" \
+	  > corners/crossed.log
 	@for pair in $(CROSSED); do \
 	  corner=$${pair%:*}; temp=$${pair#*:}; \
 	  echo "== $$corner at $$temp C" | tee -a corners/crossed.log; \
@@ -67,6 +72,18 @@ crossed: setup $(BENCH_INPUTS)
 	      --samples 0 -j 2 --out build/signoff/crossed.$$corner 2>&1 \
 	    || echo "== $$corner: a run failed or a row was missed"; } | tee -a corners/crossed.log; \
 	done
+	$(PYTHON) corners/latch.py
+	@echo "== cancelled share, nominal" | tee -a corners/crossed.log
+	@{ signoff sim corners/latch.toml ota_match --samples 0 -j 3 --out $(CROSSED_SHARE).nominal > /dev/null 2>&1 \
+	    && $(PYTHON) -m farsight.otabench --share-table $(CROSSED_SHARE).nominal/spec/ota_match 2>&1 \
+	    || echo "== cancelled share: a run failed or a row was missed"; } | tee -a corners/crossed.log
+	@echo "== cancelled share, 30 samples" | tee -a corners/crossed.log
+	@{ signoff sim corners/latch.toml ota_match -j 3 --out $(CROSSED_SHARE).samples 2>&1 \
+	    && $(PYTHON) -m farsight.otabench --share-table $(CROSSED_SHARE).samples/spec/ota_match 2>&1 \
+	    || echo "== cancelled share: a run failed or a row was missed"; } | tee -a corners/crossed.log
+	@echo "== ota_top at slow, -40 C, 10 samples" | tee -a corners/crossed.log
+	@{ signoff sim corners/ota_slow.toml ota_top --samples 10 -j 3 --out $(CROSSED_SLOW) 2>&1 \
+	    || echo "== ota_top at slow: a run failed or a row was missed"; } | tee -a corners/crossed.log
 	@! grep -q 'a run failed or a row was missed' corners/crossed.log
 
 # whole modulator at tt over 16 us after settling, about 45 min of CPU on one core; not part of check
