@@ -366,6 +366,114 @@ OTA first stage
 
   Five sigma at the worst corner is 93.7 %, so the stage sits 8.2 sigma from latching.
 
+OTA first stage at its worst corner
+-----------------------------------
+
+* The nominal sweep of ``make crossed`` runs ``ota_match`` at 40 corners (``corners/latch.toml``,
+  written by ``corners/latch.py``): tt, ss, ff, sf and fs transistors, wcs and bcs passives, 1.08
+  and 1.32 V, -40 and 85 C. With the 2.25/0.3 cross-coupled loads the largest share was 90.6 % at
+  sf with wcs passives, 1.32 V, -40 C, not at ff (83.7 %), because a slow nMOS pair's gds falls
+  while the loads follow their own fast corner. Every corner at 1.32 V and -40 C lies above every
+  other corner. Over 100 samples there (``signoff sim signoff/crossed.toml ota_match --corner
+  sf_wcs_cold``) the share read 90.57 % mean, sigma 2.24 %, largest 97.11 %, and the first-stage
+  gain reached 1,055 V/V.
+* Smaller cross-coupled loads at the same length (so that their current still follows M14), nominal
+  share at sf with wcs passives, 1.32 V, -40 C, and 30 samples there, were run:
+
+  ========  =============  ===========================  ===================
+  M8, M9    Nominal share  30 samples, mean and sigma   Mean + 5 sigma
+  ========  =============  ===========================  ===================
+  2.25/0.3  90.6 %         (100 samples) 90.57, 2.24 %  101.8 %
+  2.05/0.3  83.2 %         not run                      not run
+  2.0/0.3   81.4 %         81.09, 1.99 %                91.0 %
+  1.95/0.3  79.5 %         79.24, 1.96 %                89.0 %
+  ========  =============  ===========================  ===================
+
+  The sigma hardly moves with size, so the mean sets the margin. We keep 2.0/0.3, which leaves
+  mean + 5 sigma 8 % under latching and costs 1 dB of gain where the share is smallest: OTA1 at
+  the top code reads 46.8 dB at slow, 85 C (``ota_top``), against 47.8 dB before and the 45 dB
+  row. 1.95/0.3 would cost that gain again for a margin that no row needs.
+* The nominal sweep before and after the resize (``signoff sim corners/latch.toml ota_match
+  --samples 0`` on each design):
+
+  ==================  =======  ========  =======  ========
+  Corner              2.25/0.3           2.0/0.3
+  ------------------  -----------------  -----------------
+                      Share    Gain      Share    Gain
+  ==================  =======  ========  =======  ========
+  sf_wcs_high_cold     90.6 %   322 V/V   81.4 %   163 V/V
+  ss_wcs_high_cold     89.5 %   279 V/V   80.3 %   149 V/V
+  tt_wcs_high_cold     85.6 %   202 V/V   76.8 %   125 V/V
+  sf_bcs_high_cold     84.5 %   191 V/V   75.9 %   123 V/V
+  ff_wcs_high_cold     83.7 %   180 V/V   75.2 %   118 V/V
+  ss_bcs_high_cold     83.3 %   170 V/V   74.7 %   113 V/V
+  fs_wcs_high_cold     81.7 %   153 V/V   73.3 %   105 V/V
+  tt_bcs_high_cold     80.0 %   141 V/V   71.8 %   100 V/V
+  ff_bcs_high_cold     78.5 %   133 V/V   70.5 %    97 V/V
+  fs_bcs_high_cold     76.4 %   116 V/V   68.6 %    87 V/V
+  sf_wcs_low_cold      74.2 %    89 V/V   66.6 %    69 V/V
+  ss_wcs_low_cold      73.3 %    83 V/V   65.8 %    65 V/V
+  tt_wcs_low_cold      70.1 %    74 V/V   63.0 %    60 V/V
+  sf_bcs_low_cold      69.5 %    74 V/V   62.5 %    60 V/V
+  ss_bcs_low_cold      68.6 %    69 V/V   61.6 %    57 V/V
+  ff_wcs_low_cold      68.5 %    71 V/V   61.6 %    58 V/V
+  fs_wcs_low_cold      67.3 %    66 V/V   60.4 %    54 V/V
+  tt_bcs_low_cold      65.9 %    64 V/V   59.1 %    53 V/V
+  ff_bcs_low_cold      64.6 %    62 V/V   58.1 %    53 V/V
+  sf_wcs_high_hot      64.3 %    58 V/V   57.8 %    49 V/V
+  fs_bcs_low_cold      63.3 %    58 V/V   56.8 %    49 V/V
+  ss_wcs_high_hot      62.1 %    52 V/V   55.8 %    45 V/V
+  sf_bcs_high_hot      61.6 %    53 V/V   55.4 %    45 V/V
+  tt_wcs_high_hot      61.2 %    51 V/V   55.0 %    44 V/V
+  ff_wcs_high_hot      61.2 %    52 V/V   55.0 %    45 V/V
+  ss_bcs_high_hot      59.5 %    48 V/V   53.4 %    42 V/V
+  ff_bcs_high_hot      58.8 %    48 V/V   52.8 %    42 V/V
+  tt_bcs_high_hot      58.7 %    48 V/V   52.8 %    42 V/V
+  fs_wcs_high_hot      58.7 %    47 V/V   52.7 %    41 V/V
+  fs_bcs_high_hot      56.4 %    44 V/V   50.6 %    39 V/V
+  sf_wcs_low_hot       53.2 %    35 V/V   47.8 %    31 V/V
+  ss_wcs_low_hot       51.4 %    32 V/V   46.2 %    29 V/V
+  sf_bcs_low_hot       51.2 %    33 V/V   46.1 %    30 V/V
+  ff_wcs_low_hot       50.7 %    32 V/V   45.6 %    29 V/V
+  tt_wcs_low_hot       50.6 %    32 V/V   45.5 %    29 V/V
+  ss_bcs_low_hot       49.3 %    31 V/V   44.3 %    28 V/V
+  ff_bcs_low_hot       48.8 %    31 V/V   44.0 %    28 V/V
+  tt_bcs_low_hot       48.7 %    30 V/V   43.8 %    28 V/V
+  fs_wcs_low_hot       48.1 %    29 V/V   43.3 %    27 V/V
+  fs_bcs_low_hot       45.2 %    26 V/V   40.7 %    24 V/V
+  ==================  =======  ========  =======  ========
+
+* 30 samples at the three corners of largest share (``signoff sim corners/latch.toml
+  ota_match``), all at 1.32 V, -40 C with wcs passives:
+
+  ======  ==========  =======  ==============  ========  ================
+  Corner  Mean share  Sigma    Mean + 5 sigma  Largest   First-stage gain
+  ======  ==========  =======  ==============  ========  ================
+  sf      81.09 %     1.99 %   91.04 %         84.95 %   at most 200 V/V
+  ss      80.03 %     2.00 %   90.02 %         83.80 %   at most 179 V/V
+  tt      76.58 %     1.87 %   85.91 %         80.18 %   at most 146 V/V
+  ======  ==========  =======  ==============  ========  ================
+
+  ss lies 1.0 % under sf in mean + 5 sigma, within one sigma, and tt 5.1 % under it. sf and ss
+  with wcs passives, 1.32 V, -40 C are therefore both gated in ``signoff/crossed.toml``, with 100
+  samples each, by a sigma of at most 2.5 % and mean + 3 sigma at most 94 %. The 300 V/V gain
+  row runs there too, beside its earlier corners.
+* Over 100 samples (``signoff sim signoff/crossed.toml ota_match``):
+
+  ===================  ==========  =======  ==============  ==============  ========  ================
+  Corner               Mean share  Sigma    Mean + 3 sigma  Mean + 5 sigma  Largest   First-stage gain
+  ===================  ==========  =======  ==============  ==============  ========  ================
+  sf, wcs, 1.32 V      81.39 %     2.09 %   87.65 %         91.82 %         87.54 %   at most 245 V/V
+  ss, wcs, 1.32 V      80.32 %     2.11 %   86.63 %         90.84 %         86.53 %   at most 218 V/V
+  ff, wcs, 1.32 V      75.23 %     1.86 %   80.82 %         84.54 %         80.73 %   at most 153 V/V
+  ss, bcs, 1.08 V      61.58 %     1.51 %   66.10 %         69.11 %         66.03 %   at most 64 V/V
+  ===================  ==========  =======  ==============  ==============  ========  ================
+
+  All four corners are at -40 C. One ``ota_match`` sample costs CPUSAMPLE s of CPU, so the 400
+  samples of ``signoff/crossed.toml`` cost about CPUTOTAL CPU-min in CI.
+
+SLOWRUN
+
 OTA margins on the extracted load
 ---------------------------------
 
