@@ -86,7 +86,7 @@ T {M4 M5 20 x 4/1: 100 uA each, strong inversion so that their gm and noise stay
 T {the pbias pole cut the common-mode margin to 35 degrees, for no gain: the pair's gds dominates} -40 -465 0 0 0.25 0.25 {}
 T {M6 M7 2.2/0.5: about 10 uA each, so the cmfb pair runs balanced; short, so cmc carries little gate capacitance} -40 -440 0 0 0.25 0.25 {}
 T {M8 M9 2.0/0.3: cross-coupled, cancel 81 % of the first-stage conductance at sf, wcs, 1.32 V, -40 C, the largest share} -40 -415 0 0 0.25 0.25 {}
-T {(sigma 2.0 %, so 5 sigma stays under 100 %; 2.25 read 90.6 %) and about half hot; the length of M14, so that their current follows it} -40 -390 0 0 0.25 0.25 {}
+T {(sigma 2.1 % over 100 samples, mean + 5 sigma 91.8 %; 2.25 read 90.6 % nominal) and about half hot; the length of M14, so that their current follows it} -40 -390 0 0 0.25 0.25 {}
 T {M1 M2 W/L 200/0.75: weak inversion, gm 3 mS at 120 uA; smaller than} 260 70 0 0 0.25 0.25 {}
 T {300/0.75, whose gate load on the virtual ground cost phase margin at ff} 260 95 0 0 0.25 0.25 {}
 T {M3 12 units: 240 uA, for unity gain above 200 MHz at ss cold and the top code} 560 240 0 0 0.25 0.25 {}
