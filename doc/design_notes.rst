@@ -469,10 +469,23 @@ OTA first stage at its worst corner
   ss, bcs, 1.08 V      61.58 %     1.51 %   66.10 %         69.11 %         66.03 %   at most 64 V/V
   ===================  ==========  =======  ==============  ==============  ========  ================
 
-  All four corners are at -40 C. One ``ota_match`` sample costs CPUSAMPLE s of CPU, so the 400
-  samples of ``signoff/crossed.toml`` cost about CPUTOTAL CPU-min in CI.
+  All four corners are at -40 C. One ``ota_match`` sample took 3.1 s of CPU in ngspice alone
+  (3.0 to 3.5 s over three runs, load 5.5 on eight cores) and 4.6 s through signoff at load 7, so
+  the 400 samples of ``signoff/crossed.toml`` cost about 21 to 31 CPU-min in CI, against half that
+  for the 200 before.
 
-SLOWRUN
+* With mismatch at slow, -40 C the held operating point failed Newton, gmin and source stepping,
+  and the transient operating point that ngspice falls back on stopped before the integrators
+  settled. Sample 2 of ``ota_top`` spent 9 CPU-min there and failed with an OTA1 output 301 mV
+  off the common mode. The nominal held state falls back the same way but ends near balance
+  (36 mV), and from it the sample's own latch operating point converged directly in 1.4 s. A
+  sample now solves the held state first with its header's mismatch sections swapped for the
+  nominal ones, and its own decks start from that. The circuit is unchanged.
+* Ten samples of ``ota_top`` at slow, -40 C and code 89 (``signoff sim corners/ota_slow.toml
+  ota_top --samples 10``, run by ``make crossed`` and gating nothing) all converged, at 88 s of
+  CPU a sample. OTA1's unity gain reads 204.9 MHz mean with a sigma of 12.9 MHz, from 187.7 to
+  221.5 MHz, against 204.0 MHz nominal. Five samples fall under 200 MHz, and mean - 3 sigma is
+  166.3 MHz, so the top code at slow does not hold the specification's 200 MHz with mismatch.
 
 OTA margins on the extracted load
 ---------------------------------
