@@ -473,6 +473,10 @@ OTA first stage at its worst corner
   (3.0 to 3.5 s over three runs, load 5.5 on eight cores) and 4.6 s through signoff at load 7, so
   the 400 samples of ``signoff/crossed.toml`` cost about 21 to 31 CPU-min in CI, against half that
   for the 200 before.
+* ``signoff run signoff/crossed.toml`` passes, and notes that 12 of the 100 ``ota_match`` samples at
+  ss with bcs passives, 1.08 V, -40 C reach the fine sweep's first point only through ngspice's
+  transient fallback. It is not the resize: seeds 11, 31 and 34 fall back twice in three with
+  2.25/0.3 as well. Their shares (59.9 to 63.0 %) sit with the other samples there.
 
 * With mismatch at slow, -40 C the held operating point failed Newton, gmin and source stepping,
   and the transient operating point that ngspice falls back on stopped before the integrators
