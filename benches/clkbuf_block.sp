@@ -23,12 +23,14 @@ cqq qq 0 15f
 cqbq qbq 0 15f
 
 * RETIMING FLIP-FLOPS AS LOADS, EACH BEHIND ITS COMPARATOR
-xri qi qbi clkdi di dbi vdd 0 retime
-xrq qq qbq clkdq dq dbq vdd 0 retime
-cdi di 0 10f
-cdbi dbi 0 10f
-cdq dq 0 10f
-cdbq dbq 0 10f
+xri qi qbi clkdi di dbi pini vdd 0 retime
+xrq qq qbq clkdq dq dbq pinq vdd 0 retime
+cdi di 0 5f
+cdbi dbi 0 5f
+cdq dq 0 5f
+cdbq dbq 0 5f
+cpini pini 0 10f
+cpinq pinq 0 10f
 
 .control
 set num_threads=1

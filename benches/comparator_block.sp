@@ -25,7 +25,8 @@ rinn inns inn 50
 
 * DEVICE UNDER TEST, LOADED BY ITS RETIMING FLIP-FLOP AND 10 FF
 x1 inp inn clki q qb vddc 0 comparator
-xretime q qb clkdi d db vdd 0 retime
+xretime q qb clkdi d db pin vdd 0 retime
+cpin pin 0 10f
 xdac d db vgnd vgnd vgnd vgnd vrefp vrefn vdd 0 dac
 cq q 0 10f
 cqb qb 0 10f
@@ -34,7 +35,7 @@ cqb qb 0 10f
 vloadp loadp 0 {vdd/2+10m}
 vloadn loadn 0 {vdd/2-10m}
 x2 loadp loadn clkq q2 qb2 vdd 0 comparator
-xretime2 q2 qb2 clkdq d2 db2 vdd 0 retime
+xretime2 q2 qb2 clkdq d2 db2 pin2 vdd 0 retime
 
 .control
 set num_threads=1

@@ -20,11 +20,12 @@ vin ins 0 pulse({vcm+25m} {vcm-25m} {first-tclk/4} 100p 100p {tclk-100p} {2*tclk
 rip ips inp 1k
 rin ins inn 1k
 xcmp inp inn clki q qb vdd 0 comparator
-xretime q qb clkdi d db vdd 0 retime
+xretime q qb clkdi d db pin vdd 0 retime
+cpin pin 0 10f
 vloadp loadp 0 {vcm+10m}
 vloadn loadn 0 {vcm-10m}
 xload loadp loadn clkq qload qbload vdd 0 comparator
-xretimeload qload qbload clkdq dload dbload vdd 0 retime
+xretimeload qload qbload clkdq dload dbload pinload vdd 0 retime
 
 * VIRTUAL GROUNDS HELD AT COMMON MODE
 v1p vg1p 0 {vcm}

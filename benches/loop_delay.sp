@@ -43,12 +43,14 @@ cwqi qi 0 5f
 cwqbi qbi 0 5f
 cwqq qq 0 5f
 cwqbq qbq 0 5f
-xrti qi qbi clkdi douti doutbi vdd 0 retime
-xrtq qq qbq clkdq doutq doutbq vdd 0 retime
-cdouti douti 0 10f
-cdoutq doutq 0 10f
-cdoutbi doutbi 0 10f
-cdoutbq doutbq 0 10f
+xrti qi qbi clkdi douti doutbi pini vdd 0 retime
+xrtq qq qbq clkdq doutq doutbq pinq vdd 0 retime
+cdouti douti 0 5f
+cdoutq doutq 0 5f
+cdoutbi doutbi 0 5f
+cdoutbq doutbq 0 5f
+cpini pini 0 10f
+cpinq pinq 0 10f
 xdaci douti doutbi d1ip d1in d2ip d2in vrefp vrefn vdd 0 dac
 xdacq doutq doutbq d1qp d1qn d2qp d2qn vrefp vrefn vdd 0 dac
 

@@ -33,24 +33,26 @@ cwip cip 0 40f
 cwin cin 0 40f
 
 * PATH I: COMPARATOR, RETIMING FLIP-FLOP AND DAC
-* d is DOUTI with its 10 fF pin load, and db carries the top level's matching 10 fF.
+* d and db carry 5 fF of wire each and the buffered pin its 10 fF load.
 xcmpi cip cin clki qi qbi vdd 0 comparator
 cwqi qi 0 5f
 cwqbi qbi 0 5f
-xrti qi qbi clkdi di dbi vdd 0 retime
+xrti qi qbi clkdi di dbi pini vdd 0 retime
 xdaci di dbi d1ip d1in d2ip d2in vrefp vrefn vdd 0 dac
-cdouti di 0 10f
-cdoutbi dbi 0 10f
+cdouti di 0 5f
+cdoutbi dbi 0 5f
+cpini pini 0 10f
 
 * PATH Q AS THE CLOCK BUFFER'S OTHER LOAD, AWAY FROM ITS THRESHOLD
 vqp cqp 0 {vcm+25m}
 vqn cqn 0 {vcm-25m}
 xcmpq cqp cqn clkq qq qbq vdd 0 comparator
-xrtq qq qbq clkdq dq dbq vdd 0 retime
+xrtq qq qbq clkdq dq dbq pinq vdd 0 retime
 cwqq qq 0 5f
 cwqbq qbq 0 5f
-cdq dq 0 10f
-cdbq dbq 0 10f
+cdq dq 0 5f
+cdbq dbq 0 5f
+cpinq pinq 0 10f
 
 * VIRTUAL-GROUND LOADS
 * Each DAC1 port meets C1 and Rin as in the first integrator. At the clock the OTA output behind C1

@@ -44,13 +44,13 @@ vj1cmq cmfbq cmcq 0
 
 # LATCH STATE
 # With the clock low both StrongARM outputs sit high, each SR latch is bistable, and so is each
-# retiming flip-flop's slave, while its master follows the SR latch. The operating point falls
-# back on gmin stepping, which drops nodesets and lands on the metastable point, so a nodeset on
-# the latches alone does not hold. A first operating point therefore holds the SR latch outputs
-# and the retimed bits at one with sources, whose currents must come out negligible, and every
-# node voltage of that solution becomes a nodeset of the bench's own deck, which has no source on
-# any output and converges on the held state directly.
-HOLDS = {"hold_i": "DOUTI", "hold_q": "DOUTQ", "hold_cmp_i": "xcore.cmpi", "hold_cmp_q": "xcore.cmpq"}
+# retiming flip-flop's output stage on its keeper, while its sense amplifier sits precharged. The
+# operating point falls back on gmin stepping, which drops nodesets and lands on the metastable
+# point, so a nodeset on the latches alone does not hold. A first operating point therefore holds
+# the SR latch outputs and the retimed bits that drive the DACs at one with sources, whose
+# currents must come out negligible, and every node voltage of that solution becomes a nodeset of
+# the bench's own deck, which has no source on any output and converges on the held state directly.
+HOLDS = {"hold_i": "xcore.di", "hold_q": "xcore.dq", "hold_cmp_i": "xcore.cmpi", "hold_cmp_q": "xcore.cmpq"}
 
 HOLD_SOURCES = "".join(f"v{name} {node} 0 {{vdd}}\n" for name, node in HOLDS.items())
 

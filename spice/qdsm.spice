@@ -36,15 +36,14 @@ xrcqn oqn vg2qn VSS rppd w=2u l=20.7u b=0 m=1
 * Each comparator's SR latch is sampled on the delayed clock edge, so that the DAC switches at a
 * fixed time however long the decision takes. DOUTI and DOUTQ are the retimed bits, which the DACs
 * feed back. The first integrator inverts, so DAC1 feeds the opposite virtual grounds to subtract.
-* The pins stay on the flip-flops' d outputs, because the held benches set the retimed bits with a
-* source there, so each db carries a matching 10 fF and d and db switch together.
+* The DACs take d and db from the flip-flops, and the pins are driven by each flip-flop's own buffer.
 xclk CLK clki clkq clkdi clkdq VDD VSS clkbuf
 xcmpi o2ip o2in clki cmpi cmpbi VDD VSS comparator
 xcmpq o2qp o2qn clkq cmpq cmpbq VDD VSS comparator
-xrti cmpi cmpbi clkdi DOUTI doutbi VDD VSS retime
-xrtq cmpq cmpbq clkdq DOUTQ doutbq VDD VSS retime
-xdaci DOUTI doutbi vg1in vg1ip vg2ip vg2in VREFP VREFN VDD VSS dac
-xdacq DOUTQ doutbq vg1qn vg1qp vg2qp vg2qn VREFP VREFN VDD VSS dac
+xrti cmpi cmpbi clkdi di doutbi DOUTI VDD VSS retime
+xrtq cmpq cmpbq clkdq dq doutbq DOUTQ VDD VSS retime
+xdaci di doutbi vg1in vg1ip vg2ip vg2in VREFP VREFN VDD VSS dac
+xdacq dq doutbq vg1qn vg1qp vg2qp vg2qn VREFP VREFN VDD VSS dac
 
 * BIAS AND COMMON MODE
 xbias nbias VDD VSS bias
@@ -70,10 +69,10 @@ cwcmpi cmpi VSS 5f
 cwcmpbi cmpbi VSS 5f
 cwcmpq cmpq VSS 5f
 cwcmpbq cmpbq VSS 5f
-
-* PIN LOAD MATCH
-cmdoutbi doutbi VSS 10f
-cmdoutbq doutbq VSS 10f
+cwdi di VSS 5f
+cwdbi doutbi VSS 5f
+cwdq dq VSS 5f
+cwdbq doutbq VSS 5f
 .ends qdsm_core
 
 * TOP

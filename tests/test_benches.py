@@ -74,7 +74,7 @@ def test_held_deck_drives_no_latch_output(monkeypatch):
     monkeypatch.setattr(held, "latch_nodesets", lambda corner, codes, extra="": ".nodeset v(douti)=1.2")
     deck = held.held_modulator(corner(), codes=(9, 33))
     assert "vhold" not in deck
-    assert not any(line.split()[1:2] == ["DOUTI"] for line in deck.splitlines() if line[:1] in "vViI")
+    assert not any(line.split()[1:2] in (["DOUTI"], ["xcore.di"]) for line in deck.splitlines() if line[:1] in "vViI")
     assert ".nodeset v(douti)=1.2" in deck
     assert deck.count("echo \"op_o") == 4
 
@@ -134,7 +134,7 @@ def test_hold_checks_bits_and_sr_latches():
 def test_latch_deck_holds_sr_latches_and_retimed_bits():
     deck = held.LATCH.format(corner="tt", held="", first_joined="", second_joined="", vdd=1.2)
     sources = [line.split()[1] for line in deck.splitlines() if line.startswith("vhold")]
-    assert sources == ["DOUTI", "DOUTQ", "xcore.cmpi", "xcore.cmpq"]
+    assert sources == ["xcore.di", "xcore.dq", "xcore.cmpi", "xcore.cmpq"]
     assert all(f"i(v{name})" in deck for name in held.HOLDS)
 
 

@@ -9,6 +9,7 @@ C {ipin.sym} -900 -560 0 0 {name=p2 lab=dqb}
 C {ipin.sym} -900 -520 0 0 {name=p3 lab=ck}
 C {opin.sym} -900 -480 0 0 {name=p4 lab=d}
 C {opin.sym} -900 -440 0 0 {name=p5 lab=db}
+C {opin.sym} -900 -320 0 0 {name=p8 lab=dout}
 C {iopin.sym} -900 -400 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -900 -360 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 -400 0 0 {name=M1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -146,6 +147,46 @@ C {lab_pin.sym} 260 240 0 0 {name=l105 lab=d}
 C {lab_pin.sym} 300 210 0 1 {name=l106 lab=db}
 C {lab_pin.sym} 300 270 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 300 240 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 400 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -520 400 0 0 {name=l121 lab=d}
+C {lab_pin.sym} -480 370 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} -480 430 0 1 {name=l123 lab=dn}
+C {lab_pin.sym} -480 400 0 1 {name=l124 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 400 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -260 400 0 0 {name=l125 lab=d}
+C {lab_pin.sym} -220 370 0 1 {name=l126 lab=dn}
+C {lab_pin.sym} -220 430 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} -220 400 0 1 {name=l128 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 400 0 0 {name=M29 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 0 400 0 0 {name=l129 lab=dn}
+C {lab_pin.sym} 40 370 0 1 {name=l130 lab=VDD}
+C {lab_pin.sym} 40 430 0 1 {name=l131 lab=dout}
+C {lab_pin.sym} 40 400 0 1 {name=l132 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 400 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 400 0 0 {name=l133 lab=dn}
+C {lab_pin.sym} 300 370 0 1 {name=l134 lab=dout}
+C {lab_pin.sym} 300 430 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 300 400 0 1 {name=l136 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 400 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 400 0 0 {name=l137 lab=db}
+C {lab_pin.sym} 560 370 0 1 {name=l138 lab=VDD}
+C {lab_pin.sym} 560 430 0 1 {name=l139 lab=dbn}
+C {lab_pin.sym} 560 400 0 1 {name=l140 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 400 0 0 {name=l141 lab=db}
+C {lab_pin.sym} 820 370 0 1 {name=l142 lab=dbn}
+C {lab_pin.sym} 820 430 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 820 400 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 400 0 0 {name=M33 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 400 0 0 {name=l145 lab=dbn}
+C {lab_pin.sym} 1080 370 0 1 {name=l146 lab=VDD}
+C {lab_pin.sym} 1080 430 0 1 {name=l147 lab=dbout}
+C {lab_pin.sym} 1080 400 0 1 {name=l148 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 400 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 400 0 0 {name=l149 lab=dbn}
+C {lab_pin.sym} 1340 370 0 1 {name=l150 lab=dbout}
+C {lab_pin.sym} 1340 430 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 1340 400 0 1 {name=l152 lab=VSS}
 C {capa.sym} -500 460 0 0 {name=Cw1 m=1 value=1f}
 C {lab_pin.sym} -500 430 0 1 {name=l109 lab=sp}
 C {lab_pin.sym} -500 490 0 1 {name=l110 lab=VSS}
@@ -179,7 +220,9 @@ T {M3, M4 W 12: nMOS regeneration, as wide as the pair} -500 990 0 0 0.25 0.25 {
 T {M5, M6 W 4: restore the losing side} -500 1040 0 0 0.25 0.25 {}
 T {M7 to M10 W 2: precharge within the low half period} -500 1090 0 0 0.25 0.25 {}
 T {M11, M12 W 1.5/3 (nMOS/pMOS) and M17, M18: pass gates held on, whose delay matches the inverters M13, M14 and M19, M20 (W 3/1.5)} -500 1140 0 0 0.25 0.25 {}
-T {M15, M21 W 6 and M16, M22 W 2.5: pull d and db with the DAC's first inverter, the 10 fF pin load or its match and the keeper;
+T {M15, M21 W 6 and M16, M22 W 2.5: pull d and db with the DAC's first inverter, the pin buffer and the keeper;
 at slow ck to d is 0.19 ns and d to db under 2 ps} -500 1190 0 0 0.25 0.25 {}
 T {M23 to M26 W 0.5: keeper, small so that the drivers overcome it} -500 1270 0 0 0.25 0.25 {}
-T {Cw1 to Cw6: wire-load estimates} -500 1320 0 0 0.25 0.25 {}
+T {M27 to M34: pin buffer, so that the pin's load never reaches the DAC's drive. M27, M28 and M31, M32 W 1/0.5
+(pMOS/nMOS): the same small load on d and db. M29, M30 W 4/2 drive dout; M33, M34 match them on the db side} -500 1300 0 0 0.25 0.25 {}
+T {Cw1 to Cw6: wire-load estimates} -500 1400 0 0 0.25 0.25 {}
