@@ -9,7 +9,9 @@ blocks were simulated at one corner each, and of the plan for the corners, the l
 and the logic. N1 and N2 were met later, while the model, the logic and the comparator were
 built. The cases G1 to G13 and P1 to P5 come from a review of the built specification and of the
 plan for the robust core, in which the landed design was simulated at crossed corners, with
-mismatch and on cases that no bench covered. The table keeps each failing case, its severity, the fix, and the test or run that
+mismatch and on cases that no bench covered. The cases H1 to H9 come from a review of the robust
+core, in which the quantiser was simulated near the comparator's threshold, the OTA at skewed
+corners with mismatch, and the sign-off under CI's own load. The table keeps each failing case, its severity, the fix, and the test or run that
 covers it. A status of *open* means the covering part is not built yet, and the part stands in
 ``signoff/pending``.
 
@@ -247,7 +249,7 @@ covers it. A status of *open* means the covering part is not built yet, and the 
      - serious
      - Most of the first stage's conductance is the input pair's own gds, so longer loads gave no
        gain and a cascode does not fit at 1.08 V. The cross-coupled pair is 2.25/0.3 um in place of
-       2.6/0.3 um, which cancels 83.7 % (sigma 2.0 %) there. The gain at the top code fell from
+       2.6/0.3 um, which cancels 83.7 % (sigma 2.0 %) there. H5 made it 2.0/0.3 um. The gain at the top code fell from
        49.2 to 47.8 dB.
      - ``ota_first_stage_crossed``: 100 samples at each crossed corner, none above 300 V/V.
    * - G2
@@ -317,3 +319,71 @@ covers it. A status of *open* means the covering part is not built yet, and the 
      - The crossed configuration holds the first-stage gain under 300 V/V on every one of 100
        samples at both crossed corners, and the OTA cancels 83.7 % nominal.
      - ``ota_first_stage_crossed``.
+   * - H1
+     - At slow, each small input after a decision of the other sign moved clock to DAC1 from
+       1.526 ns (+1 mV) to 2.221 ns (-0.11 mV), and from -0.12 mV the SR latch flipped 40 to
+       100 ps before the retiming edge and the flip-flop kept the old bit. Its master regenerated
+       with a time constant near 300 ps, its clock rose in about 200 ps and the local ckb followed
+       115 ps later.
+     - serious
+     - The flip-flop is a sense amplifier clocked by ck alone, with no local ckb, followed by an
+       output stage whose every path has one nMOS and one pMOS. The retiming clock is sharpened to
+       a 0.11 ns rise at slow and comes 1.35 ns after the clock pin there. Clock to DAC1 now stays
+       within 2 ps of its 50 mV value down to 10 uV from the comparator's flip point at every
+       corner. The sense amplifier's own time constant, 130 ps at slow with both inputs at 0.8 V,
+       is still slower than the comparator's, and the later edge covers it.
+     - ``loop_delay_clean_distance`` and ``loop_delay_dropped`` at every corner at -40 and 85 C,
+       and at three crossed corners.
+   * - H2
+     - The loop-delay sweep stopped at 0.5 mV, read only one half of DAC1 and quit on a dropped
+       decision, so it could not see H1. The schematic text said that d and db always came out
+       complementary, while near the threshold d sat between 20 and 80 % of VDD for 600 ps.
+     - serious
+     - The sweep finds the flip point after a 50 mV decision of each sign by bisection, then times
+       nine inputs from 1 mV to 10 uV beyond it, reads the differential DAC1 current and counts a
+       dropped decision as a figure. The texts say what the runs show.
+     - ``loop_delay_flip_point`` and the rows of H1.
+   * - H3
+     - Setup at 0.5 mV shrank from 130 ps at slow to 34 ps at ff, -40 C, because the delay chain
+       speeds up at cold while the comparator slows, and the spread row ran at one temperature.
+     - moderate
+     - Every loop-delay row runs at -40 and 85 C at every corner and is met at both, ff with wcs
+       passives, 1.32 V, -40 C included.
+     - The loop-delay rows with ``at = {temp = [-40, 85]}``.
+   * - H4
+     - d and db were skewed by their loads (DOUTI carried 10 fF and db none): at slow d crossed
+       110 ps after db, and the two DAC1 halves pushed one way for 160 ps with up to 223 uA of
+       common mode.
+     - moderate
+     - d and db carry equal loads, and each flip-flop drives its pin through a buffer of its own,
+       so the pin's load never reaches the DACs. The skew is under 3 ps at every corner.
+     - ``loop_delay_skew`` (at most 20 ps), ``loop_delay_common_mode`` (at most 500 uA) and
+       ``loop_delay_common_mode_charge`` (at most 30 fC), whose derivation is in the design notes.
+   * - H5
+     - OTA1's worst latching corner, sf transistors with wcs passives, 1.32 V, -40 C, was not
+       gated: 90.6 % of the first stage's conductance cancelled nominal, and over 200 samples the
+       mean was 90.7 % with a sigma of 2.1 %, 4.4 sigma from latching.
+     - serious
+     - A nominal sweep over 40 process, passive, supply and temperature corners confirmed that
+       corner as the worst. The cross-coupled loads are 2.0/0.3 um, which cancel 81.4 % there
+       nominal, and over 100 samples mean plus five sigma is 91.8 %. ss with wcs passives lies
+       within one sigma of it and is gated too.
+     - ``make crossed`` (the sweep and 30 samples at the three largest corners); the share rows at
+       sf and ss with wcs passives, 1.32 V, -40 C.
+   * - H6
+     - The 300 V/V gate on the first-stage gain cut the cancelled share at about 90 %, 3.3 sigma,
+       so it was no five-sigma test.
+     - serious
+     - Rows on the cancelled share itself over 100 samples: sigma at most 2.5 % and mean plus
+       three sigma at most 94 %, so mean plus five sigma stays under 100 %. The 300 V/V row stays
+       at every gated corner.
+     - ``ota_first_stage_share_sigma``, ``ota_first_stage_share_3sigma`` and
+       ``ota_first_stage_crossed``.
+   * - H7
+     - Unity gain at slow, -40 C, code 89 read 204 MHz nominal with no mismatch check, and the
+       held ota bench's operating point at slow with mismatch took over 10 CPU-min a sample.
+     - moderate
+     - A mismatch sample's held operating point now starts from the nominal one and converges in
+       about 90 s. Over 10 samples the unity gain is 204.9 MHz mean with a sigma of 12.9 MHz, and
+       five samples read under 200 MHz. This stays open as a measured figure and no row gates it.
+     - ``make crossed`` (``corners/ota_slow.toml``) and the design notes.
