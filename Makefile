@@ -84,11 +84,12 @@ flow: setup
 	$(PYTHON) -m farsight.flow
 
 # DATASHEET
-# From the last sign-off run of each configuration, make model's runs and make long's record, each
-# made first where it is missing
+# From the last sign-off run of each configuration, make model's runs, make long's record and the
+# power at 1.32 V, each made first where it is missing
+SUPPLY_HIGH := build/signoff/supply_high/spec/supply_high/tt/command.log
 DATASHEET_RUNS := build/signoff/qdsm/spec/values.csv build/signoff/cint1/spec/values.csv \
   build/signoff/crossed/spec/values.csv \
-  build/signoff/model/spec/model/tt/built.json build/long/bits_i.txt
+  build/signoff/model/spec/model/tt/built.json build/long/bits_i.txt $(SUPPLY_HIGH)
 
 datasheet: setup $(MODEL_BINARY) doc/cint1_layout.png $(DATASHEET_RUNS)
 	$(PYTHON) -m farsight.datasheet
@@ -101,6 +102,9 @@ build/signoff/model/spec/model/tt/built.json:
 
 build/long/bits_i.txt:
 	$(MAKE) long
+
+$(SUPPLY_HIGH): | $(BENCH_INPUTS)
+	signoff sim signoff/qdsm.toml supply_high --corner tt --out build/signoff/supply_high
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -139,13 +143,30 @@ build/layout/cint1_wire.spice: build/layout/cint1_reduced.spice farsight/otabenc
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, which is printed when all are done
+# SIGN-OFF SCHEDULE
+# Never more simulators than cores. Every bench runs one ngspice at a time, so a configuration's
+# -j is its count of simulators. From four cores up qdsm.toml takes all but two, and cint1.toml
+# then crossed.toml take the other two beside it; with fewer cores the three run in turn, each with
+# every core. signoff starts a configuration's runs in the order of its rows, included locked rows
+# first, so the three modulator transients of the first locked row start before the rest.
+CORES := $(shell nproc)
+QDSM_CORES := $(if $(filter-out 0 1 2 3,$(CORES)),$(shell echo $$(($(CORES) - 2))),$(CORES))
+OTHER_CORES := $(if $(filter-out 0 1 2 3,$(CORES)),2,$(CORES))
+OTHER_CONFIGS := $(filter-out signoff/qdsm.toml,$(SIGNOFF_CONFIGS))
+
 signoff: setup $(BENCH_INPUTS) logic build/layout/cint1.gds build/layout/cint1.spice
 	@mkdir -p build/signoff
-	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	@run() { signoff run $$1 -j $$2 > build/signoff/$$(basename $$1 .toml).log 2>&1; }; \
+	others() { status=0; for config in $(OTHER_CONFIGS); do run $$config $(OTHER_CORES) || status=1; done; return $$status; }; \
+	status=0; \
+	if [ $(QDSM_CORES) -lt $(CORES) ]; then \
+	  run signoff/qdsm.toml $(QDSM_CORES) & qdsm=$$!; \
+	  others || status=1; \
+	  wait $$qdsm || status=1; \
+	else \
+	  run signoff/qdsm.toml $(CORES) || status=1; \
+	  others || status=1; \
+	fi; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
 	done; \

@@ -1,5 +1,5 @@
-comparator offset: decision threshold of the comparator behind the clock buffer, from slow ramps
-.param tclk=15.625n centre=0 span=24m periods=24 hold=4
+comparator offset: decision threshold of the comparator behind the clock buffer, by bisection
+.param tclk=15.625n level=0 before=-50m
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -18,11 +18,12 @@ cwclkq clkq 0 10f
 cwclkdi clkdi 0 10f
 cwclkdq clkdq 0 10f
 
-* DIFFERENTIAL RAMP
-* Held at the low end, up over the given periods, held, then down again. 1 kOhm per leg stands
-* above OTA2's output resistance at the clock, so kickback is not understated.
-vinp inps 0 pwl(0 {vcm+(centre-span)/2} {hold*tclk} {vcm+(centre-span)/2} {(hold+periods)*tclk} {vcm+(centre+span)/2} {(2*hold+periods)*tclk} {vcm+(centre+span)/2} {(2*hold+2*periods)*tclk} {vcm+(centre-span)/2})
-vinn inns 0 pwl(0 {vcm-(centre-span)/2} {hold*tclk} {vcm-(centre-span)/2} {(hold+periods)*tclk} {vcm-(centre+span)/2} {(2*hold+periods)*tclk} {vcm-(centre+span)/2} {(2*hold+2*periods)*tclk} {vcm-(centre-span)/2})
+* DIFFERENTIAL STEP
+* The first edge decides on the level before, the second on the trial level, which is applied
+* while the clock is low. 1 kOhm per leg stands above OTA2's output resistance at the clock, so
+* kickback is not understated.
+vinp inps 0 pwl(0 {vcm+before/2} {2n+tclk/2} {vcm+before/2} {2n+tclk/2+100p} {vcm+level/2})
+vinn inns 0 pwl(0 {vcm-before/2} {2n+tclk/2} {vcm-before/2} {2n+tclk/2+100p} {vcm-level/2})
 xrinp inps inp 0 rppd w=2u l=7.7u b=0 m=1
 xrinn inns inn 0 rppd w=2u l=7.7u b=0 m=1
 cwinp inp 0 40f
@@ -43,69 +44,75 @@ xretime2 q2 qb2 clkdq d2 db2 vdd 0 retime
 
 .control
 set num_threads=1
-save v(vdd) v(clki) v(q) v(inps) v(inns)
+save v(vdd) v(q)
 
-* COARSE RAMPS, 2 MV A PERIOD, THEN FINE RAMPS, 0.15 MV A PERIOD, ABOUT THE COARSE THRESHOLD
+* BISECTION AFTER A LOW AND AFTER A HIGH DECISION
+* Each trial runs two clock periods from the operating point. Ten halvings of the +-24 mV range
+* leave 47 uV, below the 0.15 mV steps of the ramps that this search replaced. The threshold is
+* the mean of the two searches, which takes out the comparator's memory of its last decision.
 * Values that outlive a run are kept as shell variables, because each tran opens a new plot.
-set periods = 24
-foreach pass 1 2
-  if $pass = 2
-    alterparam centre = $threshold
-    alterparam span = 2.25m
-    alterparam periods = 30
+foreach before -0.05 0.05
+  set low = -0.024
+  set high = 0.024
+  foreach halving 1 2 3 4 5 6 7 8 9 10
+    let middle = ($low + $high)/2
+    set middle = $&middle
+    alterparam before = $before
+    alterparam level = $middle
     reset
-    set periods = 30
-  end
-  let period = 15.625e-9
-  let up_start = 4*period
-  let down_start = (8 + $periods)*period
-  let down_end = (8 + 2*$periods + 1)*period
-  tran 0.2n $&down_end
-  let period = 15.625e-9
-  let up_start = 4*period
-  let down_start = (8 + $periods)*period
-  let down_end = (8 + 2*$periods + 1)*period
-  let half = v(vdd)[0]/2
-  let vdiff = v(inps) - v(inns)
+    tran 0.2n 24n
+    let half = v(vdd)[0]/2
+    let q_before = -1
+    let q_trial = -1
+    meas tran q_before find v(q) at=12n
+    meas tran q_trial find v(q) at=23.5n
+    if q_before < 0
+      echo "no decision on the level before"
+      quit 1
+    end
+    if q_trial < 0
+      echo "no decision on the trial level"
+      quit 1
+    end
 
-  * the flip must happen inside each ramp, from the right side
-  meas tran q_start find v(q) at=$&up_start
-  meas tran q_top find v(q) at=$&down_start
-  if q_start > half
-    echo "q was high below the up ramp: threshold below the ramp or sign swapped"
-    quit 1
-  end
-  if q_top < half
-    echo "q was low above the down ramp: threshold above the ramp or sign swapped"
-    quit 1
+    * a decision that does not follow a 50 mV input means a swapped sign or a dead clock
+    if $before < 0
+      if q_before > half
+        echo "q was high after -50 mV"
+        quit 1
+      end
+    else
+      if q_before < half
+        echo "q was low after +50 mV"
+        quit 1
+      end
+    end
+    if q_trial > half
+      set high = $middle
+    else
+      set low = $middle
+    end
   end
 
-  * threshold at the last clock edge before each flip
-  let t_rise = 0
-  let t_fall = 0
-  meas tran t_rise when v(q)=$&half rise=1 from=$&up_start to=$&down_start
-  meas tran t_fall when v(q)=$&half fall=1 from=$&down_start to=$&down_end
-  if t_rise < up_start
-    echo "q never rose on the up ramp"
+  * a search that never moved one end found no threshold inside the range
+  if $low = -0.024
+    echo "threshold below the search range"
     quit 1
   end
-  if t_fall < down_start
-    echo "q never fell on the down ramp"
+  if $high = 0.024
+    echo "threshold above the search range"
     quit 1
   end
-  let rise_window = t_rise - period
-  let fall_window = t_fall - period
-  meas tran edge_up when v(clki)=$&half rise=last from=$&rise_window to=$&t_rise
-  meas tran edge_down when v(clki)=$&half rise=last from=$&fall_window to=$&t_fall
-  meas tran level_up find vdiff at=$&edge_up
-  meas tran level_down find vdiff at=$&edge_down
-  let threshold = (level_up + level_down)/2
-  let hysteresis = level_up - level_down
-  set threshold = $&threshold
+  let found = ($low + $high)/2
+  if $before < 0
+    set level_up = $&found
+  else
+    set level_down = $&found
+  end
 end
 
-let offset_mv = 1e3*threshold
-let hysteresis_mv = 1e3*hysteresis
+let offset_mv = 1e3*($level_up + $level_down)/2
+let hysteresis_mv = 1e3*($level_up - $level_down)
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 .endc

@@ -181,6 +181,25 @@ def model_run(folder, corner="tt"):
         raise DatasheetError(f"can't read the model bench's record {path}: {error}") from error
 
 
+def supply_high_power(folder):
+    """Power in mW at 1.32 V from make datasheet's run of the supply_high bench at tt."""
+    path = Path(folder) / "spec" / "supply_high" / "tt" / "command.log"
+    try:
+        values = [line.split("=", 1)[1] for line in path.read_text().splitlines()
+                  if line.startswith("power_high_mw = ")]
+    except OSError as error:
+        raise DatasheetError(f"can't read the 1.32 V run {path}: {error}") from error
+    if len(values) != 1:
+        raise DatasheetError(f"{path} prints power_high_mw {len(values)} times")
+    try:
+        power = float(values[0])
+    except ValueError as error:
+        raise DatasheetError(f"{path}: unparsed power {values[0].strip()!r}") from error
+    if not 0 < power < math.inf:
+        raise DatasheetError(f"{path}: power {power} mW is not a positive number")
+    return power
+
+
 def spectrum_dbfs(stream, segment=None):
     """Blackman-Harris spectrum of a complex record, a full-scale tone at 0 dB, with its frequencies.
 
@@ -361,6 +380,8 @@ rows hold at the two crossed corners that set a block row (ff transistors with w
   no periodic noise analysis and its devices are silent in a transient.
 * Power at tt is {power:.2f} mW drawn from VDD over the modulator transient, with each reference
   counted as a buffer on VDD would draw it (sourced current at VDD, sunk current as nothing).
+  At 1.32 V it is {power_high:.2f} mW, counted the same way over 1 us after settling
+  (``signoff sim signoff/qdsm.toml supply_high --corner tt``, {supply_high_run}).
 * The first integrator, drawn, takes {area:.3f} mm².
 * The model's SNDR is measured on 2^17 samples after settling with a Blackman-Harris window,
   noise and distortion from 0 to 2 MHz, with the tone on the prime bin nearest 1 MHz.
@@ -450,7 +471,8 @@ def build(args):
         codes=codes_table(args.model_run),
         centres=rst_table(("Centre (MHz)", "CODE1", "CODE2", "SNDR (dB)"),
                           [(f"{centre / 1e6:g}", c[0], c[1], f"{sndr:.1f}") for centre, c, sndr in centres]),
-        power=power.worst, area=area_um2(args.cint1_run) / 1e6, gain_db=gain_db, unity_mhz=unity_hz / 1e6)
+        power=power.worst, power_high=supply_high_power(args.supply_high_run), supply_high_run=args.supply_high_run,
+        area=area_um2(args.cint1_run) / 1e6, gain_db=gain_db, unity_mhz=unity_hz / 1e6)
     (out / "datasheet.rst").write_text(text)
 
 
@@ -461,6 +483,7 @@ def main(argv=None):
     parser.add_argument("--crossed-run", default="build/signoff/crossed", help="signoff run of signoff/crossed.toml")
     parser.add_argument("--model-run", default="build/signoff/model", help="make model's run")
     parser.add_argument("--long", default="build/long", help="make long's record")
+    parser.add_argument("--supply-high-run", default="build/signoff/supply_high", help="the 1.32 V run at tt")
     parser.add_argument("--out", default="doc")
     try:
         build(parser.parse_args(argv))

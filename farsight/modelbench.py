@@ -1,6 +1,5 @@
 """Model bench: the real-number model with parameters from block simulations of its own corner and sample."""
 
-import concurrent.futures
 import json
 import os
 
@@ -26,10 +25,8 @@ def cpu_seconds(before, after):
 
 def main():
     corner = spice.Corner.from_environment()
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        started = modelparams.start_blocks(corner, pool)
-        codes, built, otas = modulator.choose_codes(corner)
-        values = modelparams.parameters(corner, otas, built["delays"], modelparams.blocks(started))
+    codes, built, otas = modulator.choose_codes(corner)
+    values = modelparams.parameters(corner, otas, built["delays"], modelparams.blocks(corner))
     model.write_parameters(values, corner.folder / "model_parameters.txt")
     record_file = corner.folder / "built.json"
     record_file.write_text(json.dumps({"codes": codes, "built": built, "otas": otas, "parameters": values}, indent=1))

@@ -39,12 +39,14 @@ xdacq dq dbq d1qp d1qn d2qp d2qn VREFP VREFN VDD 0 dac
 {dac_ports}
 
 * INTEGRATING CAPACITORS
-* The OTAs run open and their outputs go where they will.
+* The OTA outputs are held at the common mode. Left open they ran to a rail, and at slow the
+* operating point then fell into source stepping.
 xcint1 vg1ip vg1in vg1qp vg1qn o1ip o1in o1qp o1qn p1ip p1in p1qp p1qn cm1i cm1q cm1i cm1q
 + {bits} nbias vcmref VDD 0 cint1
 xcint2 vg2ip vg2in vg2qp vg2qn o2ip o2in o2qp o2qn p2ip p2in p2qp p2qn cm2i cm2q cm2i cm2q
 + {bits} nbias vcmref VDD 0 cint2
 {plates}
+{output_holds}
 
 * BANKS
 * ip and qp step the same way, so each string carries the step of its own direction.
@@ -110,13 +112,14 @@ def components_deck(corner):
             dac_low.append(f"let r_dac{stage}_{path} = 4/($dac{stage}{path}_high + {low})")
             dac_low.append(f"echo \"r_dac{stage}_{path} = $&r_dac{stage}_{path}\"")
 
-    # capacitors: plates driven at 1 MHz, virtual grounds held
-    plates, capacitors = [], []
+    # capacitors: plates driven at 1 MHz, virtual grounds and OTA outputs held
+    plates, output_holds, capacitors = [], [], []
     for stage in (1, 2):
         for path in PATHS:
             for side in ("p", "n"):
                 plates.append(f"vg{stage}{path}{side} vg{stage}{path}{side} 0 {corner.vcm}")
                 plates.append(f"vp{stage}{path}{side} p{stage}{path}{side} 0 dc {corner.vcm} ac 1")
+                output_holds.append(f"vo{stage}{path}{side} o{stage}{path}{side} 0 {corner.vcm}")
             capacitors.append(f"let c{stage}_{path} = real(abs(imag(i(vg{stage}{path}p)) + imag(i(vg{stage}{path}n)))"
                               f"/(4*pi*frequency))")
             capacitors.append(f"echo \"c{stage}_{path} = $&c{stage}_{path}\"")
@@ -142,7 +145,8 @@ def components_deck(corner):
         corner=corner.name, preamble=corner.preamble(), vdd=corner.vdd, vrefp=corner.vrefp, vrefn=corner.vrefn,
         vcm=corner.vcm, high=corner.vcm + LEVEL, low=corner.vcm - LEVEL, step_high=corner.vcm + STEP,
         step_low=corner.vcm - STEP, bits=bit_names, bit_sources=bit_sources, resistors="\n".join(resistors),
-        dac_ports="\n".join(dac_ports), plates="\n".join(plates), bank_grounds="\n".join(bank_grounds),
+        dac_ports="\n".join(dac_ports), plates="\n".join(plates),
+        output_holds="\n".join(output_holds), bank_grounds="\n".join(bank_grounds),
         static="\n".join(static), dac_low="\n".join(dac_low), bank_bits="\n".join(bank_bits),
         capacitors="\n".join(capacitors))
 
@@ -309,16 +313,9 @@ def comparators(corner):
 
 
 # WHOLE SET
-def start_blocks(corner, pool):
-    """Components and comparator decks started in a thread pool; blocks() collects them."""
-    return [pool.submit(components, corner), pool.submit(comparators, corner)]
-
-
-def blocks(started):
-    values = {}
-    for future in started:
-        values.update(future.result())
-    return values
+def blocks(corner):
+    """Components and comparator offsets, one deck after the other."""
+    return components(corner) | comparators(corner)
 
 
 def parameters(corner, otas_measured, delays, measured):

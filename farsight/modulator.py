@@ -1,7 +1,6 @@
 """Whole-modulator bench: the transistor deck at one corner, then demodulation of both bitstreams."""
 
 import argparse
-import concurrent.futures
 import dataclasses
 import math
 import os
@@ -35,9 +34,9 @@ TOP_NETLIST = spice.ROOT / "spice" / "qdsm.spice"
 # which the step limit in the transient deck mends. Whether the shunt is still needed with that limit
 # has not been run.
 TRAN_OPTIONS = "itl4=100 rshunt=1e12"
+MAX_STEP = 0.2e-9
 
-# The power row holds at the typical supply; the typical corner also prints the power at the top of
-# the supply range from a short record of its own
+# Power at the top of the supply range, from a short record of its own for the datasheet
 HIGH_VDD = 1.32
 HIGH_RECORD = 1e-6
 
@@ -135,7 +134,7 @@ cloadq DOUTQ 0 10f
 .control
 set num_threads=1
 save v(douti) v(doutq) {outputs} i(vvdd) i(vvrefp) i(vvrefn)
-tran 0.1n {stop} 0 0.2n
+tran 0.1n {stop} 0 {max_step}
 set wr_singlescale
 wrdata tran.txt v(douti) v(doutq) {outputs} i(vvdd) i(vvrefp) i(vvrefn)
 .endc
@@ -195,7 +194,7 @@ def loop_delay(corner):
     return delays
 
 
-def transient(corner, codes, record=RECORD, options=""):
+def transient(corner, codes, record=RECORD, options="", max_step=MAX_STEP):
     names1, sources1 = held.code_pins("c1", codes[0], corner.vdd)
     names2, sources2 = held.code_pins("c2", codes[1], corner.vdd)
     full_scale = corner.vrefp - corner.vrefn
@@ -205,12 +204,9 @@ def transient(corner, codes, record=RECORD, options=""):
         vrefn=corner.vrefn, vcm=corner.vcm, first_edge=FIRST_EDGE, high_time=PERIOD / 2 - 100e-12,
         period=PERIOD, leg=leg, tone=TONE_HZ, codes1=names1, codes2=names2,
         code_sources="\n".join(sources1 + sources2), outputs=" ".join(f"v({n})" for n in OUTPUTS),
-        stop=SETTLE + record + PERIOD, options=options, source=SOURCE_OHM)
-    before = os.times()
-    spice.run(deck, corner.folder, "tran")
-    after = os.times()
+        stop=SETTLE + record + PERIOD, options=options, source=SOURCE_OHM, max_step=max_step)
+    _, cpu = spice.run_timed(deck, corner.folder, "tran")
     data = measure.read_wrdata(corner.folder / "tran.txt", 3 + len(OUTPUTS) + 3)
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
     return data, cpu
 
 
@@ -253,13 +249,6 @@ def drawn_power(data, corner):
     currents = -data[:, 3 + len(OUTPUTS):]
     return measure.drawn_power(data[:, 0], corner.vdd, currents[:, 0], [currents[:, 1], currents[:, 2]],
                                start=SETTLE)
-
-
-def high_supply_power(corner, codes):
-    """Power at the top of the supply range, over one tone period after settling, in W."""
-    high = dataclasses.replace(corner, vdd=HIGH_VDD, folder=corner.folder / "supply_high")
-    data, _ = transient(high, codes, record=HIGH_RECORD, options=TRAN_OPTIONS)
-    return drawn_power(data, high)
 
 
 def built_values(corner):
@@ -314,14 +303,10 @@ def model_amplitude(values, corner, codes, record=RECORD):
 def main():
     corner = spice.Corner.from_environment()
 
-    # the model's block simulations run beside the code choice and the transient
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        started = modelparams.start_blocks(corner, pool)
-        codes, built, otas = choose_codes(corner)
-        high = pool.submit(high_supply_power, corner, codes) if corner.name == "tt" else None
-        data, cpu_s = transient(corner, codes, options=TRAN_OPTIONS)
-        values = modelparams.parameters(corner, otas, built["delays"], modelparams.blocks(started))
-        high_power = high.result() if high else None
+    # Run one ngspice at a time, so that signoff's -j counts every simulator of this bench
+    codes, built, otas = choose_codes(corner)
+    data, cpu_s = transient(corner, codes, options=TRAN_OPTIONS)
+    values = modelparams.parameters(corner, otas, built["delays"], modelparams.blocks(corner))
 
     result = figures(data, corner, codes, built["lsb_hz"])
     result.update({name: built[name] for name in ("c1_pf", "delay_ns", "rc_ohm", "r_dac2_ohm",
@@ -330,9 +315,19 @@ def main():
     result["model_amp_err_db"] = model_db
     result["model_delta_db"] = abs(model_db - result["amp_err_db"])
     result["tran_cpu_s"] = cpu_s
-    if high_power is not None:
-        result["power_high_mw"] = 1e3 * high_power
     spice.print_figures(result)
+    return 0
+
+
+# SUPPLY AT 1.32 V
+# No row reads the power at the top of the supply range, so the datasheet runs it once at tt
+def supply_high_main():
+    corner = spice.Corner.from_environment()
+    codes, _, _ = choose_codes(corner)
+    high = dataclasses.replace(corner, vdd=HIGH_VDD, folder=corner.folder / "supply_high")
+    data, cpu_s = transient(high, codes, record=HIGH_RECORD, options=TRAN_OPTIONS)
+    spice.print_figures({"power_high_mw": 1e3 * drawn_power(data, high), "vdd_high": HIGH_VDD,
+                         "code1": codes[0], "code2": codes[1], "tran_cpu_s": cpu_s})
     return 0
 
 
@@ -372,16 +367,22 @@ def typical_corner(folder):
                         str(folder / "header.spice"), str(folder / "cells.spice"), folder)
 
 
-def long_record(record, options, folder):
-    corner = typical_corner(folder)
+def long_record(record, options, folder, max_step=MAX_STEP):
+    # under signoff's variables (a run folder's env) the record takes that corner, else tt here
+    if os.environ.get("SIGNOFF_CORNER"):
+        folder.mkdir(parents=True, exist_ok=True)
+        corner = dataclasses.replace(spice.Corner.from_environment(), folder=folder)
+    else:
+        corner = typical_corner(folder)
     codes, built, _ = choose_codes(corner)
-    data, cpu_s = transient(corner, codes, record=record, options=options)
+    data, cpu_s = transient(corner, codes, record=record, options=options, max_step=max_step)
     i_bits, q_bits = bitstreams(data, corner)
     np.savetxt(folder / "bits_i.txt", (i_bits > 0).astype(int), fmt="%d")
     np.savetxt(folder / "bits_q.txt", (q_bits > 0).astype(int), fmt="%d")
     result = figures(data, corner, codes, built["lsb_hz"], record=record)
     result.update({name: value for name, value in built.items() if name != "delays"})
     result["record_us"] = record * 1e6
+    result["max_step_ns"] = max_step * 1e9
     result["tran_cpu_s"] = cpu_s
     result["cpu_s_per_us"] = cpu_s / ((SETTLE + record + PERIOD) * 1e6)
     (folder / "figures.txt").write_text("".join(f"{name} = {value:.6g}\n" for name, value in result.items()))
@@ -393,12 +394,15 @@ def long_main(argv):
     parser = argparse.ArgumentParser(prog="modulator", description="whole modulator at tt over a long record")
     parser.add_argument("--record-us", type=float, default=16.0)
     parser.add_argument("--options", default=TRAN_OPTIONS, help="ngspice options added to the transient")
+    parser.add_argument("--max-step-ns", type=float, default=MAX_STEP * 1e9)
     parser.add_argument("--out", type=Path, default=spice.ROOT / "build" / "long")
     args = parser.parse_args(argv)
-    return long_record(args.record_us * 1e-6, args.options, args.out.resolve())
+    return long_record(args.record_us * 1e-6, args.options, args.out.resolve(), args.max_step_ns * 1e-9)
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["--supply-high"]:
+        spice.bench_entry(supply_high_main, "supply_high")
     if len(sys.argv) > 1:
         spice.bench_entry(lambda: long_main(sys.argv[1:]), "modulator")
     spice.bench_entry(main, "modulator")

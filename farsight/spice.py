@@ -64,17 +64,31 @@ def run(deck, folder, name):
 
     No time limit is set here: signoff's own bench time-out ends a run that hangs.
     """
+    return run_timed(deck, folder, name)[0]
+
+
+def run_timed(deck, folder, name):
+    """As run, and also the CPU seconds (user and system) of that ngspice process alone."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    out_path, err_path = folder / f"{name}.stdout", folder / f"{name}.stderr"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err)
+
+        # Reap the child here rather than through Popen, because only wait4 returns the usage of
+        # exactly this process. os.times would also count other benches' children that end meanwhile.
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = out_path.read_text(errors="replace") + err_path.read_text(errors="replace")
+    out_path.unlink()
+    err_path.unlink()
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or "Error" in log or "error:" in log.lower():
+    if process.returncode != 0 or "Error" in log or "error:" in log.lower():
         tail = "\n".join(log.splitlines()[-15:])
-        raise SimulationError(f"{name}: ngspice failed (exit {result.returncode})\n{tail}")
-    return log
+        raise SimulationError(f"{name}: ngspice failed (exit {process.returncode})\n{tail}")
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def print_figures(figures):

@@ -45,3 +45,30 @@ def test_component_deck_reads_the_top_level_geometry():
     assert "xr_cqn sn r_cqn 0 rppd w=2u l=20.7u b=0 m=1" in deck
     assert deck.count("alter vb") == 2 * 7
     assert math.isclose(float(deck.split("vsp sp 0 ")[1].split()[0]), 0.75)
+
+
+def test_component_deck_holds_every_ota_output():
+    corner = spice.Corner("slow", 1.08, -40, 0.9, 0.3, 0.55, "header.spice", "cells.spice", None)
+    lines = modelparams.components_deck(corner).splitlines()
+    outputs = [f"o{stage}{path}{side}" for stage in (1, 2) for path in "iq" for side in "pn"]
+    for node in outputs:
+        assert f"vo{node[1:]} {node} 0 0.55" in lines
+    instances = " ".join(line for line in lines if line.startswith(("xcint", "+ ")))
+    assert all(f" {node} " in instances for node in outputs)
+    # every output is held once, and the plates and virtual grounds keep their own sources
+    assert sum(line.split()[1] in outputs for line in lines if line.startswith("v") and len(line.split()) > 1) == 8
+    assert sum(line.startswith(("vp1", "vp2")) for line in lines) == 8
+    assert sum(line.startswith(("vg1", "vg2")) and "b " not in line for line in lines) == 8
+
+
+def test_blocks_join_components_and_offsets(monkeypatch):
+    monkeypatch.setattr(modelparams, "components", lambda corner: {"r_in_i": 3300.0})
+    monkeypatch.setattr(modelparams, "comparators", lambda corner: {"offset_i": 1e-3})
+    assert modelparams.blocks(None) == {"r_in_i": 3300.0, "offset_i": 1e-3}
+
+    def failed(corner):
+        raise spice.SimulationError("comparators: ngspice failed")
+
+    monkeypatch.setattr(modelparams, "comparators", failed)
+    with pytest.raises(spice.SimulationError):
+        modelparams.blocks(None)

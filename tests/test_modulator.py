@@ -168,3 +168,40 @@ def test_model_amplitude_follows_the_input_resistors():
         parameters[f"r_in_{path}"] *= 1.1
     lower = 20 * math.log10(modulator.model_amplitude(parameters, corner, design.codes) / 10 ** (-6 / 20))
     assert lower - level == pytest.approx(20 * math.log10(3350 / (1.1 * 3300 + 50)), abs=0.15)
+
+
+def test_transient_takes_the_cpu_of_its_own_run(monkeypatch, tmp_path):
+    typical = Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "/h.spice", "/n.spice", tmp_path)
+    decks = []
+
+    def run_timed(deck, folder, name):
+        decks.append(deck)
+        return "", 12.5
+
+    monkeypatch.setattr(spice, "run_timed", run_timed)
+    monkeypatch.setattr(modulator.measure, "read_wrdata", lambda path, columns: transient())
+    data, cpu = modulator.transient(typical, (9, 33), options=modulator.TRAN_OPTIONS)
+    assert cpu == 12.5 and data.shape[1] == 3 + len(modulator.OUTPUTS) + 3
+    assert f"tran 0.1n {modulator.SETTLE + modulator.RECORD + modulator.PERIOD} 0 2e-10" in decks[0]
+    modulator.transient(typical, (9, 33), max_step=0.5e-9)
+    assert " 0 5e-10\n" in decks[1]
+
+
+def test_supply_high_prints_its_power(monkeypatch, tmp_path, capsys):
+    # 5 mA from VDD and 0.1 mA sourced by VREFP, both at 1.32 V
+    monkeypatch.setattr(spice.Corner, "from_environment",
+                        classmethod(lambda cls: Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "", "", tmp_path)))
+    monkeypatch.setattr(modulator, "choose_codes", lambda corner: ((11, 40), {}, {}))
+    seen = {}
+
+    def fake_transient(corner, codes, record, options):
+        seen.update(vdd=corner.vdd, codes=codes, record=record, folder=corner.folder)
+        return transient(), 30.0
+
+    monkeypatch.setattr(modulator, "transient", fake_transient)
+    assert modulator.supply_high_main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert seen == {"vdd": 1.32, "codes": (11, 40), "record": modulator.HIGH_RECORD, "folder": tmp_path / "supply_high"}
+    assert float(printed["power_high_mw"]) == pytest.approx(1.32 * 5.1, rel=1e-3)
+    assert float(printed["tran_cpu_s"]) == 30
+
