@@ -34,7 +34,7 @@ TOP_NETLIST = spice.ROOT / "spice" / "qdsm.spice"
 # which the step limit in the transient deck mends. Whether the shunt is still needed with that limit
 # has not been run.
 TRAN_OPTIONS = "itl4=100 rshunt=1e12"
-MAX_STEP = 0.2e-9
+MAX_STEP = 0.5e-9
 
 # Power at the top of the supply range, from a short record of its own for the datasheet
 HIGH_VDD = 1.32
@@ -99,12 +99,9 @@ echo "r_dac2_ohm = $&rdac2"
 # At reltol 1e-4 the record took 300 s of CPU a microsecond. At 1e-3 both gear and trapezoidal
 # integration stopped on a timestep too small at the reference node, whose decoupling cap_cmim
 # has a 0.55 ps internal node, unless vntol and abstol are tightened.
-# Steps are held to 0.2 ns. With 0.5 ns a 16 us record at slow (extracted cint1, codes 11 and 41,
-# tone at 1.0625 MHz) stopped on a timestep too small, named at VREFP, at 9.79 us, and with itl4=500
-# at 7.40 us. Both stops came 1.1 ns after a falling clock edge, with both DACs idle, both
-# comparators in reset after a decision with setb low, and steps grown past 300 ps. Nothing moved at
-# VREFP. With 0.2 ns and with 0.1 ns the same record ran through, at 182 and 244 s of CPU a
-# simulated microsecond against 161 s with 0.5 ns.
+# Steps are held to 0.5 ns. With that limit a 16 us record at slow of an earlier core stopped at
+# 9.79 us on a timestep too small named at VREFP, where 0.2 and 0.1 ns ran through. The present
+# core runs the same record through with 0.5 ns.
 TRAN_DECK = """* modulator at {corner}
 {preamble}
 .options reltol=1e-3 method=gear vntol=1e-5 abstol=1e-10 {options}

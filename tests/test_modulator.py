@@ -182,9 +182,9 @@ def test_transient_takes_the_cpu_of_its_own_run(monkeypatch, tmp_path):
     monkeypatch.setattr(modulator.measure, "read_wrdata", lambda path, columns: transient())
     data, cpu = modulator.transient(typical, (9, 33), options=modulator.TRAN_OPTIONS)
     assert cpu == 12.5 and data.shape[1] == 3 + len(modulator.OUTPUTS) + 3
-    assert f"tran 0.1n {modulator.SETTLE + modulator.RECORD + modulator.PERIOD} 0 2e-10" in decks[0]
-    modulator.transient(typical, (9, 33), max_step=0.5e-9)
-    assert " 0 5e-10\n" in decks[1]
+    assert f"tran 0.1n {modulator.SETTLE + modulator.RECORD + modulator.PERIOD} 0 5e-10" in decks[0]
+    modulator.transient(typical, (9, 33), max_step=0.2e-9)
+    assert " 0 2e-10\n" in decks[1]
 
 
 def test_supply_high_prints_its_power(monkeypatch, tmp_path, capsys):
