@@ -569,6 +569,76 @@ Fresh clone
   wire-load file and the model first. ``make typ`` then ran through on a fresh clone with an
   empty HOME in 13 min 53 s.
 
+Cost of a sign-off
+------------------
+
+We schedule the sign-off so that ngspice processes never outnumber the cores (``nproc``). Every
+bench now runs one ngspice at a time, so a configuration's ``-j`` is its count of simulators. The
+modulator bench used to run the model's block decks and the 1.32 V record beside its transient, and
+the model bench its block decks beside the code choice. From four cores up ``make signoff`` gives
+qdsm.toml all cores but two, and cint1.toml then crossed.toml take the other two beside it. With
+fewer cores the three configurations run in turn, each with every core. signoff starts a
+configuration's runs in the order of its rows, with the included locked rows first, so the three
+modulator transients of ``tone_amplitude`` are the first runs of qdsm.toml.
+
+signoff keeps no CPU figure for a run. ``report.json`` holds each check's wall time, and each run's
+folder holds its deck, its command line (``*.cmd``, written when the run is queued) and its log,
+which is opened when the run takes its core. The log's birth time and its last change give the
+wall time of one run. CPU was measured with ``/usr/bin/time`` around ``signoff sim``, and the
+benches print their own (``tran_cpu_s``, ``model_cpu_s``).
+
+* ``tran_cpu_s`` counted every child process that ended while the transient ran, so it read
+  1,778 s at tt where the ngspice process used 1,322 s. It now takes the usage of the ngspice
+  process alone from ``os.wait4``.
+* The step limit was chosen on the 16 us record at slow with the extracted cint1 (``python3 -m
+  farsight.modulator --record-us 16 --max-step-ns N`` under the slow corner's signoff variables,
+  codes 11 and 40, tone at 1 MHz). Both runs below shared the machine with other work, at a load
+  of about 8 on 8 cores:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Limit
+       - Result
+       - CPU
+       - CPU a us
+     * - 0.5 ns
+       - ran through to 16.5 us, -0.19 dB, 90.54 degrees, 307 mV headroom
+       - 3556 s
+       - 215 s
+     * - 0.3 ns
+       - stopped at 54 min of CPU to free its core, before the end of the record
+       - more than 3240 s
+       - not known
+
+  The transient now holds its steps to 0.5 ns. The 0.2 ns run of the earlier core (182 s a us)
+  was on a quiet machine, so its CPU is not compared with these. At tt over 1.5 us the 0.2 ns limit
+  had cost 41 % more CPU than 0.5 ns with identical bits.
+* The 1.32 V record (449 s of CPU at tt, read by no row) is now the bench ``supply_high``, which
+  ``make datasheet`` runs once at tt for the datasheet's power at 1.32 V.
+* The planted bank fault now fails ``image_rejection_nominal``, the model's image rejection on one
+  nominal run at tt, in place of the ten-sample row. ``signoff sim signoff/qdsm.toml model --corner
+  tt`` read 63.67 dB on the design and 34.43 dB with the fault's patch, against a 40 dB
+  minimum. The patched run took 169 s of CPU, where the fault on the ten-sample row took 964 s. The
+  clean figure costs nothing extra in a sign-off, because ``model_sndr`` runs the same nominal run
+  at tt.
+* The components deck held its OTAs open, and their outputs ran to a rail. At slow each of its ten
+  operating points then fell into source stepping. With the OTA outputs held at the common mode the
+  operating points converge by dynamic gmin stepping, and the deck took 17.7 s of CPU at slow
+  against 153.7 s (22.7 s against 23.5 s at tt). Every figure was identical at tt and moved by at
+  most 1.3e-5 of its value at slow (``r_dac2_q``). The modulator and model benches each run it
+  once at slow.
+* The comparator offset is now found by bisection. Each trial runs two clock periods from the
+  operating point, the first deciding on -50 or +50 mV and the second on the trial level, and ten
+  halvings of +-24 mV leave 47 uV. The threshold is the mean of the searches after a low and after
+  a high decision. Over three mismatch samples at tt (``comparator_offset``, samples 1 to 3) the
+  ramps read 1.70, 0.00 and -2.15 mV and the bisection 1.66, 0.02 and -2.16 mV, within the ramps'
+  resolution of 0.075 mV. A sample took about 58 s of CPU against about 180 s. The hysteresis reads
+  -0.70 to -0.75 mV after a 50 mV decision against -0.56 mV on the ramps, whose last decision lies
+  within 0.15 mV of the threshold. The offset, the mean of both sides, agrees.
+* ``.ci/run`` prints its own wall time and the CPU of itself and every child at its end, from
+  bash's ``times``.
+
 Model
 -----
 
