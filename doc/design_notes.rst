@@ -615,7 +615,8 @@ benches print their own (``tran_cpu_s``, ``model_cpu_s``).
   was on a quiet machine, so its CPU is not compared with these. At tt over 1.5 us the 0.2 ns limit
   had cost 41 % more CPU than 0.5 ns with identical bits.
 * The 1.32 V record (449 s of CPU at tt, read by no row) is now the bench ``supply_high``, which
-  ``make datasheet`` runs once at tt for the datasheet's power at 1.32 V.
+  ``make datasheet`` runs once at tt for the datasheet's power at 1.32 V. It read 12.63 mW in 416 s
+  of CPU (``signoff sim signoff/qdsm.toml supply_high --corner tt``), 326 s of it in the transient.
 * The planted bank fault now fails ``image_rejection_nominal``, the model's image rejection on one
   nominal run at tt, in place of the ten-sample row. ``signoff sim signoff/qdsm.toml model --corner
   tt`` read 63.67 dB on the design and 34.43 dB with the fault's patch, against a 40 dB
@@ -636,6 +637,47 @@ benches print their own (``tran_cpu_s``, ``model_cpu_s``).
   resolution of 0.075 mV. A sample took about 58 s of CPU against about 180 s. The hysteresis reads
   -0.70 to -0.75 mV after a 50 mV decision against -0.56 mV on the ramps, whose last decision lies
   within 0.15 mV of the threshold. The offset, the mean of both sides, agrees.
+* With the 0.5 ns limit and one core of its own the modulator bench at tt took 19.3 min and
+  1,160 s of CPU, 980 s of it in the transient (``signoff sim signoff/qdsm.toml modulator --corner
+  tt -j 1``), and met every row it holds. Its time-out is 75 minutes, three times that wall time
+  with a tenth more for slow.
+* Each run's CPU at tt, with no more than two ngspice processes of ours at once, on a machine that
+  other work kept at a load of 6 to 8:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Runs in qdsm.toml
+       - CPU-min a run
+     * - modulator
+       - 3
+       - 19.3
+     * - model
+       - 13 (3 corners, 10 samples)
+       - 2.8 (nominal, with the sweep of centres)
+     * - comparator_offset
+       - 10 samples
+       - 1.0 (3.0 with the ramps)
+     * - bank fault, one model run
+       - 1
+       - 2.8 (16.1 with ten samples)
+     * - dac_block
+       - 3
+       - 1.5
+     * - comparator_block
+       - 3
+       - 0.8
+     * - clkbuf_block
+       - 3
+       - 0.7
+     * - ota_block, xbank_block, startup
+       - 6 each
+       - 0.1 or less
+     * - supply_high (``make datasheet`` only)
+       - 0
+       - 6.9
+
 * ``.ci/run`` prints its own wall time and the CPU of itself and every child at its end, from
   bash's ``times``.
 
