@@ -671,6 +671,18 @@ benches print their own (``tran_cpu_s``, ``model_cpu_s``).
      * - clkbuf_block
        - 3
        - 0.7
+     * - ota_top
+       - 6
+       - 1.5 at -40 C, 0.6 at 85 C
+     * - ota, ota_q, ota_low
+       - 6 each
+       - 1.0 to 1.1 at -40 C, 0.5 to 0.6 at 85 C
+     * - loop_delay
+       - 10 samples
+       - 0.8 (nominal)
+     * - noise
+       - 3
+       - 0.3
      * - ota_block, xbank_block, startup
        - 6 each
        - 0.1 or less
