@@ -623,8 +623,8 @@ benches print their own (``tran_cpu_s``, ``model_cpu_s``).
   minimum. The patched run took 169 s of CPU, where the fault on the ten-sample row took 964 s. The
   clean figure costs nothing extra in a sign-off, because ``model_sndr`` runs the same nominal run
   at tt.
-* The components deck held its OTAs open, and their outputs ran to a rail. At slow each of its ten
-  operating points then fell into source stepping. With the OTA outputs held at the common mode the
+* The components deck left its OTA outputs open, and at slow each of its ten operating points fell
+  into source stepping. With the OTA outputs held at the common mode the
   operating points converge by dynamic gmin stepping, and the deck took 17.7 s of CPU at slow
   against 153.7 s (22.7 s against 23.5 s at tt). Every figure was identical at tt and moved by at
   most 1.3e-5 of its value at slow (``r_dac2_q``). The modulator and model benches each run it

@@ -39,8 +39,8 @@ xdacq dq dbq d1qp d1qn d2qp d2qn VREFP VREFN VDD 0 dac
 {dac_ports}
 
 * INTEGRATING CAPACITORS
-* The OTA outputs are held at the common mode. Left open they ran to a rail, and at slow the
-* operating point then fell into source stepping.
+* The OTA outputs are held at the common mode. Left open, every operating point at slow fell into
+* source stepping.
 xcint1 vg1ip vg1in vg1qp vg1qn o1ip o1in o1qp o1qn p1ip p1in p1qp p1qn cm1i cm1q cm1i cm1q
 + {bits} nbias vcmref VDD 0 cint1
 xcint2 vg2ip vg2in vg2qp vg2qn o2ip o2in o2qp o2qn p2ip p2in p2qp p2qn cm2i cm2q cm2i cm2q
