@@ -329,7 +329,7 @@ def supply_high_main():
 
 
 # LONG RECORD
-# Outside signoff, so the corner's models, cells and OSDI devices are set up here, at tt only.
+# Outside signoff the corner's models, cells and OSDI devices are set up here, at tt only.
 KIT_MODELS = ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib res_typ",
               "cornerCAP.lib cap_typ", "cornerHBT.lib hbt_typ", "cornerDIO.lib dio_tt")
 KIT_OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
@@ -365,7 +365,7 @@ def typical_corner(folder):
 
 
 def long_record(record, options, folder, max_step=MAX_STEP):
-    # under signoff's variables (a run folder's env) the record takes that corner, else tt here
+    # with signoff's variables set, as in a run folder, the record takes their corner
     if os.environ.get("SIGNOFF_CORNER"):
         folder.mkdir(parents=True, exist_ok=True)
         corner = dataclasses.replace(spice.Corner.from_environment(), folder=folder)
