@@ -690,6 +690,9 @@ benches print their own (``tran_cpu_s``, ``model_cpu_s``).
        - 0
        - 6.9
 
+* The second lane of the schedule: ``signoff run signoff/cint1.toml -j 2`` passed in 4.1 min
+  and 6.6 CPU-min, and in crossed.toml ``ota_match`` takes about 5 s of CPU a sample at
+  ff_wcs_cold (two samples), 200 samples in all.
 * ``.ci/run`` prints its own wall time and the CPU of itself and every child at its end, from
   bash's ``times``.
 
