@@ -31,7 +31,7 @@ cwinn inn 0 40f
 
 * COMPARATOR, LOADED BY ITS RETIMING FLIP-FLOP AND DAC
 x1 inp inn clki q qb vdd 0 comparator
-xretime q qb clkdi d db vdd 0 retime
+xretime q qb clkdi d db pin vdd 0 retime
 xdac d db vgnd vgnd vgnd vgnd vrefp vrefn vdd 0 dac
 cwq q 0 10f
 cwqb qb 0 10f
@@ -40,7 +40,7 @@ cwqb qb 0 10f
 vloadp loadp 0 {vcm+10m}
 vloadn loadn 0 {vcm-10m}
 x2 loadp loadn clkq q2 qb2 vdd 0 comparator
-xretime2 q2 qb2 clkdq d2 db2 vdd 0 retime
+xretime2 q2 qb2 clkdq d2 db2 pin2 vdd 0 retime
 
 .control
 set num_threads=1

@@ -243,7 +243,7 @@ xrinn{path} inns{path} inn{path} 0 rppd w=2u l=7.7u b=0 m=1
 cwinp{path} inp{path} 0 40f
 cwinn{path} inn{path} 0 40f
 x{path} inp{path} inn{path} {clock} q{path} qb{path} VDD 0 comparator
-xretime{path} q{path} qb{path} clkd{path} d{path} db{path} VDD 0 retime
+xretime{path} q{path} qb{path} clkd{path} d{path} db{path} pin{path} VDD 0 retime
 xdac{path} d{path} db{path} vcmref vcmref vcmref vcmref VREFP VREFN VDD 0 dac
 cwq{path} q{path} 0 10f
 cwqb{path} qb{path} 0 10f
