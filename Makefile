@@ -55,7 +55,8 @@ noise: setup $(BENCH_INPUTS)
 # CROSSED CORNERS
 # Each block's shortest bench once at every crossed corner, outside CI. The block rows sweep
 # temperature themselves, so each corner's own temperature is passed again with --at.
-CROSSED := ss_hot:85 ff_cold:-40 ff_low_hot:85 ss_bcs_cold:-40 ss_bcs_hot:85 ff_wcs_cold:-40 ff_wcs_hot:85
+CROSSED := ss_hot:85 ff_cold:-40 ff_low_hot:85 ss_bcs_cold:-40 ss_bcs_hot:85 ff_wcs_cold:-40 ff_wcs_hot:85 \
+  sf_wcs_cold:-40 fs_wcs_cold:-40
 CROSSED_BENCHES := ota_block comparator_block dac_block clkbuf_block xbank_block startup ota loop_delay_sweep
 # OTA1's cross-coupled share nominal at 40 corners, then 30 samples where it is largest, and the
 # top code's unity gain with 10 samples at slow, -40 C

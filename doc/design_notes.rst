@@ -768,12 +768,16 @@ We now use these parts:
 * The clock buffer sharpens the delay chain's slow edge with two more inverters and drives each
   flip-flop from a 12/6 inverter. The retiming clock rises in 0.11 ns (10 to 90 %) at slow.
 * Gate loads of 4.8/1 in place of 3.5/1 put the retiming edge 1.35 ns after the clock pin at slow,
-  about 0.3 ns later than before. Clock to DAC1 is then 1.88 ns at slow and 1.89 ns at slow, 85 C,
+  about 0.3 ns later than before. Clock to DAC1 is then 1.88 ns at slow, -40 C and 1.89 ns at 85 C,
   under the 2.0 ns that the loop keeps.
-* DOUTI and DOUTQ stay on the flip-flops' d outputs and are not buffered. The held benches set
-  the retimed bits with a source on DOUTI, and with the clock held the keeper would sit at its
-  metastable point, so a buffer's output would fight that source. The pin's 10 fF is matched by
-  10 fF on each db in the analog top and in both loop-delay benches, so d and db see equal loads.
+* The pins DOUTI and DOUTQ first stayed on the flip-flops' d outputs, because the held benches set
+  the retimed bits with a source on DOUTI, and each db carried a matching 10 fF. Each flip-flop now
+  drives its pin through a buffer of its own (two inverters, 1/0.5 and 4/2), with the same first
+  inverter on db, so the pin's load never reaches the DACs' drive. The held benches hold d
+  (``xcore.di``, ``xcore.dq``) in place of the pins. With the buffer, clock to DAC1 at 50 mV
+  reads 1.875 ns at slow, -40 C and 1.888 ns at 85 C, every loop-delay row is still met at slow
+  and at fast, -40 C (``loop_delay_sweep``), and the held OTA bench at tt balances with hold
+  currents under 0.4 nA.
 
 The sweep now reads, in ns (``loop_delay_sweep``):
 

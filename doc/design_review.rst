@@ -257,8 +257,8 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        0.62 ns at 50 mV and 0.76 ns at 0.5 mV at tt, so the loop delay followed the signal.
      - serious
      - Each path's bits are retimed by a flip-flop on a delayed clock edge from the clock buffer
-       before they reach the DAC. Clock to DAC moves by 4 ps at tt and 23 ps at slow between 50
-       and 0.5 mV of overdrive.
+       before they reach the DAC. Clock to DAC moved by 4 ps at tt and 23 ps at slow between 50
+       and 0.5 mV of overdrive, but not nearer the comparator's flip point (H1).
      - ``loop_delay_sweep`` at every corner and the row ``loop_delay_spread``; the model takes the
        retimed delay from ``loop_delay``.
    * - G6
@@ -280,21 +280,23 @@ covers it. A status of *open* means the covering part is not built yet, and the 
      - The power row subtracted VREFN's sink and counted VREFP at 0.9 V.
      - minor
      - Power is what VDD supplies, with each reference counted as a buffer on VDD would draw it:
-       sourced current at VDD, sunk current as nothing. The typical corner also prints the power
-       at 1.32 V.
+       sourced current at VDD, sunk current as nothing. The power at 1.32 V is printed by the
+       bench ``supply_high``, which ``make datasheet`` runs at tt.
      - ``power_typ``; ``test_drawn_power_counts_references_from_vdd``.
    * - G11
      - On a busy machine two of three modulator corners passed their 30-minute limit.
      - moderate
-     - The modulator bench's limit is 60 minutes, and the configurations run side by side.
+     - The modulator bench's limit is 75 minutes, three times its wall time at slow, and the
+       sign-off never runs more simulators than cores (H8).
      - ``.ci/run``.
    * - G12
      - With rshunt in place a 16 us record at slow stopped at 9.79 us on a timestep too small
        named at VREFP.
      - serious
      - The stops came 1.1 ns after a falling clock edge with both comparators in reset and time
-       steps grown past 300 ps, while nothing moved at VREFP. The transient's steps are held to
-       0.2 ns, and the same record then ran through.
+       steps grown past 300 ps, while nothing moved at VREFP. With the transient's steps held to
+       0.2 ns the same record ran through. With the retimed quantiser a 16 us record at slow also
+       runs through at 0.5 ns, which the transient now takes (H8).
      - The 16 us records at slow with 0.2 and 0.1 ns steps, recorded in the design notes.
    * - G13
      - The differential phase margin at fast, -40 C was 57.0 degrees on the Q path and 56.98
