@@ -54,7 +54,7 @@ end
 let low = cross_coarse - 1m
 let high = cross_coarse + 1m
 set low = $&low
-dc vsrc $&low $&high 2u
+dc vsrc $&low $&high 10u
 let vpin = v(vgin) - v(vgip)
 let vfirst = v(xota.firstn) - v(xota.firstp)
 let vout = v(oip) - v(oin)

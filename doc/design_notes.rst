@@ -1362,6 +1362,11 @@ benches print their own (``tran_cpu_s``, ``model_cpu_s``).
   ff_wcs_cold (two samples), 200 samples in all.
 * ``.ci/run`` prints its own wall time and the CPU of itself and every child at its end, from
   bash's ``times``.
+* ``ota_match`` swept its fine range in 2 uV steps (1,001 points). In 10 uV steps four samples at
+  sf with wcs passives, 1.32 V, -40 C gave the same cancelled share and offset, and first-stage
+  gains within 0.01 %, in 13.8 s of CPU against 19.8 s. Holding the loop-delay sweep's steps to
+  100 ps in place of 50 ps saved 17 % at slow, -40 C, with the same figures within 0.3 ps, and
+  was not kept.
 
 Model
 -----
