@@ -1368,6 +1368,54 @@ benches print their own (``tran_cpu_s``, ``model_cpu_s``).
   100 ps in place of 50 ps saved 17 % at slow, -40 C, with the same figures within 0.3 ps, and
   was not kept.
 
+A clean clone with an empty HOME ran ``.ci/run`` with this schedule in 42.3 min and 275.7 CPU-min
+(its own closing line, and 651 % of one core from ``/usr/bin/time``), before the 10 uV step of
+``ota_match``. No other simulation shared the machine. Every configuration ended in SIGNOFF
+PASS. qdsm.toml ran from the 3rd to the 42nd minute, and cint1.toml then crossed.toml ended in
+the 31st. Each run's time, from its first log's birth to its last file (about its CPU, because
+the simulators never outnumbered the cores):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bench
+       - Runs
+       - Minutes
+     * - modulator (23, 24 and 22 min, 1,213, 1,231 and 1,158 s in the transient)
+       - 3
+       - 69
+     * - loop_delay_sweep, qdsm.toml (-40 and 85 C at each corner, and the spread row's own)
+       - 9
+       - 47
+     * - ota_match, crossed.toml (100 samples at four corners)
+       - 400
+       - 37
+     * - model
+       - 13
+       - 26
+     * - comparator_offset
+       - 10
+       - 17
+     * - loop_delay_sweep, crossed.toml
+       - 3
+       - 13
+     * - ota, ota_top, ota_q, ota_low
+       - 34
+       - 28
+     * - loop_delay
+       - 10
+       - 10
+     * - cint1_pole, noise, flow, iq_match and the short block benches
+       - 59
+       - 10
+
+The rest is the build, pytest, cint1's DRC, LVS and extraction, and the three planted faults
+(177 s). What stands between this and 150 CPU-min is the transients (69), the loop-delay sweep
+that the threshold rows need at six conditions and three crossed corners (60), the 400
+``ota_match`` samples (37, about 25 with the 10 uV step), and the model's block decks, which the
+modulator and model benches each run at every corner because benches share no results. A
+two-core machine would need about 140 min of wall time for this, over CI's 120.
+
 Model
 -----
 

@@ -13,7 +13,7 @@ mismatch and on cases that no bench covered. The cases H1 to H9 come from a revi
 core, in which the quantiser was simulated near the comparator's threshold, the OTA at skewed
 corners with mismatch, and the sign-off under CI's own load. The table keeps each failing case, its severity, the fix, and the test or run that
 covers it. A status of *open* means the covering part is not built yet, and the part stands in
-``signoff/pending``.
+``signoff/pending``, or, for H7 and H8, that the figure is measured and not yet met.
 
 .. list-table::
    :header-rows: 1
@@ -389,3 +389,26 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        about 90 s. Over 10 samples the unity gain is 204.9 MHz mean with a sigma of 12.9 MHz, and
        five samples read under 200 MHz. This stays open as a measured figure and no row gates it.
      - ``make crossed`` (``corners/ota_slow.toml``) and the design notes.
+   * - H8
+     - A clean clone with an empty HOME took 41.2 min and 275 CPU-min on eight cores, at a load of
+       22 to 27 (three ``signoff run`` at -j 8 each beside the benches' own pools), so a two-core
+       machine would need at least 137 min against CI's 120.
+     - serious
+     - Never more simulators than cores: every bench runs one ngspice at a time, qdsm.toml takes
+       all cores but two and cint1.toml then crossed.toml the other two, and on fewer than four
+       cores the three run in turn. The 1.32 V record moved to ``make datasheet``, the bank fault
+       to a nominal row at tt, the components deck holds its OTA outputs, the comparator offset is
+       found by bisection, the transient's steps are held to 0.5 ns in place of 0.2 ns, and
+       ``ota_match`` sweeps in 10 uV steps. Those savings were spent on the rows that H1 to H6
+       added (the loop-delay sweep at both temperature ends of every corner and at three crossed
+       corners, about 60 CPU-min, and 400 ``ota_match`` samples), and a clean clone still took
+       42.3 min and 276 CPU-min at a load of at most 8. *Open*: 30 min and 150 CPU-min are not
+       reached.
+     - ``.ci/run``, which prints its own wall time and CPU at its end; the cost table in the
+       design notes.
+   * - H9
+     - ``tran_cpu_s`` counted every child that ended during the transient: 1,778 s printed at tt
+       where the ngspice process used 1,322 s.
+     - minor
+     - It takes the usage of the ngspice process alone from ``os.wait4``.
+     - ``test_spice.py``; ``tran_cpu_s`` of the modulator bench.

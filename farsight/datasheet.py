@@ -373,8 +373,8 @@ held as mean plus and minus three sigma give that figure.
 
 The figures come from ``signoff run signoff/qdsm.toml`` ({qdsm_run}), ``signoff run
 signoff/cint1.toml`` ({cint1_run}) and ``signoff run signoff/crossed.toml`` ({crossed_run}), whose
-rows hold at the two crossed corners that set a block row (ff transistors with wcs passives at
-1.32 V, -40 C, and ss transistors with bcs passives at 1.08 V, -40 C) and at tt.
+rows hold at the crossed corners that set a block row (sf, ss, ff and fs transistors with wcs
+passives at 1.32 V, -40 C, and ss transistors with bcs passives at 1.08 V, -40 C) and at tt.
 
 * The input noise is an estimate from ngspice's .noise with the clock held, because ngspice has
   no periodic noise analysis and its devices are silent in a transient.

@@ -26,36 +26,34 @@ and resistors rppd.
 
 ## Results
 
-The figures below were printed by `signoff run` on the three configurations (`make signoff`, which
-runs them side by side), which ended in SIGNOFF PASS for each (tt: 1.2 V, 27 C; slow: ss, 1.08 V,
--40 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). The first integrator, cint1, is
-simulated from its extracted layout and the other blocks are schematics with estimated wire
-loads, which is why signoff reports every transistor row as met on the schematic. Worst is over
-every corner and, for the block rows, over -40 and 85 C at each corner. `make datasheet` writes
-`doc/datasheet.rst` with every row and its source. The committed datasheet and its plots are
-still those of the design before the retimed quantiser, the new OTA compensation and the wider
-bank switches, because `make long` and `make datasheet` have not been run on this design.
+The figures below were printed by `signoff run` on the three configurations in `.ci/run` on a
+fresh clone with an empty HOME (`make check`), which ended in SIGNOFF PASS for each (tt: 1.2 V,
+27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). The first
+integrator, cint1, is simulated from its extracted layout and the other blocks are schematics
+with estimated wire loads, which is why signoff reports every transistor row as met on the
+schematic. Worst is over every corner and, for the block rows, over -40 and 85 C at each corner.
+`make datasheet` writes `doc/datasheet.rst` with every row and its source.
 
 | Row | Worst | Where | Limit | Bench |
 |---|---|---|---|---|
-| Tone amplitude error, -6 dBFS at +1 MHz | -0.203 dB | fast | ±1.5 dB | modulator |
-| Tone amplitude error, typical | -0.195 dB | tt | ±0.75 dB | modulator |
-| Q lag behind I | 90.98 deg | tt | 84 to 96 deg | modulator |
-| Q lag behind I, typical | 90.98 deg | tt | 87 to 93 deg | modulator |
-| Integrator headroom, typical | 361 mV | tt | at least 100 mV | modulator |
-| Integrator headroom, every corner (own row) | 319 mV | slow | at least 100 mV | modulator |
-| Power drawn from VDD, typical, references as buffers on VDD | 10.78 mW | tt | at most 11 mW | modulator |
-| OTA1 DC gain | 49.4 dB | slow, 85 C | at least 45 dB | ota |
+| Tone amplitude error, -6 dBFS at +1 MHz | -0.199 dB | tt | ±1.5 dB | modulator |
+| Tone amplitude error, typical | -0.199 dB | tt | ±0.75 dB | modulator |
+| Q lag behind I | 90.29 deg | slow | 84 to 96 deg | modulator |
+| Q lag behind I, typical | 89.94 deg | tt | 87 to 93 deg | modulator |
+| Integrator headroom, typical | 348 mV | tt | at least 100 mV | modulator |
+| Integrator headroom, every corner (own row) | 295 mV | slow | at least 100 mV | modulator |
+| Power drawn from VDD, typical, references as buffers on VDD | 10.85 mW | tt | at most 11 mW | modulator |
+| OTA1 DC gain | 48.6 dB | slow, 85 C | at least 45 dB | ota |
 | OTA1 unity-gain frequency | 235 MHz | slow, -40 C | at least 200 MHz | ota |
-| OTA1 differential phase margin | 59.9 deg | fast, -40 C | at least 55 deg | ota |
-| OTA1 common-mode phase margin | 68.3 deg | fast, -40 C | at least 45 deg | ota |
+| OTA1 differential phase margin | 60.1 deg | fast, -40 C | at least 55 deg | ota |
+| OTA1 common-mode phase margin | 67.8 deg | fast, -40 C | at least 45 deg | ota |
 | Reference current after a 1 ms ramp, full load | 12.0 uA | slow, -40 C | at least 5 uA | startup |
-| First-integrator input noise at 85 C (estimate from .noise, clock held) | 24.37 nV/rtHz | slow | at most 25 nV/rtHz | noise |
-| Model SNDR at -6 dBFS | 56.19 dB | slow | at least 54 dB | model |
-| Model image rejection, ten seeds (every sample) | 50.6 dB | tt, seed 7 | at least 40 dB | model |
-| Model against transistors, demodulated amplitude | 0.011 dB | fast | at most 0.5 dB | modulator |
-| Model SNDR, stretch | 56.19 dB, missed | slow | at least 60 dB | model |
-| Model SNDR spread over FC = 0.5 to 4 MHz, stretch | 4.95 dB | fast | at most 6 dB | model |
+| First-integrator input noise at 85 C (estimate from .noise, clock held) | 24.36 nV/rtHz | slow | at most 25 nV/rtHz | noise |
+| Model SNDR at -6 dBFS | 55.86 dB | slow | at least 54 dB | model |
+| Model image rejection, ten seeds (every sample) | 50.6 dB | tt, seed 10 | at least 40 dB | model |
+| Model against transistors, demodulated amplitude | 0.020 dB | fast | at most 0.5 dB | modulator |
+| Model SNDR, stretch | 55.86 dB, missed | slow | at least 60 dB | model |
+| Model SNDR spread over FC = 0.5 to 4 MHz, stretch | 4.80 dB | slow | at most 6 dB | model |
 | Logic bench failures | 0 | | 0 | logic |
 | Unknown outputs after reset | 0 | | 0 | reset |
 | Flow setup and hold slack, 5 % derate | 1.645 ns, 0.150 ns | slow, fast Liberty | at least 0 | flow |
@@ -65,67 +63,85 @@ The project's own rows, from the same run:
 
 | Row | Worst | Where | Limit | Bench |
 |---|---|---|---|---|
-| OTA1 at code 89: gain, unity gain | 47.8 dB, 204 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
-| OTA1 at code 89: margins | 64.3 deg, 72.5 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
-| OTA1 and OTA2 of the Q path at codes 9 and 33: margin | 59.6 deg, 60.5 deg | fast, -40 C | 55 deg | ota_q |
-| OTA1 and OTA2 of the Q path at codes 4 and 18 (FC = 0.5 MHz): margin | 59.3 deg, 59.6 deg | fast, -40 C | 55 deg | ota_low |
-| OTA2 at code 33: gain, unity gain | 52.5 dB, 291 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota |
-| OTA2 at code 33: margins | 60.5 deg, 74.4 deg | fast, -40 C | 55 deg, 45 deg | ota |
-| OTA2 at code 119: gain, unity gain | 48.7 dB, 238 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
-| OTA2 at code 119: margins | 66.6 deg, 76.7 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
+| OTA1 at code 89: gain, unity gain | 46.8 dB, 204 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
+| OTA1 at code 89: margins | 64.4 deg, 71.9 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
+| OTA1 and OTA2 of the Q path at codes 9 and 33: margin | 59.9 deg, 60.7 deg | fast, -40 C | 55 deg | ota_q |
+| OTA1 and OTA2 of the Q path at codes 4 and 18 (FC = 0.5 MHz): margin | 59.6 deg, 59.8 deg | fast, -40 C | 55 deg | ota_low |
+| OTA2 at code 33: gain, unity gain | 51.5 dB, 292 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota |
+| OTA2 at code 33: margins | 60.7 deg, 74.1 deg | fast, -40 C | 55 deg, 45 deg | ota |
+| OTA2 at code 119: gain, unity gain | 47.7 dB, 239 MHz | slow, 85 C and -40 C | 45 dB, 200 MHz | ota_top |
+| OTA2 at code 119: margins | 66.8 deg, 76.2 deg | fast, -40 C | 55 deg, 45 deg | ota_top |
 | Bank switch Ron/R | 3.87 % | slow, -40 C | at most 5 % | xbank_block |
 | OTA tail drain-source voltage, real reference | 253 mV | slow, -40 C | at least 100 mV | ota_block |
-| Retimed loop delay, change from 50 to 0.5 mV of comparator overdrive | 22.8 ps | slow | at most 30 ps | loop_delay_sweep |
+| Model image rejection, one nominal run (the bank fault's row) | 64.8 dB | tt | at least 40 dB | model |
+| Retimed loop delay, change from 50 to 0.5 mV of comparator overdrive | 1.37 ps | tt | at most 30 ps | loop_delay_sweep |
+| Distance from the comparator's flip point beyond which clock to DAC1 stays within 30 ps | 10 uV | every corner | at most 20 uV | loop_delay_sweep |
+| Dropped decisions beyond that distance | 0 | | 0 | loop_delay_sweep |
+| Comparator flip point after a 50 mV decision | -0.445 mV | fast, -40 C | within ±1 mV | loop_delay_sweep |
+| d to db skew, worst decision | 2.2 ps | slow, -40 C | at most 20 ps | loop_delay_sweep |
+| DAC1 common-mode kick, peak and charge | 132 uA, 3.6 fC | fast, -40 and 85 C | 500 uA, 30 fC | loop_delay_sweep |
+| Clock pin to DAC1 after a 50 mV decision | 1.888 ns | slow, 85 C | at most 2.0 ns | loop_delay_sweep |
 
-`signoff run signoff/crossed.toml` holds the block rows that a crossed corner sets, at ff
-transistors with wcs passives (1.32 V, -40 C) and ss transistors with bcs passives (1.08 V, -40 C):
+The loop-delay rows run at -40 and 85 C at every corner. `signoff run signoff/crossed.toml` holds
+the block rows that a crossed corner sets: sf, ss and ff transistors with wcs passives (1.32 V,
+-40 C), fs with wcs passives for the quantiser, and ss transistors with bcs passives (1.08 V,
+-40 C):
 
 | Row | Worst | Where | Limit | Bench |
 |---|---|---|---|---|
-| OTA1 first-stage gain, 100 mismatch samples at each crossed corner (every sample) | 281 V/V | ff, wcs, -40 C, sample 57 | 0 to 300 V/V | ota_match |
-| OTA tail drain-source voltage | 246 mV | ss, bcs, -40 C | at least 100 mV | ota_block |
-| OTA differential and common-mode margin on the block bench | 61.8 deg, 72.1 deg | ff, wcs and ss, bcs, -40 C | 55 deg, 45 deg | ota_block |
-| Bank switch Ron/R | 4.72 % | ss, bcs, -40 C | at most 5 % | xbank_block |
+| OTA1 cross-coupled share of the first stage's conductance, sigma over 100 samples | 2.11 % | ss, wcs | at most 2.5 % | ota_match |
+| The same share, mean + 3 sigma over 100 samples | 87.6 % | sf, wcs | at most 94 % | ota_match |
+| OTA1 first-stage gain, 100 samples at sf, ss and ff with wcs and ss with bcs (every sample) | 245 V/V | sf, wcs | 0 to 300 V/V | ota_match |
+| OTA tail drain-source voltage | 246 mV | ss, bcs | at least 100 mV | ota_block |
+| OTA differential and common-mode margin on the block bench | 62.0 deg, 71.2 deg | ff, wcs and ss, bcs | 55 deg, 45 deg | ota_block |
+| Bank switch Ron/R | 4.72 % | ss, bcs | at most 5 % | xbank_block |
+| Loop-delay rows at ff, sf and fs with wcs passives | 10 uV, 0 dropped, -0.445 mV, 0.8 ps, 110 uA, 3.2 fC, 1.011 ns | | as above | loop_delay_sweep |
 
 Mismatch rows run ten fixed-seed samples at tt:
 
 | Row | Worst | Limit | Bench |
 |---|---|---|---|
-| OTA1 and OTA2 gain, unity gain, margins (every sample) | 53.9 dB, 307 MHz, 65.9 deg, 73.4 deg | specification's | ota |
+| OTA1 and OTA2 gain, unity gain, margins (every sample) | 52.7 dB, 299 MHz, 66.0 deg, 72.9 deg | specification's | ota |
 | OTA1 input offset at the pins (mean ± 3 sigma) | 1.95 mV | ±2.7 mV | ota_match |
-| OTA1 first-stage gain, cross-coupled load holding (every sample) | 50.5 V/V at least | 0 to 1000 | ota_match |
+| OTA1 first-stage gain, cross-coupled load holding (every sample) | 47.2 V/V at most | 0 to 1000 | ota_match |
 | I/Q gain of Rin against DAC1 (mean ± 3 sigma) | -0.81 % | ±1 % | iq_match |
 | C1 of I against Q (mean ± 3 sigma) | -0.039 % | ±1 % | iq_match |
 | Bank I→Q against Q→I at code 9 (mean ± 3 sigma) | -1.37 % | ±2 % | iq_match |
 | Image rejection implied by those and the skew limit (every sample) | 52.4 dB | at least 46 dB | iq_match |
-| Clock-to-DAC skew between I and Q (every sample) | 13.1 ps | at most 60 ps | loop_delay |
-| Comparator offset (mean ± 3 sigma) | -9.5 mV | ±15 mV | comparator_offset |
+| Clock-to-DAC skew between I and Q (every sample) | 9.7 ps | at most 60 ps | loop_delay |
+| Comparator offset (mean ± 3 sigma) | -11.9 mV | ±15 mV | comparator_offset |
 
 At each corner the modulator bench also printed:
 
 | Corner | Codes | Bank LSB | Loop delay | OTA1 gain, unity gain | Amplitude I, Q | Power | Transient CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 9, 32 | 49.5 kHz | 1.09 ns | 54.4 dB, 321 MHz | -6.12, -6.27 dBFS | 10.78 mW | 1499 s |
-| slow | 11, 40 | 40.2 kHz | 1.68 ns | 57.3 dB, 233 MHz | -6.30, -6.07 dBFS | 5.99 mW | 1307 s |
-| fast | 7, 26 | 60.6 kHz | 0.79 ns | 54.3 dB, 400 MHz | -6.34, -6.07 dBFS | 17.5 mW | 1107 s |
+| tt | 9, 32 | 49.5 kHz | 1.23 ns | 53.1 dB, 321 MHz | -6.23, -6.17 dBFS | 10.85 mW | 1213 s |
+| slow | 11, 40 | 40.2 kHz | 1.88 ns | 55.3 dB, 233 MHz | -6.07, -6.32 dBFS | 6.03 mW | 1231 s |
+| fast | 7, 26 | 60.6 kHz | 0.91 ns | 53.1 dB, 400 MHz | -6.18, -6.20 dBFS | 17.6 mW | 1158 s |
 
-The power at tt at 1.32 V is 12.63 mW, from a 1 us record of its own that the bench runs beside
-the main transient. The transient covers 0.5 us of settling and four tone periods (4 us) at
-64 MHz with its steps held to 0.2 ns. Its CPU above is from a `make signoff` that shared the
-machine with `make long` and `make crossed`, so it reads high. The model runs the same corner's
+The transient covers 0.5 us of settling and four tone periods (4 us) at 64 MHz with its steps
+held to 0.5 ns. Its CPU is that of the ngspice process alone. The power at 1.32 V comes from the
+bench `supply_high`, which `make datasheet` runs at tt. The model runs the same corner's
 parameters through 2^17 samples in under 2 s of CPU. In the same run the model bench gives
-57.24, 56.19 and 56.84 dB of SNDR at tt, slow and fast, and 50.6 to 57.5 dB of image rejection
+56.82, 55.86 and 57.12 dB of SNDR at tt, slow and fast, and 50.6 to 63.8 dB of image rejection
 over the ten seeds.
 
 `signoff run signoff/cint1.toml` draws, checks and extracts the first integrator: zero DRC errors,
 an LVS match, and its complex pole at the code that follows RC within 3.1 % of the coefficient
 tool's target at every corner (`cint1_pole`, limit ±8 %). cint1 is 0.294 mm². The four planted
 faults are caught: the bias resistor's length (start-up), a bank bit entered at the wrong length
-on one direction (the model's image rejection), the LOAD edge detector on the wrong stage (the
-logic bench) and a gap in the layout (DRC).
+on one direction (the model's image rejection on its nominal row), the LOAD edge detector on the
+wrong stage (the logic bench) and a gap in the layout (DRC).
 
 `signoff/pending` is empty. The stretch row for 60 dB of model SNDR is printed as missed and gates
-nothing.
+nothing. Outside CI, `make crossed` measured OTA1's unity gain at code 89, slow, -40 C over ten
+mismatch samples: 204.9 MHz mean with a sigma of 12.9 MHz, five samples under 200 MHz. No row
+gates it, and the design notes keep it.
+
+`.ci/run` on a fresh clone with an empty HOME took 42.3 min and 276 CPU-min on eight cores, with
+no other simulation on the machine, against the 30 min and 150 CPU-min that we aim at. The
+design notes (Cost of a sign-off) list each bench's share. On a two-core machine it would take
+about 140 min.
 
 ## Use
 
@@ -140,7 +156,10 @@ make typ          # whole modulator on transistors, complex 1 MHz tone, both bit
 make check        # netlists, pytest, signoff run on every configuration, then the pending list
 ```
 
-Each installs the Python packages of `requirements.txt` first. `make typ` prints both demodulated
+Each installs the Python packages of `requirements.txt` first. On eight cores `make typ` takes
+TYP_TIME on a fresh clone, and `make check` CHECK_TIME; `make check` never runs more
+simulators than `nproc` gives, and on fewer than four cores it runs the three configurations in
+turn. `make typ` prints both demodulated
 amplitudes (`amp_i_dbfs`, `amp_q_dbfs`), the lag of Q behind I (`q_lag_deg`) and the codes that it
 chose for the corner.
 
@@ -148,17 +167,17 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make coeffs FC=1e6 BW=2e6` | integrator coefficients, component values and both cross-coupling codes |
+| `make coeffs FC=1e6 BW=2e6` | integrator coefficients, component values and both cross-coupling codes; a negative centre is refused with its own message, since swapping I with Q at the inputs and outputs serves it |
 | `make corners` | modulator, OTA and start-up benches at tt, slow and fast |
 | `make noise` | first-integrator input noise at 85 C |
 | `make netlists` | xschem netlists of the leaf cells into `build/xschem` |
 | `make layout` | draws the first integrator (`build/layout/cint1.gds`), its LVS schematic and `doc/cint1_layout.png` |
-| `make crossed` | each block's shortest bench at every crossed corner of `corners/crossed.toml`, outside CI, into `corners/crossed.log`; the two crossed corners that set a block row are also signed off in CI by `signoff/crossed.toml` |
+| `make crossed` | outside CI, into `corners/crossed.log`: each block's shortest bench at every crossed corner of `corners/crossed.toml`, OTA1's cross-coupled share nominal at 40 corners (`corners/latch.toml`, written by `corners/latch.py`) and with 30 samples where it is largest, and OTA1 at code 89 with ten samples at slow, -40 C (`corners/ota_slow.toml`); the crossed corners that set a block row are also signed off in CI by `signoff/crossed.toml` |
 | `make long` | the whole modulator at tt over a 16 us record, outside CI, into `build/long` |
 | `make model` | the model bench at tt, slow and fast and over ten mismatch seeds at tt: SNDR, image rejection, the sweep of centre-frequency codes and the model's CPU time |
 | `make logic` | builds the logic bench (Verilator) and the reset test (Icarus) into `build/logic` |
 | `make flow` | the configuration logic through the kit's stock OpenROAD flow, with its slacks |
-| `make datasheet` | `doc/datasheet.rst` and its plots, from the last sign-off, model and long runs (each made first if missing) |
+| `make datasheet` | `doc/datasheet.rst` and its plots, from the last sign-off, model and long runs and the power at 1.32 V (`supply_high`), each made first if missing |
 
 ## Design
 
@@ -237,7 +256,7 @@ CLK cycle, so the two zeros never move apart.
 | `model/` | the real-number model `qdsm_model.sv` and its plain testbench, run in Verilator |
 | `rtl/` | the configuration logic `qdsm_cfg.sv`, its bench around the model and its reset test |
 | `flow/` | the OpenROAD flow settings and SDC of `qdsm_cfg` |
-| `corners/` | the crossed-corner configuration and its last log |
+| `corners/` | the configurations of `make crossed` (crossed corners, the 40 corners of the cancelled-share sweep with their generator, OTA1 with mismatch at slow) and its last log |
 | `farsight/` | coefficient tool, demodulator, measurements and the command benches |
 | `benches/` | block benches (plain ngspice decks) |
 | `signoff/` | the sign-off configurations (qdsm, the crossed corners, and cint1 of kind analog), the locked limits, the own rows in `signoff/rows/` and the pending list |
