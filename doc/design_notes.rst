@@ -1235,6 +1235,10 @@ Fresh clone
   the missing model binary. Each bench target now builds the netlists, the extraction, its
   wire-load file and the model first. ``make typ`` then ran through on a fresh clone with an
   empty HOME in 13 min 53 s.
+* With the resized OTA and the new retiming, ``make typ`` on a fresh clone with an empty HOME ran
+  through in 36 min 25 s of wall time and 27 CPU-min, on eight cores that ``.ci/run``, ``make
+  long``, ``make crossed`` and a 16 us record at slow kept at a load of about 11. It read
+  -0.20 dB, 89.94 degrees, 348 mV of headroom and 10.85 mW at tt.
 
 Cost of a sign-off
 ------------------

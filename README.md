@@ -156,11 +156,12 @@ make typ          # whole modulator on transistors, complex 1 MHz tone, both bit
 make check        # netlists, pytest, signoff run on every configuration, then the pending list
 ```
 
-Each installs the Python packages of `requirements.txt` first. On eight cores `make typ` takes
-TYP_TIME on a fresh clone, and `make check` CHECK_TIME; `make check` never runs more
-simulators than `nproc` gives, and on fewer than four cores it runs the three configurations in
-turn. `make typ` prints both demodulated
-amplitudes (`amp_i_dbfs`, `amp_q_dbfs`), the lag of Q behind I (`q_lag_deg`) and the codes that it
+Each installs the Python packages of `requirements.txt` first. On a fresh clone with an empty HOME
+`make typ` took 36 min and 27 CPU-min on eight cores that other simulations kept at a load of 11
+(its transient alone takes about 20 min of one core), and `.ci/run` (`make check`) took 42 min on
+the same cores with nothing else running. `make check` never runs more simulators than `nproc`
+gives, and on fewer than four cores it runs the three configurations in turn. `make typ` prints
+both demodulated amplitudes (`amp_i_dbfs`, `amp_q_dbfs`), the lag of Q behind I (`q_lag_deg`) and the codes that it
 chose for the corner.
 
 Other targets:
