@@ -1416,9 +1416,13 @@ the simulators never outnumbered the cores):
 The rest is the build, pytest, cint1's DRC, LVS and extraction, and the three planted faults
 (177 s). What stands between this and 150 CPU-min is the transients (69), the loop-delay sweep
 that the threshold rows need at six conditions and three crossed corners (60), the 400
-``ota_match`` samples (37, about 25 with the 10 uV step), and the model's block decks, which the
+``ota_match`` samples (37, which the four-sample comparison above puts near two thirds with the
+10 uV step), and the model's block decks, which the
 modulator and model benches each run at every corner because benches share no results. A
-two-core machine would need about 140 min of wall time for this, over CI's 120.
+two-core machine would need about 140 min of wall time for this, over CI's 120. At the last commit, with
+the 10 uV step, a clean clone passed ``.ci/run`` again in 66.4 min and 302.6 CPU-min, while
+``make long``, ``make crossed`` and a 16 us record at slow shared the machine at a load of 10 to
+12, so those figures are not the design's own.
 
 Model
 -----

@@ -402,8 +402,8 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        ``ota_match`` sweeps in 10 uV steps. Those savings were spent on the rows that H1 to H6
        added (the loop-delay sweep at both temperature ends of every corner and at three crossed
        corners, about 60 CPU-min, and 400 ``ota_match`` samples), and a clean clone still took
-       42.3 min and 276 CPU-min at a load of at most 8. *Open*: 30 min and 150 CPU-min are not
-       reached.
+       42.3 min and 276 CPU-min with no other simulation on the machine. *Open*: 30 min and
+       150 CPU-min are not reached, and a two-core machine would need about 140 min.
      - ``.ci/run``, which prints its own wall time and CPU at its end; the cost table in the
        design notes.
    * - H9
