@@ -32,7 +32,9 @@ fresh clone with an empty HOME (`make check`), which ended in SIGNOFF PASS for e
 integrator, cint1, is simulated from its extracted layout and the other blocks are schematics
 with estimated wire loads, which is why signoff reports every transistor row as met on the
 schematic. Worst is over every corner and, for the block rows, over -40 and 85 C at each corner.
-`make datasheet` writes `doc/datasheet.rst` with every row and its source.
+`make datasheet` writes `doc/datasheet.rst` with every row and its source. The committed datasheet
+and its plots come from the last `.ci/run` on a fresh clone (after `ota_match`'s 10 uV step, with
+the same figures), `make model`, `make long` and `supply_high` on the same design.
 
 | Row | Worst | Where | Limit | Bench |
 |---|---|---|---|---|
