@@ -1239,6 +1239,9 @@ Fresh clone
   through in 36 min 25 s of wall time and 27 CPU-min, on eight cores that ``.ci/run``, ``make
   long``, ``make crossed`` and a 16 us record at slow kept at a load of about 11. It read
   -0.20 dB, 89.94 degrees, 348 mV of headroom and 10.85 mW at tt.
+* ``make long`` at tt (16 us, first integrator on its schematic, 0.5 ns steps) ran through on the
+  same busy machine in 4,316 s of transient CPU (261 s a us) and read -0.19 dB, 90.10 degrees,
+  317 mV of headroom and 10.84 mW. The datasheet's spectrum takes its bits.
 
 Cost of a sign-off
 ------------------
