@@ -490,6 +490,9 @@ OTA first stage at its worst corner
   CPU a sample. OTA1's unity gain reads 204.9 MHz mean with a sigma of 12.9 MHz, from 187.7 to
   221.5 MHz, against 204.0 MHz nominal. Five samples fall under 200 MHz, and mean - 3 sigma is
   166.3 MHz, so the top code at slow does not hold the specification's 200 MHz with mismatch.
+  With the pin buffer on the retiming flip-flop and the held benches holding d, the same ten
+  samples in the last ``make crossed`` read 202.8 MHz mean with a sigma of 12.7 MHz, from 179.4 to
+  228.3 MHz, four of them under 200 MHz (mean - 3 sigma 164.6 MHz).
 
 OTA margins on the extracted load
 ---------------------------------
@@ -1239,6 +1242,10 @@ Fresh clone
   through in 36 min 25 s of wall time and 27 CPU-min, on eight cores that ``.ci/run``, ``make
   long``, ``make crossed`` and a 16 us record at slow kept at a load of about 11. It read
   -0.20 dB, 89.94 degrees, 348 mV of headroom and 10.85 mW at tt.
+* A 16 us record at slow with the extracted cint1 and 0.5 ns steps, on the final circuit with the
+  sense-amplifier retiming and its pin buffer, ran through in 4,745 s of transient CPU (287 s a us,
+  at a load of about 10) and read -0.19 dB, 89.68 degrees, 295 mV of headroom and 6.02 mW
+  (the modulator bench's own command with ``--record-us 16`` under the slow corner of signoff).
 * ``make long`` at tt (16 us, first integrator on its schematic, 0.5 ns steps) ran through on the
   same busy machine in 4,316 s of transient CPU (261 s a us) and read -0.19 dB, 90.10 degrees,
   317 mV of headroom and 10.84 mW. The datasheet's spectrum takes its bits.

@@ -386,8 +386,9 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        held ota bench's operating point at slow with mismatch took over 10 CPU-min a sample.
      - moderate
      - A mismatch sample's held operating point now starts from the nominal one and converges in
-       about 90 s. Over 10 samples the unity gain is 204.9 MHz mean with a sigma of 12.9 MHz, and
-       five samples read under 200 MHz. This stays open as a measured figure and no row gates it.
+       about 90 s. Over 10 samples the unity gain is 202.8 MHz mean with a sigma of 12.7 MHz, and
+       four samples read under 200 MHz (last ``make crossed``). This stays open as a measured
+       figure and no row gates it.
      - ``make crossed`` (``corners/ota_slow.toml``) and the design notes.
    * - H8
      - A clean clone with an empty HOME took 41.2 min and 275 CPU-min on eight cores, at a load of

@@ -137,7 +137,7 @@ wrong stage (the logic bench) and a gap in the layout (DRC).
 
 `signoff/pending` is empty. The stretch row for 60 dB of model SNDR is printed as missed and gates
 nothing. Outside CI, `make crossed` measured OTA1's unity gain at code 89, slow, -40 C over ten
-mismatch samples: 204.9 MHz mean with a sigma of 12.9 MHz, five samples under 200 MHz. No row
+mismatch samples: 202.8 MHz mean with a sigma of 12.7 MHz, four samples under 200 MHz. No row
 gates it, and the design notes keep it.
 
 `.ci/run` on a fresh clone with an empty HOME took 42.3 min and 276 CPU-min on eight cores, with
