@@ -94,14 +94,19 @@ xrcin d2in vcm 0 rppd w=2u l=20.7u b=0 m=1
 xrcqp d2qp vcm 0 rppd w=2u l=20.7u b=0 m=1
 xrcqn d2qn vcm 0 rppd w=2u l=20.7u b=0 m=1
 
+* reltol 1e-3 in place of the configuration's 1e-4 moved each delay by 3 ps at tt (design notes,
+* cost of a sign-off)
+.options reltol=1e-3
+
 .control
 set num_threads=1
 save v(clk) v(vdd) i(vs1ip) i(vs1qp)
 * 20 ps steps read 0.9 ps off 10 ps steps at tt, in half the time
-tran 5p 175n 0 20p
+tran 5p 115n 0 20p
 
-* DELAY, EVERY EDGE FROM THE FOURTH
-* The SR latch starts metastable at the operating point, so the first decisions are left out.
+* DELAY, FOUR EDGES FROM THE FOURTH
+* The SR latch starts metastable at the operating point, so the first decisions are left out. The
+* inputs alternate, so the four edges hold two decisions of each sign.
 * For each edge the current's mid level lies halfway between its value before the edge and its
 * value one period later; a path whose current does not cross it gives no figure.
 let half = v(vdd)[0]/2
@@ -110,7 +115,7 @@ let worst_i = 0
 let worst_q = 0
 let worst_skew = 0
 let edges = 0
-foreach k 3 4 5 6 7 8 9
+foreach k 3 4 5 6
   let nominal = 4e-9 + $k*period
   let start = nominal - 1e-9
   let before = nominal - 0.5e-9

@@ -76,6 +76,12 @@ ro2in o2in vcm 100
 xrcip d2ip vcm 0 rppd w=2u l=20.7u b=0 m=1
 xrcin d2in vcm 0 rppd w=2u l=20.7u b=0 m=1
 
+* reltol 1e-3 in place of the configuration's 1e-4 halves the CPU. At slow and fast, 85 C it moved
+* the flip point by 8 uV at most, clock to DAC1 at 50 mV by 8 ps, the skew by 1.2 ps and the
+* common-mode peak by 18 %, and left the clean distance and dropped decisions as they were (design
+* notes, cost of a sign-off).
+.options reltol=1e-3
+
 .control
 set num_threads=1
 save v(vdd) v(clk) v(qi) v(di) v(dbi) i(vs1ip) i(vs1in)

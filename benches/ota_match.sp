@@ -40,9 +40,10 @@ set num_threads=1
 save vsrc srcp srcn vgip vgin oip oin xota.firstp xota.firstn
 
 * COARSE SWEEP
-* +-50 mV at the source covers about +-20 mV at the OTA's pins
+* +-50 mV at the source covers about +-20 mV at the OTA's pins. 1 mV steps put the crossing within
+* one step of its interpolated place, which the fine sweep's +-1.2 mV holds.
 let cross_coarse = -1
-dc vsrc -25m 25m 0.5m
+dc vsrc -25m 25m 1m
 let vout = v(oip) - v(oin)
 meas dc cross_coarse when vout=0 cross=1
 if cross_coarse < -25m
@@ -51,10 +52,12 @@ if cross_coarse < -25m
 end
 
 * FINE SWEEP AROUND THE CROSSING
-let low = cross_coarse - 1m
-let high = cross_coarse + 1m
+* 20 uV steps read the same offset within 1 uV and the gains within 0.1 % of 10 uV steps, at tt
+* and at sf with wcs passives, 1.32 V, -40 C (design notes, cost of a sign-off)
+let low = cross_coarse - 1.2m
+let high = cross_coarse + 1.2m
 set low = $&low
-dc vsrc $&low $&high 10u
+dc vsrc $&low $&high 20u
 let vpin = v(vgin) - v(vgip)
 let vfirst = v(xota.firstn) - v(xota.firstp)
 let vout = v(oip) - v(oin)

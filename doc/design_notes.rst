@@ -1458,12 +1458,13 @@ Model
 * The model's parameters come from block simulations of its own corner and sample: the OTAs'
   gain decks of the ota bench at the codes in use (I path; the Q path takes the same figures),
   one copy of every resistor, capacitor, DAC and bank of the core, the comparator thresholds of
-  both paths from ramps, and the loop-delay bench. The first comparator deck ramped both paths in
+  both paths, and the loop-delay bench. The first comparator deck ramped both paths in
   step. Both comparators met their thresholds at the same edge of the fine pass, and the deck
   stopped on a timestep too small at the reference. With the Q ramp two periods later the deck ran
-  at tt, and at slow it stopped the same way at 878 ns. It now takes the modulator transient's
-  options (see the comparator offset above), and one pass of 1 mV a period, since half a millivolt
-  of offset moves no figure of the model.
+  at tt, and at slow it stopped the same way at 878 ns. It then took the modulator transient's
+  options, and one pass of 1 mV a period. The thresholds now come from the comparator-offset
+  bench's deck, which bisects both paths at once (see the cost of a sign-off), so that the model
+  and that bench run one deck at each mismatch sample.
 * The model's SNDR over the ten mismatch seeds at tt ranges from 53.8 to 57.7 dB (``make model``).
   It follows the comparator offset: the seed with 6 and 4 mV of offset gives 53.8 dB, because the
   offset lands at DC, which lies in the 0 to 2 MHz band. The ``model_sndr`` row is judged at the

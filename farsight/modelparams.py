@@ -1,6 +1,6 @@
 """Parameters of the real-number model from block simulations at one corner and mismatch sample."""
 
-from farsight import coeffs, held, measure, otabench, spice
+from farsight import blockdecks, coeffs, held, measure, otabench, spice
 
 BITS = coeffs.CODE_BITS
 PATHS = ("i", "q")
@@ -194,122 +194,22 @@ def otas(corner, codes):
 
 
 # COMPARATORS
-# The comparator-offset bench's ramps, one comparator a path on its own clock phase, each loaded
-# by its retiming flip-flop and DAC, in one pass of 1 mV a period, since half a millivolt of offset
-# moves no figure of the model. The threshold is the differential input at the last clock edge
-# before each flip, averaged over the up and the down ramp. The Q ramp starts two periods later, so
-# that the two comparators never meet their thresholds at the same edge. The deck takes the
-# modulator transient's options, without which it stopped at slow on a timestep too small.
-RAMP_HOLD = {"i": 4, "q": 6}
-
-COMPARATORS = """* model parameters: comparator thresholds at {corner}
-.param tclk=15.625n periods=24 span=24m
-{preamble}
-.options vntol=1e-5 abstol=1e-10 rshunt=1e12
-vvdd VDD 0 {vdd}
-vvrefp refp 0 {vrefp}
-rrefp refp VREFP 1
-vvrefn refn 0 {vrefn}
-rrefn refn VREFN 1
-xcrefp VREFP 0 cap_cmim w=81.6u l=81.6u
-xcrefn VREFN 0 cap_cmim w=81.6u l=81.6u
-vvcm vcmref 0 {vcm}
-vclk clks 0 pulse(0 {vdd} 2n 100p 100p {{tclk/2-100p}} {{tclk}})
-rclk clks clk 50
-xclk clk clki clkq clkdi clkdq VDD 0 clkbuf
-cwclki clki 0 10f
-cwclkq clkq 0 10f
-cwclkdi clkdi 0 10f
-cwclkdq clkdq 0 10f
-{paths}
-.control
-set num_threads=1
-save v(clki) v(clkq) v(qi) v(qq) v(inpsi) v(innsi) v(inpsq) v(innsq) v(vdd)
-set periods = 24
-let period = 15.625e-9
-let stop = ({last_hold} + 4 + 2*$periods + 1)*period
-tran 0.2n $&stop
-let period = 15.625e-9
-{measures}
-{prints}
-.endc
-.end
-"""
-
-PATH_LINES = """vinp{path} inps{path} 0 pwl(0 {{vcm-span/2}} {{{hold}*tclk}} {{vcm-span/2}} {{({hold}+periods)*tclk}} {{vcm+span/2}} {{({hold}+4+periods)*tclk}} {{vcm+span/2}} {{({hold}+4+2*periods)*tclk}} {{vcm-span/2}})
-vinn{path} inns{path} 0 pwl(0 {{vcm+span/2}} {{{hold}*tclk}} {{vcm+span/2}} {{({hold}+periods)*tclk}} {{vcm-span/2}} {{({hold}+4+periods)*tclk}} {{vcm-span/2}} {{({hold}+4+2*periods)*tclk}} {{vcm+span/2}})
-xrinp{path} inps{path} inp{path} 0 rppd w=2u l=7.7u b=0 m=1
-xrinn{path} inns{path} inn{path} 0 rppd w=2u l=7.7u b=0 m=1
-cwinp{path} inp{path} 0 40f
-cwinn{path} inn{path} 0 40f
-x{path} inp{path} inn{path} {clock} q{path} qb{path} VDD 0 comparator
-xretime{path} q{path} qb{path} clkd{path} d{path} db{path} pin{path} VDD 0 retime
-xdac{path} d{path} db{path} vcmref vcmref vcmref vcmref VREFP VREFN VDD 0 dac
-cwq{path} q{path} 0 10f
-cwqb{path} qb{path} 0 10f
-"""
-
-MEASURES = """  let up_start = {hold}*period
-  let down_start = ({hold} + 4 + $periods)*period
-  let down_end = ({hold} + 4 + 2*$periods + 1)*period
-  let half = v(vdd)[0]/2
-  let vdiff = v(inps{path}) - v(inns{path})
-  meas tran q_start_{path} find v(q{path}) at=$&up_start
-  meas tran q_top_{path} find v(q{path}) at=$&down_start
-  if q_start_{path} > half
-    echo "q{path} was high below the up ramp: threshold below the ramp"
-    quit 1
-  end
-  if q_top_{path} < half
-    echo "q{path} was low above the down ramp: threshold above the ramp"
-    quit 1
-  end
-  let t_rise = 0
-  let t_fall = 0
-  meas tran t_rise when v(q{path})=$&half rise=1 from=$&up_start to=$&down_start
-  meas tran t_fall when v(q{path})=$&half fall=1 from=$&down_start to=$&down_end
-  if t_rise < up_start
-    echo "q{path} never rose on the up ramp"
-    quit 1
-  end
-  if t_fall < down_start
-    echo "q{path} never fell on the down ramp"
-    quit 1
-  end
-  let rise_window = t_rise - period
-  let fall_window = t_fall - period
-  meas tran edge_up when v({clock})=$&half rise=last from=$&rise_window to=$&t_rise
-  meas tran edge_down when v({clock})=$&half rise=last from=$&fall_window to=$&t_fall
-  meas tran level_up find vdiff at=$&edge_up
-  meas tran level_down find vdiff at=$&edge_down
-  let threshold_{path} = (level_up + level_down)/2
-  set threshold_{path} = $&threshold_{path}
-"""
-
-
-def comparators_deck(corner):
-    clocks = {"i": "clki", "q": "clkq"}
-    paths = "".join(PATH_LINES.format(path=path, clock=clocks[path], hold=RAMP_HOLD[path]) for path in PATHS)
-    measures = "".join(MEASURES.format(path=path, clock=clocks[path], hold=RAMP_HOLD[path]) for path in PATHS)
-    prints = "\n".join(f"echo \"threshold_{path} = $threshold_{path}\"" for path in PATHS)
-    return COMPARATORS.format(corner=corner.name, preamble=corner.preamble(), vdd=corner.vdd, vrefp=corner.vrefp,
-                              vrefn=corner.vrefn, vcm=corner.vcm, paths=paths, measures=measures, prints=prints,
-                              last_hold=max(RAMP_HOLD.values()))
-
-
-def offsets(log):
+# Each path's threshold from the comparator-offset bench's deck: both comparators behind the clock
+# buffer, each loaded by its retiming flip-flop and DAC, found by bisection after a decision of each
+# sign and averaged over the two, which takes out the comparator's memory of its last decision.
+def offsets(found):
     """Offset of each path at its comparator's input, in V: the negated decision threshold."""
-    found = {}
+    offsets = {}
     for path in PATHS:
-        threshold = held.parse_value(log, f"threshold_{path}")
-        if not abs(threshold) < 0.05:
+        threshold = found[f"threshold_{path}_mv"] * 1e-3
+        if not abs(threshold) < 0.024:
             raise spice.SimulationError(f"comparator threshold of path {path} is {threshold!r} V")
-        found[f"offset_{path}"] = -threshold
-    return found
+        offsets[f"offset_{path}"] = -threshold
+    return offsets
 
 
 def comparators(corner):
-    return offsets(spice.run(comparators_deck(corner), corner.folder / "model_comparators", "comparators"))
+    return offsets(blockdecks.figures(corner, "comparator_offset"))
 
 
 # WHOLE SET

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from farsight import coeffs, demod, held, measure, model, modelparams, spice
+from farsight import blockdecks, coeffs, demod, held, measure, model, modelparams, spice
 
 CENTRE_HZ = 1e6
 BANDWIDTH_HZ = 2e6
@@ -23,7 +23,6 @@ FIRST_EDGE = 1e-9
 AMPLITUDE_DBFS = -6.0
 SOURCE_OHM = 50
 BITS = coeffs.CODE_BITS
-LOOP_DELAY_DECK = spice.ROOT / "benches" / "loop_delay.sp"
 TOP_NETLIST = spice.ROOT / "spice" / "qdsm.spice"
 
 # The 32 us record stopped at 8.5 us on a timestep too small at VREFP with ten Newton iterations a
@@ -176,16 +175,10 @@ def second_loads(corner):
     return rc, r_dac2
 
 
-def loop_delay_deck(corner, text):
-    """The loop-delay bench with this corner's models and cells in place of signoff's."""
-    title, _, body = text.partition("\n")
-    return f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{body}"
-
-
 def loop_delay(corner):
-    """Clock-to-DAC1 delay of each path, in s, from the loop-delay bench at this corner."""
-    log = spice.run(loop_delay_deck(corner, LOOP_DELAY_DECK.read_text()), corner.folder / "loop_delay", "loop_delay")
-    delays = [parse_figure(log, name) * 1e-9 for name in ("delay_i_ns", "delay_q_ns")]
+    """Clock-to-DAC1 delay of each path, in s, from the loop-delay bench's deck at this corner."""
+    found = blockdecks.figures(corner, "loop_delay")
+    delays = [found[name] * 1e-9 for name in ("delay_i_ns", "delay_q_ns")]
     if not all(0 < delay < PERIOD / 2 for delay in delays):
         raise spice.SimulationError(f"loop delay {delays} s outside (0, Ts/2)")
     return delays

@@ -1,7 +1,10 @@
 """Running ngspice decks from signoff's command benches."""
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -68,11 +71,35 @@ def run(deck, folder, name):
 
 
 def run_timed(deck, folder, name):
-    """As run, and also the CPU seconds (user and system) of that ngspice process alone."""
+    """As run, and also the CPU seconds (user and system) of that ngspice process alone.
+
+    Within one sign-off run a deck that another bench has already run word for word, with the same
+    included files, is not run again: its log and output files are copied from that run (see
+    shared_decks). The CPU returned is then that of the run that made them.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    store = shared_decks()
+    if store is None:
+        return _simulate(folder, name)
+    store.mkdir(parents=True, exist_ok=True)
+    key = deck_key(deck, folder)
+    with open(store / f"{key}.lock", "w") as lock:
+        # A bench that meets a deck another bench is running waits here for its result
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        entry = store / key
+        if (entry / DONE).exists():
+            return _copy_result(entry, folder, name)
+        before = _snapshot(folder)
+        log, cpu = _simulate(folder, name)
+        _keep_result(folder, name, before, entry, cpu)
+        return log, cpu
+
+
+def _simulate(folder, name):
+    path = folder / f"{name}.sp"
     out_path, err_path = folder / f"{name}.stdout", folder / f"{name}.stderr"
     with open(out_path, "w") as out, open(err_path, "w") as err:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err)
@@ -89,6 +116,87 @@ def run_timed(deck, folder, name):
         tail = "\n".join(log.splitlines()[-15:])
         raise SimulationError(f"{name}: ngspice failed (exit {process.returncode})\n{tail}")
     return log, usage.ru_utime + usage.ru_stime
+
+
+# SHARED DECKS
+# The model and modulator benches run the same block decks at a corner, and the ota, loop-delay and
+# comparator-offset benches run decks that the model bench runs at the same mismatch sample. Within
+# one sign-off run of a configuration such a deck runs once. A deck is known by its text with the
+# title and comment lines left out and each included project file put in its place, so a change to
+# any netlist or cell it reads makes it a new deck. The kit's files are known by path. The store
+# lies in the configuration's own folder, which signoff empties at the start of every run, so no
+# result outlives the run that made it; outside signoff nothing is shared.
+DONE = "done"
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\s\"]+)\"?(.*)$", re.IGNORECASE)
+
+
+def shared_decks():
+    """The store of one sign-off run: the configuration's folder above signoff's run folder."""
+    run_folder = os.environ.get("SIGNOFF_DIR")
+    if not run_folder:
+        return None
+    run_folder = Path(run_folder).resolve()
+    if len(run_folder.parents) < 4 or run_folder.parents[1].name != "spec":
+        raise SimulationError(f"SIGNOFF_DIR {run_folder} is not BENCH/RUN under a spec folder")
+    return run_folder.parents[2] / "shared_decks"
+
+
+def deck_text(text, folder, depth=0, title=True):
+    """TEXT as the key sees it: no title or comment lines, project files included in place."""
+    if depth > 8:
+        raise SimulationError("includes nested deeper than eight files")
+    lines = text.splitlines()[1:] if title else text.splitlines()
+    kept = []
+    for line in lines:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = INCLUDE.match(stripped)
+        if match:
+            target = Path(match.group(2))
+            target = target if target.is_absolute() else Path(folder) / target
+            kit = os.environ.get("PDK_ROOT")
+            if kit and str(target.resolve()).startswith(str(Path(kit).resolve())):
+                kept.append(stripped)
+                continue
+            if not target.exists():
+                raise SimulationError(f"included file {target} is missing")
+            kept.append(f"<{match.group(1).lower()} {match.group(3).strip()}>")
+            kept.append(deck_text(target.read_text(errors="replace"), target.parent, depth + 1, title=False))
+            continue
+        kept.append(stripped)
+    return "\n".join(kept)
+
+
+def deck_key(deck, folder):
+    return hashlib.sha256(deck_text(deck, folder).encode()).hexdigest()[:24]
+
+
+def _snapshot(folder):
+    return {item.name: item.stat().st_mtime_ns for item in folder.iterdir() if item.is_file()}
+
+
+def _keep_result(folder, name, before, entry, cpu):
+    """Copies what the run wrote in FOLDER (its log and output files) into the store."""
+    partial = entry.with_name(entry.name + ".partial")
+    shutil.rmtree(partial, ignore_errors=True)
+    partial.mkdir()
+    for item in folder.iterdir():
+        if item.is_file() and item.name != f"{name}.sp" and before.get(item.name) != item.stat().st_mtime_ns:
+            shutil.copy2(item, partial / ("log" if item.name == f"{name}.log" else f"out.{item.name}"))
+    (partial / DONE).write_text(f"{cpu!r}\n")
+    shutil.rmtree(entry, ignore_errors=True)
+    partial.rename(entry)
+
+
+def _copy_result(entry, folder, name):
+    for item in entry.iterdir():
+        if item.name.startswith("out."):
+            shutil.copy2(item, folder / item.name[len("out."):])
+    log = (entry / "log").read_text(errors="replace")
+    (folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.shared").write_text(f"log and output files copied from deck {entry.name}, run once in this sign-off run\n")
+    return log, float((entry / DONE).read_text())
 
 
 def print_figures(figures):

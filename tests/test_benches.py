@@ -168,9 +168,8 @@ def test_sweep_rows_run_cold_and_hot_at_every_corner():
     rows = sweep_rows("benches.toml")
     assert len(rows) == 8
     for figure, row in rows.items():
-        if figure != "loop_delay_sweep.dac_spread_ps":
-            assert row["at"] == {"temp": [-40, 85]}, figure
-            assert "corners" not in row and row["about"]
+        assert row["at"] == {"temp": [-40, 85]}, figure
+        assert "corners" not in row and row["about"]
 
 
 def test_crossed_sweep_rows_match_and_run_at_the_crossed_corners():

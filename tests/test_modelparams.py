@@ -1,24 +1,37 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from farsight import modelparams, spice
 
 
-def test_offset_is_the_negated_threshold_of_each_path():
-    log = "threshold_i = 2.5E-03\nthreshold_q = -1.0E-03\n"
-    assert modelparams.offsets(log) == {"offset_i": -2.5e-3, "offset_q": 1.0e-3}
+COMPARATOR_LOG = "threshold_i_mv = 2.5\nthreshold_q_mv = -1.0\nhysteresis_q_mv = -0.6\noffset_mv = 2.5\nhysteresis_mv = -0.7\n"
+
+
+def comparators_from(monkeypatch, log):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: log)
+    corner = spice.Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "/h.spice", "/n.spice", Path("/nonexistent"))
+    return modelparams.comparators(corner)
+
+
+def test_offset_is_the_negated_threshold_of_each_path(monkeypatch):
+    assert comparators_from(monkeypatch, COMPARATOR_LOG) == pytest.approx({"offset_i": -2.5e-3, "offset_q": 1.0e-3})
+    swapped = COMPARATOR_LOG.replace("threshold_i_mv = 2.5", "threshold_i_mv = -1.0", 1).replace(
+        "threshold_q_mv = -1.0", "threshold_q_mv = 2.5", 1)
+    assert comparators_from(monkeypatch, swapped) == pytest.approx({"offset_i": 1.0e-3, "offset_q": -2.5e-3})
 
 
 @pytest.mark.parametrize("log", [
-    "threshold_i = 2.5E-03\n",                                      # Q missing
-    "threshold_i = 2.5E-03\nthreshold_q = nan\n",                   # not a number
-    "threshold_i = 2.5E-03\nthreshold_q = 0.2\n",                   # off the ramp
-    "threshold_i = 1e-3\nthreshold_i = 2e-3\nthreshold_q = 0\n",    # printed twice
+    COMPARATOR_LOG.replace("threshold_q_mv = -1.0\n", ""),                        # Q missing
+    COMPARATOR_LOG.replace("threshold_q_mv = -1.0", "threshold_q_mv = nan"),       # not a number
+    COMPARATOR_LOG.replace("threshold_q_mv = -1.0", "threshold_q_mv = 30"),        # off the search range
+    COMPARATOR_LOG + "threshold_i_mv = 2.0\n",                                    # printed twice
+    COMPARATOR_LOG.replace("threshold_i_mv = 2.5", "threshold_i_mv = 2.5.1"),     # garbled
 ])
-def test_bad_threshold_fails(log):
+def test_bad_threshold_fails(monkeypatch, log):
     with pytest.raises(spice.SimulationError):
-        modelparams.offsets(log)
+        comparators_from(monkeypatch, log)
 
 
 def test_components_must_be_positive_and_present():

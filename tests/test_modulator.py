@@ -103,10 +103,13 @@ def test_rc_geometry_missing_or_garbled_fails():
         spice.instance_geometry("xrcip a b VSS rppd\n", "xrcip")
 
 
-def test_loop_delay_deck_takes_the_corner():
-    deck = modulator.loop_delay_deck(Corner("slow", 1.08, -40, 0.9, 0.3, 0.6, "/h.spice", "/n.spice", None),
-                                     "loop delay title\nvdd vdd 0 {vdd}\n.end\n")
-    assert deck.splitlines()[:4] == ["loop delay title", ".include /h.spice", ".include /n.spice", "vdd vdd 0 {vdd}"]
+def test_block_deck_takes_the_corner():
+    from farsight import blockdecks
+    deck = blockdecks.deck(Corner("slow", 1.08, -40, 0.9, 0.3, 0.6, "/h.spice", "/n.spice", None), "loop_delay")
+    bench = (spice.ROOT / "benches" / "loop_delay.sp").read_text().splitlines()
+    assert deck.splitlines()[:4] == [bench[0], ".include /h.spice", ".include /n.spice", bench[1]]
+    with pytest.raises(spice.SimulationError, match="no block deck"):
+        blockdecks.deck(Corner("slow", 1.08, -40, 0.9, 0.3, 0.6, "/h.spice", "/n.spice", None), "nodeck")
 
 
 def test_bitstreams_follow_the_levels():
@@ -127,8 +130,8 @@ def test_long_record_expects_its_own_length():
 
 def fake_run(log):
     def run(deck, folder, name):
-        assert ".include /h.spice" in deck
-        return log
+        assert ".include /h.spice" in deck and name == "loop_delay"
+        return log + "delay_ns = 0.7\ndelay_skew_ps = 40\nedges = 4\n"
     return run
 
 
@@ -143,7 +146,7 @@ def test_loop_delay_of_both_paths(monkeypatch):
 def test_loop_delay_missing_or_absurd_fails(monkeypatch):
     typical = Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "/h.spice", "/n.spice", Path("/nonexistent"))
     monkeypatch.setattr(spice, "run", fake_run("delay_i_ns = 0.7\n"))
-    with pytest.raises(spice.SimulationError, match="delay_q_ns missing"):
+    with pytest.raises(spice.SimulationError, match="delay_q_ns printed 0 times"):
         modulator.loop_delay(typical)
     monkeypatch.setattr(spice, "run", fake_run("delay_i_ns = 0.7\ndelay_q_ns = nan\n"))
     with pytest.raises(spice.SimulationError, match="outside"):
