@@ -1434,6 +1434,154 @@ the 10 uV step, a clean clone passed ``.ci/run`` again in 66.4 min and 302.6 CPU
 ``make long``, ``make crossed`` and a 16 us record at slow shared the machine at a load of 10 to
 12, so those figures are not the design's own.
 
+Shared decks and tolerances
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first schedule left 275.7 CPU-min. The next savings came from work that benches repeat and
+from block decks that ran at a tighter tolerance than their figures need. Each was compared with
+the run before it on the same deck (standalone ngspice on this machine, CPU from ``/usr/bin/time``
+or the run's own ``rusage``).
+
+* **Shared decks.** The modulator and model benches run the same block decks at each corner (bank,
+  loads, loop delay, held operating point, both OTA gain decks, components and comparators), and
+  at each mismatch sample the model bench runs the decks of the ota, loop-delay and
+  comparator-offset benches. Hashing every deck of the last clean-clone run, with its title and
+  comments left out and its included project files in place, found 14.6 CPU-min of command-bench
+  decks run twice or more, besides the loop-delay and comparator decks that the deck benches ran
+  in their own form. ``spice.run`` now keeps each deck's log and output files in the
+  configuration's folder (``shared_decks``), which signoff empties at the start of every run, and
+  a bench that meets the same deck copies them and leaves a ``.shared`` note beside its log; a
+  bench that meets a deck that another is still running waits for it. A failed run is not kept.
+  The loop-delay and comparator-offset benches became command benches
+  (``python3 -m farsight.blockdecks``) with the model bench's cells, so that their decks are the
+  model's word for word. ``signoff sim signoff/qdsm.toml model comparator_offset loop_delay
+  --corner tt --samples 2`` ran each comparator and loop-delay deck once and copied it twice.
+* **Both comparators at once.** The model took its thresholds from a ramp of 1 mV a period over
+  both paths (62 s a run), beside the comparator-offset bench's bisection of path I. The bisection
+  now runs both paths in the same transient, each halving its own interval, and the model takes
+  both thresholds from it. The figure ``offset_mv`` stays path I's, and path Q's has its own row
+  (``comparator_offset_mismatch_q``). Over ten samples at tt (``signoff sim signoff/qdsm.toml
+  comparator_offset``) path I's mean + 3 sigma read 13.4 mV and path Q's 10.1 mV. The larger of
+  the two paths' thresholds, a first choice for ``offset_mv``, read 15.6 mV, because the larger
+  of two draws is not a normal variable and its sigma grows, so each path keeps its own row. At
+  slow the check of the decision before the trial took a low output of -0.76 mV for a failed
+  measure; each measure now starts at -10 V.
+* **reltol 1e-3 in the block decks.** signoff's header sets 1e-4 for every deck, where the command
+  benches' own decks already use 1e-3. In the heavy block decks 1e-3 gave:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck, run
+       - 1e-4
+       - 1e-3
+     * - loop_delay_sweep, tt: flip point, clean distance, skew, CM peak, CM charge, 50 mV delay
+       - -0.305 mV, 10 uV, 0.47 ps, 81.9 uA, 3.20 fC, 1.2267 ns
+       - -0.306 mV, 10 uV, 0.44 ps, 75.8 uA, 3.09 fC, 1.2300 ns
+     * - loop_delay_sweep, slow, -40 C
+       - -0.278 mV, 10 uV, 2.21 ps, 33.2 uA, 1.93 fC, 1.8746 ns
+       - -0.279 mV, 10 uV, 1.02 ps, 27.3 uA, 1.78 fC, 1.8830 ns
+     * - loop_delay_sweep, fast, 85 C
+       - -0.345 mV, 10 uV, 0.41 ps, 118.0 uA, 3.63 fC, 0.8993 ns
+       - -0.337 mV, 10 uV, 1.41 ps, 111.8 uA, 3.59 fC, 0.8984 ns
+     * - loop_delay, tt sample 1: delay I, delay Q, skew
+       - 1.2206 ns, 1.2235 ns, 2.9 ps
+       - 1.2237 ns, 1.2267 ns, 3.0 ps
+     * - comparator_offset, tt sample 1: offset, hysteresis
+       - 2.695 mV, -0.656 mV
+       - 2.695 mV, -0.656 mV
+
+  The sweep took 171 s at slow and at fast against about 320 s, the loop-delay deck 45 s against
+  62 s and the comparator deck 57 s against about 100 s. No dropped decision appeared. The common
+  mode's peak, a spike of a few tens of picoseconds, moves most (18 %), against a 500 uA row; the
+  rest moves by less than a tenth of its row's margin. ``ota_match`` is a DC deck, and its figures
+  and CPU did not change with reltol.
+* **Shorter sweeps.** The loop-delay deck reads four edges in place of seven (two of each sign, as
+  the inputs alternate) and stops at 115 ns. ``ota_match`` sweeps its coarse range in 1 mV steps
+  and its fine range of +-1.2 mV in 20 uV steps: at tt sample 1 and at sf with wcs passives,
+  1.32 V, -40 C sample 1 the offset moved by 1 uV at most, the first-stage gain by 0.04 % and the
+  cancelled share not at all, in 1.88 and 2.61 s of CPU against 2.18 and 2.99 s.
+* **The spread row at both temperatures.** ``loop_delay_spread`` had no ``at``, so the sweep ran
+  three more times at each corner's own temperature, two of them the same deck as the slow, -40 C
+  and fast, 85 C runs. It now takes ``at = {temp = [-40, 85]}`` like the sweep's other rows, and
+  the crossed configuration holds it too.
+* **The modulator transient.** Three attempts to cut its CPU with ngspice's tolerances, each over
+  the tt deck from 0 to 0.6 or 1.2 us and compared with the 0.5 ns, reltol 1e-3 run on the bits
+  at each clock edge and the integrator outputs:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change
+       - CPU against the reference
+       - Result
+     * - step limit 1 or 2 ns in place of 0.5 ns
+       - 99 %
+       - bits identical, outputs within 0.9 mV: the limit is not what sets the steps
+     * - reltol 1.5e-3, 2e-3
+       - 88 %, 79 %
+       - bits identical over 76 edges, outputs within 0.2 and 1.8 mV
+     * - trapezoidal integration
+       - 65 %
+       - bits identical over 38 edges, outputs within 1.8 mV; it stopped at slow on the earlier
+         core (see the extracted transient)
+     * - chgtol 1e-12, 1e-13
+       - 42 %, 53 %
+       - bits changed within 38 edges
+     * - chgtol 3e-14
+       - 67 %
+       - bits identical over 38 edges at tt, but the 4.5 us record stopped on a timestep too small
+         at vrefp at slow (3.64 us) and at fast (1.97 us)
+
+  About a quarter of the time points are rejected, and the load of the device models takes 85 %
+  of the time. No tolerance that runs through at slow was found, and the transient keeps its
+  options; its three corners stay the largest cost of a sign-off.
+
+A clean clone of the commit with these changes, with an empty HOME, passed ``.ci/run`` in 34.0 min
+and 176.9 CPU-min (its closing line; 520 % of one core from ``/usr/bin/time``), every
+configuration in SIGNOFF PASS and ``signoff/pending`` empty. Two engineering runs of one ngspice
+each shared the machine. Each bench's runs, from the log's birth to the last file of the run
+(wall time, which for the benches that wait on a shared deck is more than their CPU):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - modulator (1,137, 1,166 and 1,198 s of CPU in the transients)
+     - 3
+     - 78.2
+   * - model (waits for decks that the modulator bench is running)
+     - 13
+     - 41.9
+   * - ota_match, crossed.toml
+     - 400
+     - 23.1
+   * - loop_delay_sweep, qdsm.toml
+     - 6
+     - 22.0
+   * - loop_delay_sweep, crossed.toml
+     - 3
+     - 12.5
+   * - ota, ota_top, ota_low, ota_q
+     - 34
+     - 23.0
+   * - comparator_offset and loop_delay (copied from the model bench's runs)
+     - 20
+     - 1.0
+   * - cint1_pole, flow, iq_match, noise, the block benches, logic, reset
+     - 63
+     - 11
+
+The shared store held 668 entries, and 87 decks were copied in place of a run. What stands
+between this and 150 CPU-min is the three transients (58 CPU-min, for which no tolerance that runs
+through at slow was found), the comparator bisection of both paths (about 100 s at each of the
+model bench's 13 runs), the loop-delay sweep at nine conditions (about 35), the 400
+``ota_match`` samples (23) and the held operating points of the ota benches (23). A two-core
+machine would need about 177 / 2, near 90 min of wall time, against CI's 120; that was estimated
+and not run.
+
 Model
 -----
 

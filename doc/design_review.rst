@@ -402,9 +402,13 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        found by bisection, the transient's steps are held to 0.5 ns in place of 0.2 ns, and
        ``ota_match`` sweeps in 10 uV steps. Those savings were spent on the rows that H1 to H6
        added (the loop-delay sweep at both temperature ends of every corner and at three crossed
-       corners, about 60 CPU-min, and 400 ``ota_match`` samples), and a clean clone still took
-       42.3 min and 276 CPU-min with no other simulation on the machine. *Open*: 30 min and
-       150 CPU-min are not reached, and a two-core machine would need about 140 min.
+       corners, and 400 ``ota_match`` samples), so the decks that two benches run at one corner
+       and sample now run once in a sign-off run and are copied for the other, the loop-delay and
+       comparator-offset benches run the model's own decks, both comparators are bisected in one
+       transient, the heavy block decks run at reltol 1e-3, and the spread row takes the sweep's
+       temperatures. A clean clone took 34.0 min and 176.9 CPU-min. *Open*: 30 min and
+       150 CPU-min are not reached. The three transients take 58 CPU-min, and no tolerance tried
+       ran through at slow with less; a two-core machine would need about 90 min (estimated).
      - ``.ci/run``, which prints its own wall time and CPU at its end; the cost table in the
        design notes.
    * - H9

@@ -140,10 +140,10 @@ nothing. Outside CI, `make crossed` measured OTA1's unity gain at code 89, slow,
 mismatch samples: 202.8 MHz mean with a sigma of 12.7 MHz, four samples under 200 MHz. No row
 gates it, and the design notes keep it.
 
-`.ci/run` on a fresh clone with an empty HOME took 42.3 min and 276 CPU-min on eight cores, with
-no other simulation on the machine, against the 30 min and 150 CPU-min that we aim at. The
-design notes (Cost of a sign-off) list each bench's share. On a two-core machine it would take
-about 140 min.
+`.ci/run` on a fresh clone with an empty HOME took 34.0 min and 177 CPU-min on eight cores,
+against the 30 min and 150 CPU-min that we aim at. The design notes (Cost of a sign-off) list each
+bench's share and what stands in the way. On a two-core machine it would take about 90 min
+(estimated, not run).
 
 ## Use
 
@@ -160,8 +160,8 @@ make check        # netlists, pytest, signoff run on every configuration, then t
 
 Each installs the Python packages of `requirements.txt` first. On a fresh clone with an empty HOME
 `make typ` took 36 min and 27 CPU-min on eight cores that other simulations kept at a load of 11
-(its transient alone takes about 20 min of one core), and `.ci/run` (`make check`) took 42 min on
-the same cores with nothing else running. `make check` never runs more simulators than `nproc`
+(its transient alone takes about 20 min of one core), and `.ci/run` (`make check`) took 34 min on
+eight cores. `make check` never runs more simulators than `nproc`
 gives, and on fewer than four cores it runs the three configurations in turn. `make typ` prints
 both demodulated amplitudes (`amp_i_dbfs`, `amp_q_dbfs`), the lag of Q behind I (`q_lag_deg`) and the codes that it
 chose for the corner.
