@@ -122,14 +122,36 @@ def refer_noise(output_psd, gain_from_i, gain_from_q):
 
 def band_density(freq, psd, low, high):
     """Power average of a density over [low, high], linear in frequency; returns V/rtHz."""
+    return float(math.sqrt(_band_power(freq, psd, low, high) / (high - low)))
+
+
+def _band_power(freq, psd, low, high):
     freq, psd = _check_sweep(freq, psd)
+    if not 0 < low < high:
+        raise MeasureError(f"band {low:g} to {high:g} Hz is empty or reaches zero")
     if freq[0] > low or freq[-1] < high:
         raise MeasureError(f"sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
     if np.any(psd < 0):
         raise MeasureError("negative noise density")
     grid = np.linspace(low, high, 4001)
     values = np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(psd, 1e-300))))
-    return float(math.sqrt(np.trapezoid(values, grid) / (high - low)))
+    return float(np.trapezoid(values, grid))
+
+
+def complex_band_density(freq, psd, centre, bandwidth, floor):
+    """Power average of an even density over the complex band centre ± bandwidth/2; returns V/rtHz.
+
+    A band that reaches below zero is read at |f| there. Frequencies within FLOOR of zero are left
+    out of the band and of its width, because a .noise sweep can't start at zero.
+    """
+    low, high = centre - bandwidth / 2, centre + bandwidth / 2
+    if not (bandwidth > 0 and floor > 0 and high > floor):
+        raise MeasureError(f"band {low:g} to {high:g} Hz holds nothing above {floor:g} Hz")
+    spans = [(max(low, floor), high)]
+    if low < -floor:
+        spans.append((floor, -low))
+    power = sum(_band_power(freq, psd, start, stop) for start, stop in spans)
+    return float(math.sqrt(power / sum(stop - start for start, stop in spans)))
 
 
 # TRANSIENT FIGURES

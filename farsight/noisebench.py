@@ -1,12 +1,16 @@
 """Input noise of the first integrator, estimated from .noise with the clock held."""
 
 
+import os
+
 import numpy as np
 
-from farsight import held, measure, spice
+from farsight import held, measure, modulator, spice
 
 BAND = (10e3, 2e6)
 SWEEP = "dec 40 1k 10meg"
+CENTRES_HZ = (0.5e6, 1e6, 2e6, 4e6)
+BANDWIDTH_HZ = modulator.BANDWIDTH_HZ
 
 JOINED = """lbip oip pip 0
 lbin oin pin 0
@@ -46,29 +50,79 @@ wrdata gain.txt v(oip, oin)
 """
 
 
-def main():
-    corner = spice.Corner.from_environment()
-    common = dict(corner=corner.name, sweep=SWEEP, joined=JOINED)
+# HELD DC PATH
+# At bank code 0 an integrator has no DC path with the clock held, which the loop gives it in
+# operation, and its outputs run to the rails. At that code the centre sweep puts a resistor about
+# the size of bank 1 at code 9 in series with an inductor across each of the integrator's
+# capacitors. From 10 kHz up the inductor is 65 000 times C1's impedance and hides the resistor's
+# noise. An inductor alone pinned each virtual ground to its output and the operating point fell
+# to a common mode of 44 mV.
+DC_PATH_OHM = 20e3
+DC_PATH_HENRY = 1e6
+PLATES = {1: ("pip", "pin", "pqp", "pqn"), 2: ("p2ip", "p2in", "p2qp", "p2qn")}
 
-    log = held.run(NOISE.format(held=held.held_modulator(corner), **common), corner.folder / "noise", "noise")
+
+def dc_paths(codes):
+    """Deck lines that hold the DC level of each integrator whose bank code is 0."""
+    lines = []
+    for stage, code in zip(PLATES, codes):
+        if code == 0:
+            for plate in PLATES[stage]:
+                lines.append(f"rdc{plate} {plate} dc{plate} {DC_PATH_OHM:g}")
+                lines.append(f"ldc{plate} dc{plate} xcore.vg{stage}{plate[-2:]} {DC_PATH_HENRY:g}")
+    return "".join(line + "\n" for line in lines)
+
+
+def referred_noise(corner, folder, codes=None):
+    """Frequencies and input-referred density squared at these codes, and the worst OTA1 offset."""
+    common = dict(corner=corner.name, sweep=SWEEP, joined=JOINED)
+    extra = dc_paths(codes) if codes else ""
+    held_deck = lambda **sources: held.held_modulator(corner, codes=codes, extra=extra, **sources)
+    log = held.run(NOISE.format(held=held_deck(), **common), folder / "noise", "noise")
     worst = held.balance_offset(log)
-    data = measure.read_wrdata(corner.folder / "noise" / "noise.txt", 2)
+    data = measure.read_wrdata(folder / "noise" / "noise.txt", 2)
     freq, output = data[:, 0], data[:, 1] ** 2
 
     # each input leg is driven with half a volt, so the gains are per volt of differential input
-    held.run(GAIN.format(held=held.held_modulator(corner, ac_i=0.5), **common), corner.folder / "gain_i", "gain")
-    freq_i, (gain_i,) = measure.read_ac(corner.folder / "gain_i" / "gain.txt", 1)
-    held.run(GAIN.format(held=held.held_modulator(corner, ac_q=0.5), **common), corner.folder / "gain_q", "gain")
-    freq_q, (gain_q,) = measure.read_ac(corner.folder / "gain_q" / "gain.txt", 1)
+    held.run(GAIN.format(held=held_deck(ac_i=0.5), **common), folder / "gain_i", "gain")
+    freq_i, (gain_i,) = measure.read_ac(folder / "gain_i" / "gain.txt", 1)
+    held.run(GAIN.format(held=held_deck(ac_q=0.5), **common), folder / "gain_q", "gain")
+    freq_q, (gain_q,) = measure.read_ac(folder / "gain_q" / "gain.txt", 1)
     if not (np.allclose(freq, freq_i) and np.allclose(freq, freq_q)):
         raise measure.MeasureError("noise and gain sweeps differ")
+    return freq, measure.refer_noise(output, gain_i, gain_q), worst
 
-    referred = measure.refer_noise(output, gain_i, gain_q)
+
+def centre_name(centre):
+    return f"vn_fc{centre / 1e6:g}mhz_nv".replace(".", "p")
+
+
+def centre_density(freq, referred, centre):
+    """Input noise in nV/rtHz over the 2 MHz complex band about CENTRE."""
+    return measure.complex_band_density(freq, referred, centre, BANDWIDTH_HZ, BAND[0]) * 1e9
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    freq, referred, worst = referred_noise(corner, corner.folder)
     figures = {
         "vn_nv": measure.band_density(freq, referred, *BAND) * 1e9,
         "vn_1mhz_nv": float(np.sqrt(np.interp(1e6, freq, referred))) * 1e9,
         "offset_mv": worst * 1e3,
     }
+
+    # CENTRE-FREQUENCY CODES
+    before = os.times()
+    _, built, otas = modulator.choose_codes(corner)
+    for centre in CENTRES_HZ:
+        codes = modulator.codes_for(built, otas, fc=centre)
+        name = centre_name(centre)
+        freq, referred, _ = referred_noise(corner, corner.folder / name, codes)
+        figures[name] = centre_density(freq, referred, centre)
+        figures[name.replace("vn_", "code1_").removesuffix("_nv")] = codes[0]
+        figures[name.replace("vn_", "code2_").removesuffix("_nv")] = codes[1]
+    after = os.times()
+    figures["sweep_cpu_s"] = after.children_user + after.children_system - before.children_user - before.children_system
     spice.print_figures(figures)
     return 0
 

@@ -206,3 +206,38 @@ def test_phase_lead_at_crossing_fails():
     freq = np.logspace(4, 10, 241)
     loop = -(2 * math.pi * 200e6 / (2j * math.pi * freq))
     assert measure.phase_margin(freq, loop) < 0
+
+
+def test_complex_band_reads_below_zero_at_the_mirrored_frequency():
+    freq = np.logspace(3, 7, 401)
+    slope = 1e-22
+    # FC = 0.5 MHz: 10 kHz to 1.5 MHz and, mirrored, 10 kHz to 0.5 MHz
+    power = slope / 2 * ((1.5e6 ** 2 - 1e8) + (0.5e6 ** 2 - 1e8))
+    expected = math.sqrt(power / (1.49e6 + 0.49e6))
+    assert measure.complex_band_density(freq, slope * freq, 0.5e6, 2e6, 10e3) == pytest.approx(expected, rel=1e-3)
+    assert measure.complex_band_density(freq, slope * freq, 4e6, 2e6, 10e3) == pytest.approx(
+        math.sqrt(slope * 4e6), rel=1e-3)
+
+
+def test_complex_band_at_one_megahertz_is_the_real_band():
+    freq = np.logspace(3, 7, 401)
+    psd = 1e-16 * (1 + (1e5 / freq) + (freq / 3e6) ** 2)
+    assert measure.complex_band_density(freq, psd, 1e6, 2e6, 10e3) == pytest.approx(
+        measure.band_density(freq, psd, 10e3, 2e6), rel=1e-9)
+    assert measure.complex_band_density(freq, np.full(freq.size, 4e-16), 0.5e6, 2e6, 10e3) == pytest.approx(2e-8)
+
+
+@pytest.mark.parametrize("centre, bandwidth, floor", [(4e6, 2e6, 10e3), (0.5e6, 0, 10e3), (-2e6, 2e6, 10e3),
+                                                     (1e6, 2e6, 0)])
+def test_complex_band_outside_the_sweep_fails(centre, bandwidth, floor):
+    freq = np.logspace(3, np.log10(4.5e6), 301)
+    with pytest.raises(measure.MeasureError):
+        measure.complex_band_density(freq, np.ones(freq.size), centre, bandwidth, floor)
+
+
+def test_complex_band_negative_density_fails():
+    freq = np.logspace(3, 7, 401)
+    psd = np.ones(freq.size)
+    psd[100] = -1
+    with pytest.raises(measure.MeasureError, match="negative"):
+        measure.complex_band_density(freq, psd, 0.5e6, 2e6, 10e3)
