@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -308,6 +309,82 @@ def plot_bode(gain_file, png):
     return measure.dc_gain_db(freqs, gain), measure.unity_crossing(freqs, gain)
 
 
+# INPUT NOISE AGAINST CENTRE FREQUENCY
+NOISE_ROW = re.compile(r"input_noise_fc(\d+(?:p\d+)?)mhz")
+
+
+def noise_curves(values):
+    """Input noise in nV/rtHz by place (corner and temperature) and centre frequency in Hz.
+
+    Every place must hold the same centres, at least two of them.
+    """
+    curves = {}
+    for name, records in values.items():
+        match = NOISE_ROW.fullmatch(name)
+        if not match:
+            continue
+        centre = float(match.group(1).replace("p", ".")) * 1e6
+        for value, where, _ in records:
+            if centre in curves.setdefault(where, {}):
+                raise DatasheetError(f"{name} given twice at {where}")
+            curves[where][centre] = value
+    if not curves:
+        raise DatasheetError("no input noise against centre frequency in the run")
+    centres = {tuple(sorted(curve)) for curve in curves.values()}
+    if len(centres) != 1 or len(next(iter(centres))) < 2:
+        raise DatasheetError("the places of the noise run hold different or too few centres: "
+                             + "; ".join(f"{where} {sorted(curve)}" for where, curve in curves.items()))
+    return {where: dict(sorted(curve.items())) for where, curve in curves.items()}
+
+
+def noisiest(curves):
+    """The highest noise at each centre over every place, with that place."""
+    worst = {}
+    for where, curve in curves.items():
+        for centre, value in curve.items():
+            if centre not in worst or value > worst[centre][0]:
+                worst[centre] = (value, where)
+    return dict(sorted(worst.items()))
+
+
+def listed(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def noise_sentence(curves, limit):
+    """Where the noisiest place keeps the limit and where it does not, as a sentence."""
+    worst = noisiest(curves)
+    kept = [f"{centre / 1e6:g}" for centre, (value, _) in worst.items() if value <= limit]
+    missed = [f"{centre / 1e6:g} MHz ({value:.1f} nV/rtHz at {place(where)})"
+              for centre, (value, where) in worst.items() if value > limit]
+    if not missed:
+        return f"Every corner shown keeps {limit:g} nV/rtHz at FC = {listed(kept)} MHz."
+    if not kept:
+        return f"The input noise exceeds {limit:g} nV/rtHz at every centre: {listed(missed)}."
+    return (f"Every corner shown keeps {limit:g} nV/rtHz at FC = {listed(kept)} MHz. "
+            f"The noisiest corner exceeds it at {listed(missed)}.")
+
+
+def place(where):
+    corner, _, temp = where.partition(" temp=")
+    return f"{corner}, {float(temp):g} C" if temp else where
+
+
+def plot_noise_centres(curves, limit, png):
+    figure, axis = pyplot.subplots(figsize=(5, 3.4))
+    for where, curve in curves.items():
+        axis.plot(np.array(list(curve)) / 1e6, list(curve.values()), marker="o", markersize=3, label=place(where))
+    axis.axhline(limit, color="0.3", linestyle="--", linewidth=0.8, label=f"{limit:g} nV/rtHz")
+    axis.set_xlabel("centre frequency (MHz)")
+    axis.set_ylabel("input noise, FC ± 1 MHz (nV/rtHz)")
+    axis.legend(fontsize=8)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    pyplot.close(figure)
+
+
 # DOCUMENT
 PINS = (
     ("VDD, VSS", "supply", "1.2 V supply and ground"),
@@ -417,6 +494,18 @@ Curves
 
 {centres}
 
+.. figure:: datasheet_noise_centre.png
+
+   First-integrator input noise at 85 C against centre frequency, estimated from .noise with the
+   clock held (``signoff run signoff/qdsm.toml``, {qdsm_run}). Each centre takes the coefficient
+   tool's codes for the corner's measured values and is averaged over FC ± 1 MHz. The dashed line
+   is the limit of the input-noise row, which reads the typical codes for FC = 1 MHz (9 and 33)
+   at every corner.
+
+{noise_sentence}
+
+{noise_table}
+
 .. figure:: datasheet_ota_bode.png
 
    OTA1 open-loop gain with its real virtual-ground load at tt, in the extracted first integrator
@@ -440,6 +529,21 @@ def codes_table(model_folder):
                       "CODE1", "CODE2"), records)
 
 
+def noise_table(curves):
+    centres = list(next(iter(curves.values())))
+    records = [(f"{centre / 1e6:g}", *(f"{curve[centre]:.1f}" for curve in curves.values())) for centre in centres]
+    return rst_table(("Centre (MHz)", *(f"{place(where)} (nV/rtHz)" for where in curves)), records)
+
+
+def draw_noise(run, out):
+    """The noise plot alone, from the values of a run of the noise bench."""
+    limit = next(row.high for row in rows(ROOT / "signoff" / "qdsm.toml") if row.name == "input_noise")
+    curves = noise_curves(read_values(Path(run) / "spec" / "values.csv"))
+    plot_noise_centres(curves, limit, Path(out) / "datasheet_noise_centre.png")
+    print(noise_sentence(curves, limit))
+    print(noise_table(curves))
+
+
 def area_um2(run):
     try:
         report = json.loads((Path(run) / "report.json").read_text())
@@ -456,6 +560,9 @@ def build(args):
     plot_spectra(parameters, codes, args.long, out / "datasheet_spectrum.png")
     plot_levels(parameters, codes, out / "datasheet_sndr_level.png")
     centres = plot_centres(parameters, built, otas, out / "datasheet_sndr_centre.png")
+    noise_limit = next(row.high for row, _, _ in table if row.name == "input_noise")
+    noise = noise_curves(read_values(Path(args.qdsm_run) / "spec" / "values.csv"))
+    plot_noise_centres(noise, noise_limit, out / "datasheet_noise_centre.png")
     gain_db, unity_hz = plot_bode(Path(args.model_run) / "spec" / "model" / "tt" / "model_ota1" / "gain.txt",
                                   out / "datasheet_ota_bode.png")
     power = next((figure for row, figure, _ in table if row.name == "power_typ"), None)
@@ -471,6 +578,7 @@ def build(args):
         codes=codes_table(args.model_run),
         centres=rst_table(("Centre (MHz)", "CODE1", "CODE2", "SNDR (dB)"),
                           [(f"{centre / 1e6:g}", c[0], c[1], f"{sndr:.1f}") for centre, c, sndr in centres]),
+        noise_sentence=noise_sentence(noise, noise_limit), noise_table=noise_table(noise),
         power=power.worst, power_high=supply_high_power(args.supply_high_run), supply_high_run=args.supply_high_run,
         area=area_um2(args.cint1_run) / 1e6, gain_db=gain_db, unity_mhz=unity_hz / 1e6)
     (out / "datasheet.rst").write_text(text)
@@ -485,8 +593,14 @@ def main(argv=None):
     parser.add_argument("--long", default="build/long", help="make long's record")
     parser.add_argument("--supply-high-run", default="build/signoff/supply_high", help="the 1.32 V run at tt")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--noise-only", action="store_true",
+                        help="draw only the noise plot, from --qdsm-run's values (a run of the noise bench will do)")
     try:
-        build(parser.parse_args(argv))
+        args = parser.parse_args(argv)
+        if args.noise_only:
+            draw_noise(args.qdsm_run, args.out)
+        else:
+            build(args)
     except (DatasheetError, model.ModelError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from farsight import datasheet
 
 CASES = "tests/cases/"
+CASES_PATH = Path(__file__).parent / "cases"
 
 
 def row(name, low=None, high=None):
@@ -90,3 +93,51 @@ def test_logic_rows_name_their_source():
     row = datasheet.Row("flow_setup_slack", "setup", "ns", 0, None, False, "flow")
     figure = datasheet.worst(row, [(1.6, "tt", "configured")], ())
     assert (figure.source, figure.where) == ("routed logic", "slow and fast Liberty")
+
+
+# INPUT NOISE AGAINST CENTRE FREQUENCY
+def test_noise_curves_by_place_and_centre():
+    curves = datasheet.noise_curves(datasheet.read_values(CASES + "noise_centre_values.csv"))
+    assert list(curves) == ["tt temp=85.0", "slow temp=85.0"]
+    assert curves["slow temp=85.0"] == {0.5e6: 24.89, 1e6: 24.64, 2e6: 25.12, 4e6: 31.11}
+    assert list(curves["tt temp=85.0"]) == [0.5e6, 1e6, 2e6, 4e6]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noisiest_place_in_either_order(order):
+    curves = dict(list({"tt": {1e6: 23.0, 4e6: 27.3}, "slow": {1e6: 24.6, 4e6: 31.1},
+                        "fast": {1e6: 25.5, 4e6: 26.0}}.items())[::order])
+    assert datasheet.noisiest(curves) == {1e6: (25.5, "fast"), 4e6: (31.1, "slow")}
+
+
+def test_noise_sentence_names_kept_and_missed_centres():
+    curves = datasheet.noise_curves(datasheet.read_values(CASES + "noise_centre_values.csv"))
+    text = datasheet.noise_sentence(curves, 25)
+    assert "keeps 25 nV/rtHz at FC = 0.5 and 1 MHz" in text
+    assert "2 MHz (25.1 nV/rtHz at slow, 85 C) and 4 MHz (31.1 nV/rtHz at slow, 85 C)" in text
+    assert datasheet.noise_sentence(curves, 32) == "Every corner shown keeps 32 nV/rtHz at FC = 0.5, 1, 2 and 4 MHz."
+    assert datasheet.noise_sentence(curves, 20).startswith("The input noise exceeds 20 nV/rtHz at every centre")
+
+
+def test_noise_plot_is_drawn(tmp_path):
+    curves = datasheet.noise_curves(datasheet.read_values(CASES + "noise_centre_values.csv"))
+    datasheet.plot_noise_centres(curves, 25, tmp_path / "noise.png")
+    assert (tmp_path / "noise.png").read_bytes()[:4] == b"\x89PNG"
+    assert "31.1" in datasheet.noise_table(curves)
+
+
+@pytest.mark.parametrize("drop", ["input_noise_fc4mhz,tt", "input_noise_fc"])
+def test_noise_curves_with_a_centre_missing_fail(tmp_path, drop):
+    lines = (CASES_PATH / "noise_centre_values.csv").read_text().splitlines()
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(line for line in lines if not line.startswith(drop)) + "\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.noise_curves(datasheet.read_values(path))
+
+
+def test_noise_curves_with_a_centre_twice_fail(tmp_path):
+    text = (CASES_PATH / "noise_centre_values.csv").read_text()
+    path = tmp_path / "values.csv"
+    path.write_text(text + "input_noise_fc2mhz,tt temp=85.0,22.5,nV/rtHz,schematic\n")
+    with pytest.raises(datasheet.DatasheetError, match="twice"):
+        datasheet.noise_curves(datasheet.read_values(path))
