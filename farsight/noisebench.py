@@ -52,11 +52,9 @@ wrdata gain.txt v(oip, oin)
 
 # HELD DC PATH
 # At bank code 0 an integrator has no DC path with the clock held, which the loop gives it in
-# operation, and its outputs run to the rails. At that code the centre sweep puts a resistor about
-# the size of bank 1 at code 9 in series with an inductor across each of the integrator's
-# capacitors. From 10 kHz up the inductor is 65 000 times C1's impedance and hides the resistor's
-# noise. An inductor alone pinned each virtual ground to its output and the operating point fell
-# to a common mode of 44 mV.
+# operation, so the sweep puts 20 kOhm (about bank 1 at code 9) in series with 1 MH across each of
+# its capacitors. From 10 kHz up the inductor hides the resistor. An inductor alone pinned each
+# virtual ground to its output, and the common mode fell to 44 mV.
 DC_PATH_OHM = 20e3
 DC_PATH_HENRY = 1e6
 PLATES = {1: ("pip", "pin", "pqp", "pqn"), 2: ("p2ip", "p2in", "p2qp", "p2qn")}
@@ -93,8 +91,8 @@ def referred_noise(corner, folder, codes=None):
     return freq, measure.refer_noise(output, gain_i, gain_q), worst
 
 
-def centre_name(centre):
-    return f"vn_fc{centre / 1e6:g}mhz_nv".replace(".", "p")
+def centre_label(centre):
+    return f"fc{centre / 1e6:g}mhz".replace(".", "p")
 
 
 def centre_density(freq, referred, centre):
@@ -116,11 +114,10 @@ def main():
     _, built, otas = modulator.choose_codes(corner)
     for centre in CENTRES_HZ:
         codes = modulator.codes_for(built, otas, fc=centre)
-        name = centre_name(centre)
-        freq, referred, _ = referred_noise(corner, corner.folder / name, codes)
-        figures[name] = centre_density(freq, referred, centre)
-        figures[name.replace("vn_", "code1_").removesuffix("_nv")] = codes[0]
-        figures[name.replace("vn_", "code2_").removesuffix("_nv")] = codes[1]
+        label = centre_label(centre)
+        freq, referred, _ = referred_noise(corner, corner.folder / label, codes)
+        figures[f"vn_{label}_nv"] = centre_density(freq, referred, centre)
+        figures[f"code1_{label}"], figures[f"code2_{label}"] = codes
     after = os.times()
     figures["sweep_cpu_s"] = after.children_user + after.children_system - before.children_user - before.children_system
     spice.print_figures(figures)

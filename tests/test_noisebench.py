@@ -39,9 +39,9 @@ def test_each_centre_reads_its_own_codes(monkeypatch, capsys):
     assert figures["vn_nv"] == pytest.approx(20)
     assert figures["offset_mv"] == pytest.approx(50)
     for centre, codes in CODES.items():
-        name = noisebench.centre_name(centre)
-        assert figures[name] == pytest.approx(codes[0] + 10)
-        assert (figures[name.replace("vn_", "code1_")[:-3]], figures[name.replace("vn_", "code2_")[:-3]]) == codes
+        label = noisebench.centre_label(centre)
+        assert figures[f"vn_{label}_nv"] == pytest.approx(codes[0] + 10)
+        assert (figures[f"code1_{label}"], figures[f"code2_{label}"]) == codes
 
 
 def test_every_noise_row_has_its_figure(monkeypatch, capsys):
@@ -55,7 +55,7 @@ def test_every_noise_row_has_its_figure(monkeypatch, capsys):
 def test_centre_band_is_two_megahertz_about_the_centre():
     slope = 1e-31
     assert noisebench.centre_density(FREQ, slope * FREQ, 4e6) == pytest.approx(math.sqrt(slope * 4e6) * 1e9, rel=1e-3)
-    assert noisebench.centre_name(0.5e6) == "vn_fc0p5mhz_nv" and noisebench.centre_name(4e6) == "vn_fc4mhz_nv"
+    assert noisebench.centre_label(0.5e6) == "fc0p5mhz" and noisebench.centre_label(4e6) == "fc4mhz"
 
 
 def test_sweep_short_of_the_top_band_fails(monkeypatch, capsys):
