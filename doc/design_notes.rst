@@ -1499,3 +1499,117 @@ Configuration logic and flow
   wires unchecked, so only the plain fillers are used. No fill with decap cells was run.
 * A clean route leaves an empty DRC report, which reads as no violation. A missing report fails.
   With nothing constrained OpenSTA reports INF slack, which the script takes as a failure.
+
+Input noise across the centre range
+-----------------------------------
+
+The locked noise row reads the typical codes for FC = 1 MHz (9 and 33) over 10 kHz to 2 MHz. The
+noise bench now also reads the codes for FC = 0.5, 1, 2 and 4 MHz, each from the coefficient tool
+with the corner's measured bank LSB, loop delay, OTA figures and second-integrator resistors, as
+the model bench's centre sweep takes them. Each centre is averaged over its own complex band,
+FC ± 1 MHz. The bench refers the I output to independent noise at both inputs, which makes its
+estimate even in frequency, so the part of the FC = 0.5 MHz band below zero is read at |f|. The
+10 kHz nearest zero is left out, as in the locked row. Four stretch rows print the figures and
+gate nothing.
+
+* At FC = 0.5 MHz the tool gives bank 1 code 0 at every corner at 85 C. With the clock held the
+  first integrator then has no DC path, which the loop gives it in operation, and its outputs sat
+  482 mV from the common mode, so the balance check stopped the run (``noise``, tt, 85 C). An
+  inductor of 1 MH alone across each C1 pinned every virtual ground to its output, and the
+  operating point fell to a common mode of 44 mV. At code 0 each capacitor now has 20 kOhm, about
+  bank 1 at code 9, in series with 1 MH across it. From 10 kHz up the inductor is 65,000 times
+  C1's impedance. At codes 9 and 33, with these paths on both integrators, the average over each
+  centre's band moved by at most 0.004 nV/rtHz (tt, 85 C).
+
+``signoff sim signoff/qdsm.toml noise --at temp=85 -j 1`` read, in nV/rtHz with CODE1 and CODE2:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Centre
+       - tt, 85 C
+       - slow, 85 C
+       - fast, 85 C
+     * - 0.5 MHz
+       - 23.64 (0, 22)
+       - 24.89 (0, 27)
+       - 22.44 (0, 18)
+     * - 1 MHz
+       - 23.07 (9, 33)
+       - 24.64 (11, 40)
+       - 21.58 (7, 26)
+     * - 2 MHz
+       - 22.96 (30, 54)
+       - 25.12 (36, 66)
+       - 20.97 (24, 43)
+     * - 4 MHz
+       - 27.34 (72, 96)
+       - 31.11 (88, 118)
+       - 24.14 (58, 77)
+     * - Locked row, codes 9 and 33
+       - 23.07
+       - 24.36
+       - 21.83
+
+25 nV/rtHz holds at 0.5 and 1 MHz at every corner, and over the whole range at fast. It is
+missed at 4 MHz at tt and slow, and by 0.12 nV/rtHz at 2 MHz at slow.
+
+We split the noise at slow, 85 C by device from .noise's own contributions (one run with a
+summary at every point, each contribution referred and averaged as the bench does its total):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Source, nV/rtHz
+       - 1 MHz (11, 40)
+       - 2 MHz (36, 66)
+       - 4 MHz (88, 118)
+     * - OTA1, both paths
+       - 16.80
+       - 15.63
+       - 21.21
+     * - Bank 1 resistors
+       - 4.77
+       - 9.41
+       - 14.68
+     * - DAC1 and DAC2 resistors and switches
+       - 12.21
+       - 12.18
+       - 12.18
+     * - Rin
+       - 12.07
+       - 12.05
+       - 12.05
+     * - Total
+       - 24.64
+       - 25.12
+       - 31.11
+
+From 1 to 4 MHz the noise power rises by 361 nV²/Hz. The bank's resistors give 192 of it, mostly
+the strings of bit 6 (16 % of the total at 4 MHz), because their conductance grows with the code.
+OTA1 gives 168, because the bank's conductance and C1 at the higher frequency raise its noise
+gain at the virtual ground. Within OTA1 at 4 MHz the input pair gives 14.6 nV/rtHz and the
+first-stage pMOS current-source loads 13.7 nV/rtHz, with the I path's devices ahead of the Q
+path's. The bank's resistors and OTA1 share the rise about equally, and OTA1 stays the largest
+single source.
+
+No circuit was changed. These figures come from the contributions and were not simulated as
+changes:
+
+* Scaling the first integrator's impedance down by k (Rin, Rdac1 and the bank's resistors divided
+  by k, C1 multiplied by k, the same codes) divides the resistors' 509 nV²/Hz at 4 MHz by k and
+  leaves OTA1's part, whose noise gain depends on ratios only. Alone it needs k of about 3, three
+  times DAC1's current and C1's area, and a heavier load on OTA1.
+* Halving the noise power of OTA1's input pair and first-stage loads (twice the pair's gm, loads
+  of half the gm at the same current) takes 4 MHz at slow to about 27.7 nV/rtHz.
+* Both together with k = 1.5 give about 24.4 nV/rtHz at 4 MHz at slow.
+
+The sweep took 96, 109 and 103 s of CPU at tt, slow and fast (``sweep_cpu_s``, the run above,
+with other simulations on the machine), and 100, 126 and 103 s in a second run with ``-j 2``.
+The locked row's latch operating point and three decks take about 15 s at tt. About 45 s of the
+sweep is the code choice, of which the loop-delay deck takes 24 to 26 s. Each centre then takes
+11 to 17 s for its latch operating point, its .noise and its two gain runs. At tt the codes for
+1 MHz equal the typical codes, so the sweep copies those decks from the locked row's within the
+run. The code choice's decks are not shared with the model bench's. At tt and slow the model
+bench runs another temperature, and at fast the header that ``--at temp=85`` gives reads
+``.temp 85.0`` where the corner's own reads ``.temp 85``, which makes every deck a new one.

@@ -217,7 +217,11 @@ phase margins come from Tian probes at the loop-break pairs that cint1 and cint2
 held current is cancelled by a copy of Rdac2 from the opposite reference, so that OTA2 sits at its
 common mode. The noise figure is an estimate from `.noise` with the clock held, each input leg at
 the level that cancels its held DAC bit. The I output noise is referred to both inputs (divided by
-|H_I|² + |H_Q|²) and power-averaged from 10 kHz to 2 MHz.
+|H_I|² + |H_Q|²) and power-averaged from 10 kHz to 2 MHz. The bench also reads the noise at the
+codes that the coefficient tool gives for FC = 0.5, 1, 2 and 4 MHz at its corner, each averaged
+over FC ± 1 MHz, for four stretch rows and the datasheet's plot of noise against centre
+frequency. The top of the range misses 25 nV/rtHz at tt and slow (design notes, input noise
+across the centre range).
 
 The first integrator is drawn by `layout/cint1.tcl` with the kit's device generators: OTA and cmfb
 of I and Q mirrored about one axis, the four C1 as a common-centroid array of 26.3 um units (ABDC /
