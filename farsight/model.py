@@ -176,8 +176,11 @@ def lobe_bins(count, frequency, fs):
     return bins % count
 
 
-def sndr_db(stream, tone_hz, fs=coeffs.FS, band=BAND_HZ):
-    """SNDR of a complex bitstream I + jQ, noise and distortion over the band (positive frequencies)."""
+def sndr_db(stream, tone_hz, fs=coeffs.FS, band=BAND_HZ, keep_dc=True):
+    """SNDR of a complex bitstream I + jQ, noise and distortion over the band (positive frequencies).
+
+    With keep_dc false the main lobe at DC is left out of the noise, as the tone's own is.
+    """
     stream = _complex_record(stream)
     if not band[0] <= tone_hz <= band[1]:
         raise RecordError(f"tone at {tone_hz:g} Hz is outside the band {band}")
@@ -186,20 +189,53 @@ def sndr_db(stream, tone_hz, fs=coeffs.FS, band=BAND_HZ):
     freqs = np.fft.fftfreq(count, 1 / fs)
     tone = np.zeros(count, bool)
     tone[lobe_bins(count, tone_hz, fs)] = True
-    in_band = (freqs >= band[0]) & (freqs <= band[1])
-    noise = power[in_band & ~tone].sum()
-    return 10 * math.log10(power[tone].sum() / noise)
+    counted = (freqs >= band[0]) & (freqs <= band[1]) & ~tone
+    if not keep_dc:
+        counted[lobe_bins(count, 0.0, fs)] = False
+    return 10 * math.log10(power[tone].sum() / power[counted].sum())
 
 
-def image_rejection_db(stream, tone_hz, fs=coeffs.FS):
-    """Tone at +f over its image at -f of a complex bitstream I + jQ."""
+def dc_dbfs(stream):
+    """DC level of a complex bitstream I + jQ in dBFS, where a complex magnitude of one is full scale.
+
+    The level is the power in the window's main lobe at DC, so it is read as a tone's would be.
+    """
+    stream = _complex_record(stream)
+    window = scipy.signal.windows.blackmanharris(len(stream), sym=False)
+    level = _spectrum(stream)[lobe_bins(len(stream), 0.0, 1.0)].sum() / (len(stream) * np.sum(window ** 2))
+    if level <= 0:
+        raise RecordError("record holds no power at DC")
+    return 10 * math.log10(level)
+
+
+def tone_and_image(stream, tone_hz, fs=coeffs.FS):
+    """Main-lobe powers of the tone at +f and of its image at -f in a complex bitstream I + jQ."""
     stream = _complex_record(stream)
     if tone_hz == 0:
         raise RecordError("a tone at 0 Hz has no image")
     count = len(stream)
     power = _spectrum(stream)
-    return 10 * math.log10(power[lobe_bins(count, tone_hz, fs)].sum()
-                           / power[lobe_bins(count, -tone_hz, fs)].sum())
+    return power[lobe_bins(count, tone_hz, fs)].sum(), power[lobe_bins(count, -tone_hz, fs)].sum()
+
+
+def image_rejection_db(stream, tone_hz, fs=coeffs.FS):
+    """Tone at +f over its image at -f of a complex bitstream I + jQ."""
+    tone, image = tone_and_image(stream, tone_hz, fs)
+    return 10 * math.log10(tone / image)
+
+
+def phase_image_rejection_db(streams, tone_hz, fs=coeffs.FS):
+    """Image rejection from the tone and image powers summed over records of one tone at several
+    phases, and the lowest figure of any one record."""
+    if len(streams) < 2:
+        raise RecordError(f"{len(streams)} records given, where the average needs two or more")
+    powers = np.array([tone_and_image(stream, tone_hz, fs) for stream in streams])
+    if len({len(stream) for stream in streams}) != 1:
+        raise RecordError("records of unequal length")
+    if np.any(powers <= 0):
+        raise RecordError("a record holds no power at the tone or its image")
+    tone, image = powers.sum(axis=0)
+    return 10 * math.log10(tone / image), float(np.min(10 * np.log10(powers[:, 0] / powers[:, 1])))
 
 
 def notch_hz(stream, guess_hz, fs=coeffs.FS, segment=2 ** 14, span_bins=24, min_depth_db=NOTCH_DEPTH_DB):

@@ -128,12 +128,57 @@ def test_image_rejection_sign_and_value():
     assert model.image_rejection_db(np.conj(stream), tone) == pytest.approx(-40.0, abs=0.01)
 
 
+def test_image_rejection_over_phases_in_either_order():
+    # images of 0.005 and 0.01 beside tones of 0.5: 40 and 34 dB alone, 10 log(0.5 / 1.25e-4) summed
+    tone = 1021 * FS / 2 ** 16
+    lower = complex_tone(0.5, tone) + complex_tone(0.005, -tone, phase=1.0)
+    higher = complex_tone(0.5, tone, phase=2.0) + complex_tone(0.01, -tone, phase=0.3)
+    for streams in ([lower, higher], [higher, lower]):
+        average, lowest = model.phase_image_rejection_db(streams, tone)
+        assert average == pytest.approx(10 * math.log10(4000), abs=0.01)
+        assert lowest == pytest.approx(20 * math.log10(50), abs=0.01)
+
+
+@pytest.mark.parametrize("streams", [[], [complex_tone(0.5, 1e6)],
+                                     [complex_tone(0.5, 1e6), complex_tone(0.5, 1e6, count=2 ** 15)],
+                                     [complex_tone(0.5, 1e6), np.full(2 ** 16, np.nan)],
+                                     [complex_tone(0.5, 1e6), np.zeros(2 ** 16)]])
+def test_image_over_phases_refuses_bad_records(streams):
+    with pytest.raises(model.RecordError):
+        model.phase_image_rejection_db(streams, 1e6)
+
+
+def test_dc_level_in_dbfs():
+    tone = 1021 * FS / 2 ** 16
+    assert model.dc_dbfs(complex_tone(0.5, tone) + 0.01 * np.exp(0.7j)) == pytest.approx(-40.0, abs=0.01)
+    assert model.dc_dbfs(complex_tone(0.5, tone) + 0.02) == pytest.approx(-33.98, abs=0.01)
+    assert model.dc_dbfs(complex_tone(0.5, tone) + 0.1j) == pytest.approx(-20.0, abs=0.01)
+
+
+def test_sndr_without_dc():
+    # a second tone at -6 dB sets the SNDR; DC at -20 dB counts in sndr_db only
+    tone = 1000 * FS / 2 ** 16
+    stream = complex_tone(0.5, tone) + complex_tone(0.25, 1500 * FS / 2 ** 16)
+    assert model.sndr_db(stream, tone, keep_dc=False) == pytest.approx(model.sndr_db(stream, tone), abs=0.01)
+    # sndr_db counts the lobe at DC from bin 0 up, which holds this share of its power
+    lobe = np.abs(np.fft.fft(scipy.signal.windows.blackmanharris(2 ** 16, sym=False))) ** 2
+    share = lobe[:model.LOBE_BINS + 1].sum() / (lobe[:model.LOBE_BINS + 1].sum() + lobe[-model.LOBE_BINS:].sum())
+    with_dc = stream + 0.1
+    expected = 10 * math.log10(0.25 / (0.0625 + 0.01 * share))
+    assert model.sndr_db(with_dc, tone) == pytest.approx(expected, abs=0.01)
+    assert model.sndr_db(with_dc, tone, keep_dc=False) == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
 @pytest.mark.parametrize("stream", [np.ones(100), np.full(4096, np.nan), np.ones((2, 4096)), []])
 def test_measurements_refuse_bad_records(stream):
     with pytest.raises(model.RecordError):
         model.sndr_db(stream, 1e6)
     with pytest.raises(model.RecordError):
+        model.sndr_db(stream, 1e6, keep_dc=False)
+    with pytest.raises(model.RecordError):
         model.image_rejection_db(stream, 1e6)
+    with pytest.raises(model.RecordError):
+        model.dc_dbfs(stream)
 
 
 def test_notch_of_filtered_noise():
