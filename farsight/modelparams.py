@@ -179,17 +179,20 @@ def components(corner):
 
 # OTAS
 def otas(corner, codes):
-    """A0 (V/V) and unity-gain frequency (Hz) of OTA1 and OTA2 of the I path, from the ota bench's
-    gain deck with the real virtual-ground load at these codes."""
+    """A0 (V/V) and unity-gain frequency (Hz) of OTA1 and OTA2 of each path, from the ota bench's
+    gain deck with the real virtual-ground load at these codes. Keys a0_1 and gbw_1 are the I path's,
+    a0_1_q and gbw_1_q the Q path's."""
     figures = {}
-    for stage in (1, 2):
-        fields = otabench.stage_fields(stage, corner, codes)
-        make_held = fields.pop("held")
-        folder = corner.folder / f"model_ota{stage}"
-        held.check_hold(held.run(otabench.GAIN.format(held=make_held(ac=0.5), **fields), folder, "gain"))
-        freq, (gain,) = measure.read_ac(folder / "gain.txt", 1)
-        figures[f"a0_{stage}"] = 10 ** (measure.dc_gain_db(freq, gain) / 20)
-        figures[f"gbw_{stage}"] = measure.unity_crossing(freq, gain)
+    for path in PATHS:
+        suffix = "" if path == "i" else f"_{path}"
+        for stage in (1, 2):
+            fields = otabench.stage_fields(stage, corner, codes, path)
+            make_held = fields.pop("held")
+            folder = corner.folder / f"model_ota{stage}{suffix}"
+            held.check_hold(held.run(otabench.GAIN.format(held=make_held(ac=0.5), **fields), folder, "gain"))
+            freq, (gain,) = measure.read_ac(folder / "gain.txt", 1)
+            figures[f"a0_{stage}{suffix}"] = 10 ** (measure.dc_gain_db(freq, gain) / 20)
+            figures[f"gbw_{stage}{suffix}"] = measure.unity_crossing(freq, gain)
     return figures
 
 
@@ -221,14 +224,15 @@ def blocks(corner):
 def parameters(corner, otas_measured, delays, measured):
     """The model's parameter set at this corner and sample, in its own names and SI units.
 
-    MEASURED holds the components and comparator offsets. OTA1 and OTA2 are measured on the I path,
-    and the Q path takes the same figures.
+    MEASURED holds the components and comparator offsets, and OTAS_MEASURED each path's own OTA1
+    and OTA2.
     """
     values = {"fs_hz": coeffs.FS, "vfs": corner.vrefp - corner.vrefn}
     values.update(measured)
     for path, delay in zip(PATHS, delays):
+        suffix = "" if path == "i" else f"_{path}"
         values[f"delay_{path}"] = delay
         for stage in (1, 2):
-            values[f"a0_{stage}_{path}"] = otas_measured[f"a0_{stage}"]
-            values[f"gbw_{stage}_{path}"] = otas_measured[f"gbw_{stage}"]
+            values[f"a0_{stage}_{path}"] = otas_measured[f"a0_{stage}{suffix}"]
+            values[f"gbw_{stage}_{path}"] = otas_measured[f"gbw_{stage}{suffix}"]
     return values

@@ -262,13 +262,15 @@ def codes_for(built, otas, fc=CENTRE_HZ, bandwidth=BANDWIDTH_HZ):
 def choose_codes(corner):
     """Codes for this corner from the measured bank LSB, loop delay, second-integrator resistors and
     OTAs. The OTAs are measured at the codes that the tool's default OTA gives, and the codes are
-    then chosen again with their figures."""
+    then chosen again with the I path's figures. Both paths' figures are kept."""
     built = built_values(corner)
     guess = codes_for(built, DEFAULT_OTAS)
     otas = modelparams.otas(corner, guess)
     codes = codes_for(built, otas)
-    built.update({"a0_1_db": 20 * math.log10(otas["a0_1"]), "gbw_1_mhz": otas["gbw_1"] / 1e6,
-                  "a0_2_db": 20 * math.log10(otas["a0_2"]), "gbw_2_mhz": otas["gbw_2"] / 1e6})
+    for suffix in ("", "_q"):
+        for stage in (1, 2):
+            built[f"a0_{stage}{suffix}_db"] = 20 * math.log10(otas[f"a0_{stage}{suffix}"])
+            built[f"gbw_{stage}{suffix}_mhz"] = otas[f"gbw_{stage}{suffix}"] / 1e6
     return codes, built, otas
 
 

@@ -1,9 +1,10 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from farsight import modelparams, spice
+from farsight import held, measure, modelparams, otabench, spice
 
 
 COMPARATOR_LOG = "threshold_i_mv = 2.5\nthreshold_q_mv = -1.0\nhysteresis_q_mv = -0.6\noffset_mv = 2.5\nhysteresis_mv = -0.7\n"
@@ -85,3 +86,60 @@ def test_blocks_join_components_and_offsets(monkeypatch):
     monkeypatch.setattr(modelparams, "comparators", failed)
     with pytest.raises(spice.SimulationError):
         modelparams.blocks(None)
+
+
+# OTAS
+# Each gain deck is faked as a single pole, its A0 and unity gain keyed by the path and stage it names
+OTA_FIGURES = {("i", 1): (400.0, 250e6), ("i", 2): (300.0, 310e6), ("q", 1): (250.0, 200e6), ("q", 2): (600.0, 280e6)}
+
+
+def fake_otas(monkeypatch, figures):
+    def stage_fields(stage, corner, codes, path="i"):
+        return {"held": lambda ac=0: f"{path} {stage}"}
+
+    monkeypatch.setattr(otabench, "stage_fields", stage_fields)
+    monkeypatch.setattr(otabench, "GAIN", "{held}")
+    monkeypatch.setattr(held, "check_hold", lambda log: None)
+    seen = {}
+
+    def read_ac(path, vectors):
+        path_name, stage = seen[Path(path).parent]
+        a0, gbw = figures[path_name, int(stage)]
+        freq = np.logspace(1, 10, 361)
+        return freq, [a0 / (1 + 1j * freq * a0 / gbw)]
+
+    def run(deck, folder, name):
+        seen[Path(folder)] = deck.split()
+        return deck
+
+    monkeypatch.setattr(held, "run", run)
+    monkeypatch.setattr(measure, "read_ac", read_ac)
+    corner = spice.Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "/h.spice", "/n.spice", Path("/nonexistent"))
+    return modelparams.otas(corner, (9, 33))
+
+
+def test_each_path_takes_its_own_otas(monkeypatch):
+    found = fake_otas(monkeypatch, OTA_FIGURES)
+    for (path, stage), (a0, gbw) in OTA_FIGURES.items():
+        suffix = "" if path == "i" else "_q"
+        assert found[f"a0_{stage}{suffix}"] == pytest.approx(a0, rel=1e-3)
+        assert found[f"gbw_{stage}{suffix}"] == pytest.approx(gbw, rel=1e-2)
+    values = modelparams.parameters(spice.Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "", "", None), found,
+                                    (0.7e-9, 0.66e-9), {})
+    for (path, stage), (a0, gbw) in OTA_FIGURES.items():
+        assert values[f"a0_{stage}_{path}"] == pytest.approx(a0, rel=1e-3)
+        assert values[f"gbw_{stage}_{path}"] == pytest.approx(gbw, rel=1e-2)
+
+
+def test_swapped_paths_swap_the_otas(monkeypatch):
+    swapped = {(("q" if path == "i" else "i"), stage): value for (path, stage), value in OTA_FIGURES.items()}
+    found = fake_otas(monkeypatch, swapped)
+    assert found["a0_1"] == pytest.approx(250, rel=1e-3) and found["a0_1_q"] == pytest.approx(400, rel=1e-3)
+    assert found["gbw_2"] == pytest.approx(280e6, rel=1e-2) and found["gbw_2_q"] == pytest.approx(310e6, rel=1e-2)
+
+
+def test_otas_missing_a_path_fail():
+    found = {"a0_1": 400.0, "gbw_1": 250e6, "a0_2": 300.0, "gbw_2": 310e6}
+    corner = spice.Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "", "", None)
+    with pytest.raises(KeyError, match="a0_1_q"):
+        modelparams.parameters(corner, found, (0.7e-9, 0.66e-9), {})
