@@ -10,12 +10,13 @@ SETTLE = 4096
 LEVEL_DBFS = -6.0
 BANDWIDTH_HZ = modulator.BANDWIDTH_HZ
 SWEEP_HZ = (0.5e6, 1e6, 2e6, 3e6, 4e6)
+PHASES_DEG = (0, 90, 180, 270)
 
 
-def record(values, codes, centre_hz, amplitude):
+def record(values, codes, centre_hz, amplitude, phase_deg=0.0):
     """Complex bitstream of a tone on the prime bin nearest the centre, and that tone's frequency."""
     tone = model.tone_near(centre_hz, SAMPLES)
-    i_bits, q_bits = model.run(values, amplitude, tone, SAMPLES, codes, settle=SETTLE)
+    i_bits, q_bits = model.run(values, amplitude, tone, SAMPLES, codes, settle=SETTLE, phase_deg=phase_deg)
     return i_bits + 1j * q_bits, tone
 
 
@@ -33,10 +34,19 @@ def main():
     amplitude = values["vfs"] * 10 ** (LEVEL_DBFS / 20)
 
     # SNDR AND IMAGE AT THE CODES IN USE
+    # One record's image figure moves by about 2 dB with the tone's phase at the record's start, so
+    # the tone and image powers are summed over four phases. SNDR is read at phase 0 alone.
     before = os.times()
-    stream, tone = record(values, codes, modulator.CENTRE_HZ, amplitude)
+    streams = {}
+    for phase in PHASES_DEG:
+        streams[phase], tone = record(values, codes, modulator.CENTRE_HZ, amplitude, phase)
     cpu = cpu_seconds(before, os.times())
-    figures = {"sndr_db": model.sndr_db(stream, tone), "irr_db": model.image_rejection_db(stream, tone)}
+    stream = streams[0]
+    irr, irr_min = model.phase_image_rejection_db(list(streams.values()), tone)
+    figures = {"sndr_db": model.sndr_db(stream, tone), "sndr_nodc_db": model.sndr_db(stream, tone, keep_dc=False),
+               "dc_dbfs": model.dc_dbfs(stream), "irr_db": irr, "irr_min_db": irr_min}
+    for phase in PHASES_DEG:
+        figures[f"irr_phase{phase}_db"] = model.image_rejection_db(streams[phase], tone)
 
     # CENTRE-FREQUENCY CODES
     # Each centre takes the codes that the coefficient tool gives with this corner's values. The OTAs
@@ -59,12 +69,16 @@ def main():
         "gbw_1_mhz": built["gbw_1_mhz"],
         "a0_2_db": built["a0_2_db"],
         "gbw_2_mhz": built["gbw_2_mhz"],
+        "a0_1_q_db": built["a0_1_q_db"],
+        "gbw_1_q_mhz": built["gbw_1_q_mhz"],
+        "a0_2_q_db": built["a0_2_q_db"],
+        "gbw_2_q_mhz": built["gbw_2_q_mhz"],
         "offset_i_mv": 1e3 * values["offset_i"],
         "offset_q_mv": 1e3 * values["offset_q"],
         "delay_i_ns": 1e9 * values["delay_i"],
         "delay_q_ns": 1e9 * values["delay_q"],
         "model_cpu_s": cpu,
-        "model_cpu_s_per_us": cpu / ((SAMPLES + SETTLE) / modulator.FS * 1e6),
+        "model_cpu_s_per_us": cpu / (len(PHASES_DEG) * (SAMPLES + SETTLE) / modulator.FS * 1e6),
     })
     spice.print_figures(figures)
     return 0
