@@ -88,7 +88,7 @@ crossed: setup $(BENCH_INPUTS)
 	@! grep -q 'a run failed or a row was missed' corners/crossed.log
 
 # whole modulator at tt over 16 us after settling, about 45 min of CPU on one core; not part of check
-long: setup netlists
+long: setup netlists $(MODEL_BINARY)
 	$(PYTHON) -m farsight.modulator --record-us 16 --out build/long
 
 # MODEL

@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import math
 import os
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -330,6 +331,10 @@ KIT_MODELS = ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib
 KIT_OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 CELLS = ("ota", "cmfb", "xbank", "comparator", "retime", "dac", "bias", "clkbuf")
 
+# One record of 1,024 samples reads the model's SNDR anywhere from 55 to 63 dB at tt as the tone's
+# phase moves, so the model runs at eight phases beside the transistors' one.
+LONG_PHASES_DEG = tuple(range(0, 360, 45))
+
 
 def typical_corner(folder):
     limits = tomllib.loads((spice.ROOT / "signoff" / "qdsm.limits.toml").read_text())
@@ -359,6 +364,37 @@ def typical_corner(folder):
                         str(folder / "header.spice"), str(folder / "cells.spice"), folder)
 
 
+def record_sndr_db(i_bits, q_bits, record):
+    """SNDR of the record after settling, in the model bench's band."""
+    start = int(round(SETTLE / PERIOD))
+    count = int(round(record / PERIOD))
+    if min(len(i_bits), len(q_bits)) < start + count:
+        raise model.RecordError(f"{min(len(i_bits), len(q_bits))} samples, short of the {start + count} "
+                                "of settling and record")
+    return model.sndr_db(i_bits[start:start + count] + 1j * q_bits[start:start + count], TONE_HZ)
+
+
+def model_bits(values, corner, codes, record, phase_deg=0.0):
+    """I and Q bits of the real-number model under the transistor deck's stimulus, the tone's phase
+    at the first edge moved by phase_deg."""
+    parameters = dict(values)
+    for path in modelparams.PATHS:
+        parameters[f"r_in_{path}"] += SOURCE_OHM
+    amplitude = (corner.vrefp - corner.vrefn) * 10 ** (AMPLITUDE_DBFS / 20)
+    samples = int(round((SETTLE + record) / PERIOD)) + 1
+    return model.run(parameters, amplitude, TONE_HZ, samples, codes, settle=0,
+                     phase_deg=360 * TONE_HZ * FIRST_EDGE + phase_deg)
+
+
+def model_spread(values, corner, codes, record, phases=LONG_PHASES_DEG):
+    """The model's SNDR over a record as long as the transistors', at each tone phase."""
+    sndr = {phase: record_sndr_db(*model_bits(values, corner, codes, record, phase), record) for phase in phases}
+    result = {"model_sndr_min_db": min(sndr.values()), "model_sndr_median_db": statistics.median(sndr.values()),
+              "model_sndr_max_db": max(sndr.values())}
+    result.update({f"model_sndr_phase{phase}_db": value for phase, value in sndr.items()})
+    return result
+
+
 def long_record(record, options, folder, max_step=MAX_STEP):
     # with signoff's variables set, as in a run folder, the record takes their corner
     if os.environ.get("SIGNOFF_CORNER"):
@@ -366,12 +402,19 @@ def long_record(record, options, folder, max_step=MAX_STEP):
         corner = dataclasses.replace(spice.Corner.from_environment(), folder=folder)
     else:
         corner = typical_corner(folder)
-    codes, built, _ = choose_codes(corner)
+    codes, built, otas = choose_codes(corner)
+
+    # The model runs first, so that a failure there stops the bench before the long transient
+    values = modelparams.parameters(corner, otas, built["delays"], modelparams.blocks(corner))
+    spread = model_spread(values, corner, codes, record)
+
     data, cpu_s = transient(corner, codes, record=record, options=options, max_step=max_step)
     i_bits, q_bits = bitstreams(data, corner)
     np.savetxt(folder / "bits_i.txt", (i_bits > 0).astype(int), fmt="%d")
     np.savetxt(folder / "bits_q.txt", (q_bits > 0).astype(int), fmt="%d")
     result = figures(data, corner, codes, built["lsb_hz"], record=record)
+    result["sndr_db"] = record_sndr_db(i_bits, q_bits, record)
+    result.update(spread)
     result.update({name: value for name, value in built.items() if name != "delays"})
     result["record_us"] = record * 1e6
     result["max_step_ns"] = max_step * 1e9

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from farsight import demod, held, modulator, spice
+from farsight import demod, held, model, modulator, spice
 from farsight.spice import Corner
 from tests.synthetic import first_order
 
@@ -208,3 +208,54 @@ def test_supply_high_prints_its_power(monkeypatch, tmp_path, capsys):
     assert float(printed["power_high_mw"]) == pytest.approx(1.32 * 5.1, rel=1e-3)
     assert float(printed["tran_cpu_s"]) == 30
 
+
+
+# LONG RECORD AND THE MODEL BESIDE IT
+
+def two_tones(second, samples=None):
+    """Settling of large samples, then a tone at 1 MHz and a second at 1.5 MHz SECOND times its level."""
+    settle = int(round(modulator.SETTLE / modulator.PERIOD))
+    count = samples or int(round(16e-6 / modulator.PERIOD))
+    n = np.arange(count)
+    stream = 0.5 * np.exp(2j * np.pi * modulator.TONE_HZ * n / FS) + 0.5 * second * np.exp(2j * np.pi * 1.5e6 * n / FS)
+    stream = np.concatenate([np.full(settle, 10 + 10j), stream])
+    return stream.real, stream.imag
+
+
+def test_record_sndr_after_settling():
+    assert modulator.record_sndr_db(*two_tones(0.5), 16e-6) == pytest.approx(6.02, abs=0.01)
+    assert modulator.record_sndr_db(*two_tones(0.25), 16e-6) == pytest.approx(12.04, abs=0.01)
+    with pytest.raises(model.RecordError, match="short"):
+        modulator.record_sndr_db(*two_tones(0.5, samples=1000), 16e-6)
+    with pytest.raises(model.RecordError):
+        modulator.record_sndr_db(*two_tones(0.5, samples=512), 8e-6)
+
+
+def test_model_spread_over_phases(monkeypatch):
+    # the second tone's level falls with the phase, so the SNDR rises 6 dB for every doubling
+    levels = {0: 0.5, 45: 0.25, 90: 0.125, 135: 0.0625}
+    monkeypatch.setattr(modulator, "model_bits", lambda values, corner, codes, record, phase: two_tones(levels[phase]))
+    spread = modulator.model_spread({}, corner(), (9, 33), 16e-6, phases=(90, 0, 135, 45))
+    assert spread["model_sndr_min_db"] == pytest.approx(6.02, abs=0.01)
+    assert spread["model_sndr_max_db"] == pytest.approx(24.08, abs=0.01)
+    assert spread["model_sndr_median_db"] == pytest.approx(15.05, abs=0.01)
+    assert spread["model_sndr_phase45_db"] == pytest.approx(12.04, abs=0.01)
+
+
+def test_long_record_runs_the_model_first(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(spice.Corner, "from_environment",
+                        classmethod(lambda cls: Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "", "", tmp_path)))
+    monkeypatch.setattr(modulator, "choose_codes", lambda corner: ((11, 40), {"delays": [7e-10, 7e-10]}, {}))
+    monkeypatch.setattr(modulator.modelparams, "blocks", lambda corner: {})
+    monkeypatch.setattr(modulator.modelparams, "parameters", lambda corner, otas, delays, measured: {})
+    ran = []
+    monkeypatch.setattr(modulator, "transient", lambda *args, **kwargs: ran.append("transient"))
+
+    def failed(values, corner, codes, record, phase):
+        raise model.ModelError("model exited with 1")
+
+    monkeypatch.setattr(modulator, "model_bits", failed)
+    with pytest.raises(model.ModelError):
+        modulator.long_record(16e-6, "", tmp_path / "long")
+    assert ran == []
