@@ -159,7 +159,7 @@ build/layout/cint1_wire.spice: build/layout/cint1_reduced.spice farsight/otabenc
 	$(PYTHON) -m farsight.otabench --wire-params $< > $@
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 # SIGN-OFF SCHEDULE
 # Never more simulators than cores. Every bench runs one ngspice at a time, so a configuration's

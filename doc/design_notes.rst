@@ -1624,6 +1624,164 @@ Model
 * The loop-delay bench took 87 s at tt with 5 ps steps. With a 20 ps maximum step it reads 0.9 ps
   from a 10 ps run in 18 s.
 
+Model replay
+------------
+
+The model's agreement row compares the demodulated tone's amplitude, which model errors that move
+SNDR by several dB leave within 0.04 dB. The modulator bench now also feeds its own transistor
+decisions through the model's loop filter (``model.replay``, the testbench's ``+replay=`` mode):
+the model takes each edge's decisions from the record in place of its own, restarts from the
+transistors' states at the first edge after settling and every 16 edges after it, and its states
+at every other edge are compared with the record's. Open loop a replay never forgets its start, so
+the restarts bound how far an error in the sampled states can carry. The figure
+(``replay_err_pct``) is the rms error of both second-integrator outputs over all edges after the
+first window, as a share of full scale (0.6 V), and ``replay_err1_pct`` is the same at the first
+integrator's outputs.
+
+* The states are the model's: the differential virtual ground x and OTA output o of 1I, 1Q, 2I and
+  2Q, sampled at each clock pin's half-supply crossing. The second integrator enters the model
+  with the opposite sign of o2ip - o2in, since the comparator reads o2ip - o2in where the model
+  reads -o. With the second integrator's sign taken as the first's, the error read 38 % at tt.
+* The limit is the replay error of the model error that costs 1 dB of SNDR and shows least in the
+  replay. ``python3 -m farsight.replaylimit`` grows each model error until the model's SNDR over
+  2^17 samples falls by 1 dB, with the tt parameters of the model bench (``make model``, tt; the
+  copy in tests/cases/), and replays a 2,048-edge record of the unchanged model through the
+  changed one:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Model error
+       - At 1 dB of SNDR
+       - Replay error
+     * - bank 2 conductance
+       - 9 % low, 14 % high
+       - 0.90 %, 1.35 %
+     * - OTA unity gain (both)
+       - 0.48 times
+       - 1.67 %
+     * - loop delay
+       - 0.39 ns longer
+       - 2.72 %
+     * - bank 1 conductance
+       - 39 % high, 51 % low
+       - 6.75 %, 8.50 %
+     * - Rdac2
+       - 20 % high, 34 % low
+       - 11.4 %, 36.0 %
+     * - Rc
+       - 19 % low, 50 % high
+       - 15.6 %, 21.5 %
+
+  The row holds the transistors' replay error at every corner to 0.9 %. A single 2^17 record's
+  SNDR moves by about 0.2 dB with such changes, so the crossing of 1 dB is known to a few tenths
+  of the steps tried. The same derivation with each corner's parameters from the model bench after
+  the change below (OTAs at their single-pole equivalent, ``signoff sim signoff/qdsm.toml model``)
+  read 0.66 % at tt, 0.96 % at slow and 1.65 % at fast, each set by bank 2, so the limit is known
+  to about a third of itself.
+* The pytests replay the model's own record: exact with the same parameters, 2.9 % with bank 2
+  30 % high and 8.6 % with the delay doubled (1,024 edges at tt). A 10 % error in the restart
+  states reads 9.5 %, far
+  over the limit, because the first integrator's outputs reach the second through Rc with about
+  0.35 of a period's gain each edge, so 16 edges carry a start error as far as a gain error. That
+  test stays in as a listed miss. Noise of 0.5 mV rms on every sampled state reads 0.34 %.
+* The first replay of a transistor record took each virtual ground from its output by o = -A x,
+  because the record saved the outputs only, and read 4.9 % at tt and 4.8 % at slow. In the
+  model's own record the virtual grounds carry about 5 mV rms, most of it the OTA's lag behind the
+  integrating current (x = -do/dt / (2 pi GBW)), against 0.35 mV from o / A. The same
+  approximation in the model's own replay read 3.0 %. The transient now saves all eight virtual
+  grounds.
+* Attempts at the 0.9 % limit, second and first integrator. The first row replays the records of
+  the last clean-clone sign-off at tt and of the 16 us record at slow, which saved the outputs only;
+  the others replay three records of ``signoff sim signoff/qdsm.toml modulator --corner C`` with the
+  virtual grounds saved:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Model
+       - tt
+       - slow
+       - fast
+     * - virtual grounds from o = -A x (records without them)
+       - 4.9 %, 1.4 %
+       - 4.8 %, 1.6 %
+       - not run
+     * - virtual grounds sampled, OTAs at their unity-gain frequency
+       - 1.62 %, 0.71 %
+       - 1.39 %, 0.72 %
+       - 1.71 %, 0.66 %
+     * - OTAs at the single pole that lags as their two poles do
+       - 0.71 %, 0.26 %
+       - 0.99 %, 0.36 %
+       - 1.30 %, 0.53 %
+
+  One parameter at a time, on the second row's model at tt: the loop delay 0.2 ns longer read
+  0.90 %, both OTAs' bandwidth times 0.7 read 0.90 %, and every bank, resistor and capacitor moved
+  by 2 or 3 % read 1.06 % at best (C1 2 % larger). The gain decks of the model's OTAs lag by 18 to
+  43 degrees more than one pole at their unity-gain frequency (tt 33, slow 18 to 22, fast 41 to
+  43), so the model now takes each OTA's bandwidth as fu / (1 + tan(excess)) from the same deck
+  (``measure.single_pole_equivalent``), with the unity-gain frequency still printed for the OTA
+  rows. The best single-pole bandwidth found by a scan of 0.4 to 0.7 times fu read 0.93 % at slow
+  and 1.14 % at fast, so a single pole does not reach the limit there, and the row stays open. A
+  second pole in the model's OTAs, with the state it adds restarted from the record, is the next
+  step.
+
+OTA offsets in the model
+------------------------
+
+Each OTA of the model now carries its own input offset (``vos_1_i`` to ``vos_2_q``, the pin
+difference vgin - vgip at zero output, which moves the OTA's balance to x = -vos). The model bench
+takes them from a deck of the core's four OTAs, each in resistive feedback with Rin's geometry
+(``benches/ota_offsets.sp``), at every corner and mismatch sample. ota_match holds one OTA, and a
+deck of one OTA draws the same mismatch for every OTA that it stands for, so the four need four
+instances. In the model, 1 mV at OTA1 of the I path alone took the ideal-design loop from 56.9 to
+43.7 dB of SNDR at -6 dBFS (DC at -49 dBFS), because the 0 to 2 MHz band at FC = 1 MHz holds DC.
+
+``signoff sim signoff/qdsm.toml model --samples 10 -j 4``, with the model's OTAs at the single pole
+that lags as each OTA does (model replay, below):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - SNDR
+     - SNDR without DC
+     - DC
+     - OTA1 offsets I, Q
+     - Image rejection, four phases (lowest)
+   * - tt
+     - 56.69 dB
+     - 56.71 dB
+     - -85.4 dBFS
+     - 0, 0
+     - 61.8 dB (57.9)
+   * - slow
+     - 55.17 dB
+     - 55.19 dB
+     - -81.0 dBFS
+     - 0, 0
+     - 58.9 dB (57.2)
+   * - fast
+     - 56.12 dB
+     - 56.15 dB
+     - -83.1 dBFS
+     - 0, 0
+     - 60.8 dB (59.9)
+   * - tt, ten samples
+     - 38.7 to 47.8 dB
+     - 56.0 to 56.5 dB
+     - -53.2 to -43.6 dBFS
+     - -1.72 to 0.94 mV, -0.44 to 0.87 mV
+     - 52.5 to 61.1 dB (50.3 to 58.4)
+
+The nominal corners read 0.13 dB (tt), 0.69 dB (slow) and 1.00 dB (fast) under the model with
+each OTA at its unity-gain frequency, and keep ``model_sndr``'s 54 dB. Over the seeds the OTA
+offsets set the SNDR with DC, and without the DC bin it stays within 0.7 dB of tt's nominal. The
+sample with -1.72 mV at OTA1 of the I path reads 38.7 dB. The ``model_sndr`` row is judged at the
+corners as before. The figure without DC is what the output reads once its DC is taken out after
+the modulator, which this IP does not do.
+
 Configuration logic and flow
 ----------------------------
 

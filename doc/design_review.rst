@@ -261,6 +261,29 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        and 0.5 mV of overdrive, but not nearer the comparator's flip point (H1).
      - ``loop_delay_sweep`` at every corner and the row ``loop_delay_spread``; the model takes the
        retimed delay from ``loop_delay``.
+   * - G3
+     - The model's agreement row compares the demodulated amplitude alone, which model errors that
+       move SNDR by 4.6 dB (bank 2 +30 %), 1.1 dB (delay doubled) or 0.9 dB (OTA bandwidth / 3)
+       move by 0.035 dB or less.
+     - serious
+     - The modulator bench replays its own transistor decisions through the model's loop filter,
+       restarting from the transistors' sampled states every 16 edges, and prints the rms error of
+       the second integrator's outputs as a share of full scale. The limit, 0.9 %, is the replay
+       error of the least of the model errors that cost 1 dB of SNDR at tt. With the virtual
+       grounds sampled and each OTA at the single pole that lags as it does, the transistors read
+       0.71 % at tt, 0.99 % at slow and 1.30 % at fast. *Open* at slow and fast, in
+       ``signoff/pending``: a second pole in the model's OTAs is the next step.
+     - ``model_replay`` at every corner; ``test_replay.py``; the design notes (model replay).
+   * - G4
+     - The model left out the OTAs' offsets: 1 mV of DC at its I input took SNDR from 57.9 to
+       49.9 dB.
+     - serious
+     - Each of the model's four OTAs takes its own input offset from a deck of the core's four
+       OTAs at every corner and sample. The model bench prints SNDR with and without the DC bin and
+       the DC level in dBFS. Over ten samples at tt, SNDR reads 38.7 to 47.8 dB with DC (-53 to
+       -44 dBFS) and 56.0 to 56.5 dB without it; ``model_sndr`` is judged at the corners.
+     - The model bench's figures over the mismatch samples; the design notes (OTA offsets in the
+       model).
    * - G6
      - The ota bench's virtual-ground copy carried 25 fF of wire load where the extraction of cint1
        gives 631 to 676 fF.
@@ -283,6 +306,18 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        sourced current at VDD, sunk current as nothing. The power at 1.32 V is printed by the
        bench ``supply_high``, which ``make datasheet`` runs at tt.
      - ``power_typ``; ``test_drawn_power_counts_references_from_vdd``.
+   * - G10
+     - Input noise was judged at the 1 MHz IF alone, while the codes for FC = 4 MHz read
+       31.2 nV/rtHz at slow, 85 C.
+     - moderate
+     - The noise bench prints the input noise at the codes for FC = 0.5, 1, 2 and 4 MHz, each over
+       its own band, and the datasheet plots it against the centre. 25 nV/rtHz holds at 0.5 and
+       1 MHz at every corner and over the whole range at fast; at 4 MHz it reads 27.3 at tt and
+       31.1 nV/rtHz at slow, and at 2 MHz 25.1 at slow. OTA1 is the largest source and bank 1's
+       resistors add about half the rise from 1 to 4 MHz. No circuit was changed; the stretch rows
+       print it.
+     - ``input_noise_fc*`` stretch rows; the datasheet's noise plot; the design notes (input noise
+       across the centre range).
    * - G11
      - On a busy machine two of three modulator corners passed their 30-minute limit.
      - moderate
@@ -306,6 +341,15 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        least margin is 59.3 degrees (Q path, low codes, fast, -40 C), and ``ota_block`` agrees
        with the ota bench within 0.7 degrees.
      - ``ota_phase_margin_q`` and ``ota_phase_margin_low`` with their OTA2 rows, at every corner.
+   * - P1
+     - An open-loop replay never forgets its start: from a zero start it read 1.50 of full scale
+       in an ideal loop, from a 10 % start error 0.15, against 0.09 for bank 2 +30 %.
+     - serious
+     - The replay restarts from the transistors' sampled states every 16 edges and judges its
+       prediction over those edges. A 10 % error in the restart states still reads 9.5 % against
+       the 0.9 % limit, because the first integrator's outputs reach the second within the 16
+       edges, so that pytest stays in as a listed miss; 0.5 mV rms of sampling noise reads 0.34 %.
+     - ``test_replay.py``.
    * - P2
      - Retiming lengthens the loop delay to about 1.5 ns at slow, and the coefficient tool's code
        choice ignores delay and moves only Rc and Rdac2, which are built fixed.

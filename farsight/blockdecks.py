@@ -1,5 +1,5 @@
-"""Block decks of benches/ whose figures the model also takes: the loop delay of both paths and both
-comparators' thresholds.
+"""Block decks of benches/ whose figures the model also takes: the loop delay of both paths, both
+comparators' thresholds and the four OTAs' input offsets.
 
 Run here with the corner's models and cells, as command benches, they are word for word the decks
 that the model and modulator benches run at the same corner and sample, so that within one sign-off
@@ -13,6 +13,7 @@ from farsight import held, spice
 FIGURES = {
     "loop_delay": ("delay_i_ns", "delay_q_ns", "delay_ns", "delay_skew_ps", "edges"),
     "comparator_offset": ("threshold_i_mv", "threshold_q_mv", "hysteresis_q_mv", "offset_mv", "hysteresis_mv"),
+    "ota_offsets": ("vos_1_i_mv", "vos_1_q_mv", "vos_2_i_mv", "vos_2_q_mv"),
 }
 
 

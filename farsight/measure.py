@@ -71,6 +71,21 @@ def unity_crossing(freq, gain):
     return float(10 ** (np.log10(freq[n]) + share * (np.log10(freq[n + 1]) - np.log10(freq[n]))))
 
 
+def single_pole_equivalent(freq, gain):
+    """Unity-gain frequency, excess phase there (deg) and the single-pole bandwidth with the same
+    lag. A second pole at fu / tan(excess) adds its time constant to the first's, so a single pole
+    at fu / (1 + tan(excess)) lags a step as the two do."""
+    freq, gain = _check_sweep(freq, gain)
+    unity = unity_crossing(freq, gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    lag = phase[0] - np.interp(np.log10(unity), np.log10(freq), phase)
+    excess = lag - 90.0
+    if not -1.0 <= excess < 90.0:
+        raise MeasureError(f"phase at unity gain lags {lag:.1f} deg: not one dominant pole and a second")
+    excess = max(excess, 0.0)
+    return unity, float(excess), float(unity / (1 + np.tan(np.radians(excess))))
+
+
 def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
     """Loop gain from a Tian probe.
 

@@ -41,7 +41,7 @@ def parameter_names():
     names = ["fs_hz", "vfs"]
     for path in PATHS:
         names += [f"{base}_{path}" for base in ("r_in", "r_dac1", "r_c", "r_dac2", "c1", "c2", "a0_1",
-                                                 "gbw_1", "a0_2", "gbw_2", "offset", "delay")]
+                                                 "gbw_1", "a0_2", "gbw_2", "offset", "vos_1", "vos_2", "delay")]
     for bank in ("g1_iq", "g1_qi", "g2_iq", "g2_qi"):
         names += [f"{bank}_b{bit}" for bit in range(BITS)]
     return names
@@ -66,7 +66,7 @@ def nominal_parameters(design, vfs=FULL_SCALE, fs=coeffs.FS, lsb_hz=None):
             f"c1_{path}": design.c1, f"c2_{path}": design.c2,
             f"a0_1_{path}": IDEAL_A0, f"gbw_1_{path}": IDEAL_GBW_HZ,
             f"a0_2_{path}": IDEAL_A0, f"gbw_2_{path}": IDEAL_GBW_HZ,
-            f"offset_{path}": 0.0, f"delay_{path}": design.delay})
+            f"offset_{path}": 0.0, f"vos_1_{path}": 0.0, f"vos_2_{path}": 0.0, f"delay_{path}": design.delay})
     for stage, capacitance, lsb_pole in ((1, design.c1, lsb[0]), (2, design.c2, lsb[1])):
         lsb_conductance = 2 * math.pi * lsb_pole * capacitance
         for bit in range(BITS):
@@ -112,30 +112,138 @@ def parse_bits(text, expected):
     return bits[:, 0], bits[:, 1]
 
 
-def run(parameters, amplitude, tone_hz, samples, codes, settle=4096, phase_deg=0.0, binary=BINARY,
-        timeout=600):
-    """One model run; returns the I and Q bitstreams (-1/+1) after settling."""
+def _execute(parameters, folder, arguments, binary, timeout):
     binary = Path(binary)
     if not binary.is_file():
         raise ModelError(f"model binary {binary} is missing: build it with `{BUILD_COMMAND}`")
+    parameter_file = Path(folder) / "parameters.txt"
+    write_parameters(parameters, parameter_file)
+    command = [str(binary), f"+params={parameter_file}"] + arguments
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise ModelError(f"model run timed out after {timeout} s") from error
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-8:])
+        raise ModelError(f"model exited with {result.returncode}:\n{tail}")
+
+
+def _stimulus(amplitude, tone_hz, samples, codes, settle, phase_deg):
+    return [f"+amplitude={float(amplitude)!r}", f"+tone_hz={float(tone_hz)!r}", f"+phase_deg={float(phase_deg)!r}",
+            f"+samples={int(samples)}", f"+settle={int(settle)}", f"+code1={int(codes[0])}", f"+code2={int(codes[1])}"]
+
+
+def run(parameters, amplitude, tone_hz, samples, codes, settle=4096, phase_deg=0.0, binary=BINARY,
+        timeout=600):
+    """One model run; returns the I and Q bitstreams (-1/+1) after settling."""
     with tempfile.TemporaryDirectory(prefix="qdsm_model_") as folder:
-        parameter_file = Path(folder) / "parameters.txt"
         out_file = Path(folder) / "bits.txt"
-        write_parameters(parameters, parameter_file)
-        command = [str(binary), f"+params={parameter_file}", f"+out={out_file}",
-                   f"+amplitude={float(amplitude)!r}", f"+tone_hz={float(tone_hz)!r}",
-                   f"+phase_deg={float(phase_deg)!r}", f"+samples={int(samples)}",
-                   f"+settle={int(settle)}", f"+code1={int(codes[0])}", f"+code2={int(codes[1])}"]
-        try:
-            result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise ModelError(f"model run timed out after {timeout} s") from error
-        if result.returncode != 0:
-            tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-8:])
-            raise ModelError(f"model exited with {result.returncode}:\n{tail}")
+        _execute(parameters, folder, [f"+out={out_file}"] + _stimulus(amplitude, tone_hz, samples, codes, settle,
+                                                                       phase_deg), binary, timeout)
         if not out_file.is_file():
             raise ModelError("model wrote no bitstream file")
         return parse_bits(out_file.read_text(), samples)
+
+
+# REPLAY
+# A record holds, for each clock edge, the decisions of I and Q at that edge and the eight states
+# just before it: x and o (differential virtual ground and OTA output, in V) of 1I, 1Q, 2I and 2Q.
+# The model's outputs are y = -o, and o = -A x at DC.
+STATES = 8
+FIRST_OUTPUTS = (1, 3)
+SECOND_OUTPUTS = (5, 7)
+RESTART = 16
+
+
+def format_record(bits_i, bits_q, states):
+    bits_i, bits_q, states = np.asarray(bits_i), np.asarray(bits_q), np.asarray(states, float)
+    if not (bits_i.shape == bits_q.shape == states.shape[:1] and states.ndim == 2 and states.shape[1] == STATES):
+        raise RecordError("a record needs one decision of each path and eight states at every edge")
+    if not np.all(np.isfinite(states)):
+        raise RecordError("record holds NaN or infinite states")
+    lines = []
+    for bit_i, bit_q, row in zip(bits_i > 0, bits_q > 0, states):
+        lines.append(f"{int(bit_i)} {int(bit_q)} " + " ".join(f"{value:.9e}" for value in row))
+    return "\n".join(lines) + "\n"
+
+
+def parse_record(text, expected):
+    """Record lines (two bits, eight states) into -1/+1 bits and an edges by eight array."""
+    lines = text.splitlines()
+    if len(lines) != expected:
+        raise ModelError(f"record has {len(lines)} edges of {expected}")
+    bits, states = np.empty((expected, 2)), np.empty((expected, STATES))
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) != 2 + STATES or any(word not in ("0", "1") for word in words[:2]):
+            raise ModelError(f"record edge {number} is not two bits and eight states: {line!r}")
+        bits[number] = [1.0 if word == "1" else -1.0 for word in words[:2]]
+        try:
+            states[number] = [float(word) for word in words[2:]]
+        except ValueError as error:
+            raise ModelError(f"record edge {number} has an unparsed state: {line!r}") from error
+    if not np.all(np.isfinite(states)):
+        raise ModelError("record holds NaN or infinite states")
+    return bits[:, 0], bits[:, 1], states
+
+
+def parse_states(text, expected):
+    lines = text.splitlines()
+    if len(lines) != expected:
+        raise ModelError(f"replay wrote {len(lines)} edges of {expected}")
+    try:
+        states = np.array([[float(word) for word in line.split()] for line in lines])
+    except ValueError as error:
+        raise ModelError(f"replay wrote an unparsed state: {error}") from error
+    if states.shape != (expected, STATES) or not np.all(np.isfinite(states)):
+        raise ModelError("replay wrote states that are not eight finite numbers an edge")
+    return states
+
+
+def run_record(parameters, amplitude, tone_hz, samples, codes, settle=4096, phase_deg=0.0, binary=BINARY,
+               timeout=600):
+    """A free model run that also keeps its states: bits (-1/+1) of I and Q and the states at each edge."""
+    with tempfile.TemporaryDirectory(prefix="qdsm_model_") as folder:
+        out_file, states_file = Path(folder) / "bits.txt", Path(folder) / "states.txt"
+        _execute(parameters, folder, [f"+out={out_file}", f"+states={states_file}"]
+                 + _stimulus(amplitude, tone_hz, samples, codes, settle, phase_deg), binary, timeout)
+        if not states_file.is_file():
+            raise ModelError("model wrote no state record")
+        return parse_record(states_file.read_text(), samples)
+
+
+def replay(parameters, amplitude, tone_hz, codes, bits_i, bits_q, states, settle, phase_deg=0.0, restart=RESTART,
+           binary=BINARY, timeout=600):
+    """The model's own states at each edge of a record, its decisions forced to the record's and its
+    states set to the record's at the first edge and every RESTART edges. SETTLE is the record's first
+    edge counted from the tone's phase origin."""
+    if restart < 1:
+        raise ValueError("restart must be at least one edge")
+    with tempfile.TemporaryDirectory(prefix="qdsm_replay_") as folder:
+        record_file, out_file = Path(folder) / "record.txt", Path(folder) / "replay.txt"
+        record_file.write_text(format_record(bits_i, bits_q, states))
+        _execute(parameters, folder, [f"+out={out_file}", f"+replay={record_file}", f"+restart={int(restart)}"]
+                 + _stimulus(amplitude, tone_hz, len(states), codes, settle, phase_deg), binary, timeout)
+        if not out_file.is_file():
+            raise ModelError("replay wrote no states")
+        return parse_states(out_file.read_text(), len(states))
+
+
+def replay_error(predicted, recorded, outputs=SECOND_OUTPUTS, restart=RESTART, vfs=FULL_SCALE):
+    """Rms error of the replay's predictions against the record at the given outputs, as a share of
+    full scale. The first window is left out, because the model's DAC levels before the record's first
+    edge are not in the record; every later edge is a prediction made from a restart at most RESTART
+    edges before it."""
+    predicted, recorded = np.asarray(predicted, float), np.asarray(recorded, float)
+    if predicted.shape != recorded.shape or predicted.ndim != 2 or predicted.shape[1] != STATES:
+        raise RecordError("predicted and recorded states must both be edges by eight")
+    if len(predicted) < 2 * restart + 1:
+        raise RecordError(f"a replay needs at least {2 * restart + 1} edges")
+    if not (np.all(np.isfinite(predicted)) and np.all(np.isfinite(recorded))):
+        raise RecordError("states hold NaN or infinite values")
+    rows = slice(restart + 1, None)
+    error = predicted[rows][:, list(outputs)] - recorded[rows][:, list(outputs)]
+    return float(np.sqrt(np.mean(error ** 2)) / vfs)
 
 
 # MEASUREMENTS

@@ -179,9 +179,10 @@ def components(corner):
 
 # OTAS
 def otas(corner, codes):
-    """A0 (V/V) and unity-gain frequency (Hz) of OTA1 and OTA2 of each path, from the ota bench's
-    gain deck with the real virtual-ground load at these codes. Keys a0_1 and gbw_1 are the I path's,
-    a0_1_q and gbw_1_q the Q path's."""
+    """A0 (V/V), unity-gain frequency (Hz), its excess phase (deg) and the single pole that lags as
+    the OTA does (Hz) of OTA1 and OTA2 of each path, from the ota bench's gain deck with the real
+    virtual-ground load at these codes. Keys a0_1 and gbw_1 are the I path's, a0_1_q and gbw_1_q
+    the Q path's."""
     figures = {}
     for path in PATHS:
         suffix = "" if path == "i" else f"_{path}"
@@ -192,7 +193,10 @@ def otas(corner, codes):
             held.check_hold(held.run(otabench.GAIN.format(held=make_held(ac=0.5), **fields), folder, "gain"))
             freq, (gain,) = measure.read_ac(folder / "gain.txt", 1)
             figures[f"a0_{stage}{suffix}"] = 10 ** (measure.dc_gain_db(freq, gain) / 20)
-            figures[f"gbw_{stage}{suffix}"] = measure.unity_crossing(freq, gain)
+            unity, excess, equivalent = measure.single_pole_equivalent(freq, gain)
+            figures[f"gbw_{stage}{suffix}"] = unity
+            figures[f"excess_{stage}{suffix}"] = excess
+            figures[f"gbw_eq_{stage}{suffix}"] = equivalent
     return figures
 
 
@@ -215,17 +219,36 @@ def comparators(corner):
     return offsets(blockdecks.figures(corner, "comparator_offset"))
 
 
+# OTA OFFSETS
+# Each of the four OTAs in resistive feedback, from the OTA offset deck. The offset is the OTA's
+# input difference vgin - vgip at zero output, as ota_match prints it for OTA1 of the I path.
+OTA_OFFSETS = ("vos_1_i", "vos_1_q", "vos_2_i", "vos_2_q")
+
+
+def ota_offsets(corner):
+    found = blockdecks.figures(corner, "ota_offsets")
+    offsets = {}
+    for name in OTA_OFFSETS:
+        offset = found[f"{name}_mv"] * 1e-3
+        if not abs(offset) < 0.02:
+            raise spice.SimulationError(f"OTA offset {name} is {offset!r} V")
+        offsets[name] = offset
+    return offsets
+
+
 # WHOLE SET
 def blocks(corner):
-    """Components and comparator offsets, one deck after the other."""
-    return components(corner) | comparators(corner)
+    """Components, comparator and OTA offsets, one deck after the other."""
+    return components(corner) | comparators(corner) | ota_offsets(corner)
 
 
 def parameters(corner, otas_measured, delays, measured):
     """The model's parameter set at this corner and sample, in its own names and SI units.
 
     MEASURED holds the components and comparator offsets, and OTAS_MEASURED each path's own OTA1
-    and OTA2.
+    and OTA2. The model's OTA is one pole, so it takes the single pole that lags as the OTA's gain
+    deck does, which the replay of the transistor records follows more closely than one at the
+    unity-gain frequency (design notes, model replay).
     """
     values = {"fs_hz": coeffs.FS, "vfs": corner.vrefp - corner.vrefn}
     values.update(measured)
@@ -234,5 +257,5 @@ def parameters(corner, otas_measured, delays, measured):
         values[f"delay_{path}"] = delay
         for stage in (1, 2):
             values[f"a0_{stage}_{path}"] = otas_measured[f"a0_{stage}{suffix}"]
-            values[f"gbw_{stage}_{path}"] = otas_measured[f"gbw_{stage}{suffix}"]
+            values[f"gbw_{stage}_{path}"] = otas_measured[f"gbw_eq_{stage}{suffix}"]
     return values

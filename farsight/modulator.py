@@ -140,6 +140,10 @@ wrdata tran.txt v(douti) v(doutq) {outputs} i(vvdd) i(vvrefp) i(vvrefn)
 
 OUTPUTS = ["xdut.oip", "xdut.oin", "xdut.oqp", "xdut.oqn",
            "xdut.o2ip", "xdut.o2in", "xdut.o2qp", "xdut.o2qn"]
+GROUNDS = ["xdut.xcore.vg1ip", "xdut.xcore.vg1in", "xdut.xcore.vg1qp", "xdut.xcore.vg1qn",
+           "xdut.xcore.vg2ip", "xdut.xcore.vg2in", "xdut.xcore.vg2qp", "xdut.xcore.vg2qn"]
+SAVED = OUTPUTS + GROUNDS
+CURRENTS = 3 + len(SAVED)           # first column of i(vvdd), i(vvrefp), i(vvrefn)
 
 
 def parse_figure(log, name):
@@ -194,10 +198,10 @@ def transient(corner, codes, record=RECORD, options="", max_step=MAX_STEP):
         corner=corner.name, preamble=corner.preamble(), vdd=corner.vdd, vrefp=corner.vrefp,
         vrefn=corner.vrefn, vcm=corner.vcm, first_edge=FIRST_EDGE, high_time=PERIOD / 2 - 100e-12,
         period=PERIOD, leg=leg, tone=TONE_HZ, codes1=names1, codes2=names2,
-        code_sources="\n".join(sources1 + sources2), outputs=" ".join(f"v({n})" for n in OUTPUTS),
+        code_sources="\n".join(sources1 + sources2), outputs=" ".join(f"v({n})" for n in SAVED),
         stop=SETTLE + record + PERIOD, options=options, source=SOURCE_OHM, max_step=max_step)
     _, cpu = spice.run_timed(deck, corner.folder, "tran")
-    data = measure.read_wrdata(corner.folder / "tran.txt", 3 + len(OUTPUTS) + 3)
+    data = measure.read_wrdata(corner.folder / "tran.txt", CURRENTS + 3)
     return data, cpu
 
 
@@ -237,7 +241,7 @@ def figures(data, corner, codes, lsb_hz, record=RECORD):
 
 def drawn_power(data, corner):
     """Power drawn from VDD after settling, the references counted as buffers on VDD."""
-    currents = -data[:, 3 + len(OUTPUTS):]
+    currents = -data[:, CURRENTS:]
     return measure.drawn_power(data[:, 0], corner.vdd, currents[:, 0], [currents[:, 1], currents[:, 2]],
                                start=SETTLE)
 
@@ -293,6 +297,46 @@ def model_amplitude(values, corner, codes, record=RECORD):
     return tone.amplitude
 
 
+# REPLAY
+# The model's states are differential x (virtual ground) and o (OTA output) of 1I, 1Q, 2I and 2Q,
+# with o = -A x at DC. The first integrator's OTA drives oip from its inverting input vg1ip, and
+# the second integrator enters the model with the opposite sign, because the comparator reads
+# o2ip - o2in where the model reads -o.
+STATE_NODES = (("vg1ip", "vg1in", 1), ("oip", "oin", 1), ("vg1qp", "vg1qn", 1), ("oqp", "oqn", 1),
+               ("vg2ip", "vg2in", -1), ("o2ip", "o2in", -1), ("vg2qp", "vg2qn", -1), ("o2qp", "o2qn", -1))
+EDGE_MID = 50e-12                   # the clock pin's 100 ps edge crosses half supply
+
+
+def edge_states(data):
+    """The model's eight states just before each clock edge, from the transistor record."""
+    t = data[:, 0]
+    edges = int(round((t[-1] - FIRST_EDGE) / PERIOD)) - 1
+    at = FIRST_EDGE + EDGE_MID + np.arange(edges) * PERIOD
+    column = {name.split(".")[-1]: 3 + k for k, name in enumerate(SAVED)}
+    return np.column_stack([sign * (np.interp(at, t, data[:, column[plus]]) - np.interp(at, t, data[:, column[minus]]))
+                            for plus, minus, sign in STATE_NODES])
+
+
+def replay(values, corner, codes, data, restart=model.RESTART):
+    """The model's loop filter driven by the transistors' own decisions, restarted from their
+    sampled states every RESTART edges after settling. Returns the rms error of its prediction at
+    the second and at the first integrator's outputs, each as a share of full scale."""
+    parameters = dict(values)
+    for path in modelparams.PATHS:
+        parameters[f"r_in_{path}"] += SOURCE_OHM
+    i_bits, q_bits = bitstreams(data, corner)
+    states = edge_states(data)
+    settle = int(round(SETTLE / PERIOD))
+    count = min(len(states), len(i_bits))
+    recorded = states[settle:count]
+    amplitude = (corner.vrefp - corner.vrefn) * 10 ** (AMPLITUDE_DBFS / 20)
+    predicted = model.replay(parameters, amplitude, TONE_HZ, codes, i_bits[settle:count], q_bits[settle:count],
+                             recorded, settle=settle, phase_deg=360 * TONE_HZ * FIRST_EDGE, restart=restart)
+    full_scale = corner.vrefp - corner.vrefn
+    return (model.replay_error(predicted, recorded, model.SECOND_OUTPUTS, restart, full_scale),
+            model.replay_error(predicted, recorded, model.FIRST_OUTPUTS, restart, full_scale))
+
+
 def main():
     corner = spice.Corner.from_environment()
 
@@ -300,6 +344,7 @@ def main():
     codes, built, otas = choose_codes(corner)
     data, cpu_s = transient(corner, codes, options=TRAN_OPTIONS)
     values = modelparams.parameters(corner, otas, built["delays"], modelparams.blocks(corner))
+    model.write_parameters(values, corner.folder / "model_parameters.txt")
 
     result = figures(data, corner, codes, built["lsb_hz"])
     result.update({name: built[name] for name in ("c1_pf", "delay_ns", "rc_ohm", "r_dac2_ohm",
@@ -307,6 +352,9 @@ def main():
     model_db = 20 * math.log10(model_amplitude(values, corner, codes) / 10 ** (AMPLITUDE_DBFS / 20))
     result["model_amp_err_db"] = model_db
     result["model_delta_db"] = abs(model_db - result["amp_err_db"])
+    second, first = replay(values, corner, codes, data)
+    result["replay_err_pct"] = 100 * second
+    result["replay_err1_pct"] = 100 * first
     result["tran_cpu_s"] = cpu_s
     spice.print_figures(result)
     return 0

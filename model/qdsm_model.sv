@@ -16,8 +16,8 @@ module qdsm_model (
   localparam int BITS = 7;
   localparam int SUBSTEPS = 64;
   localparam int STATES = 8;                  // x and o of 1I, 1Q, 2I, 2Q
-  localparam int ORDER = STATES + 6;          // with u, slope and DAC level of each path
-  localparam int U_I = 8, U_Q = 9, SLOPE_I = 10, SLOPE_Q = 11, DAC_I = 12, DAC_Q = 13;
+  localparam int ORDER = STATES + 7;          // with u, slope and DAC level of each path, and a one
+  localparam int U_I = 8, U_Q = 9, SLOPE_I = 10, SLOPE_Q = 11, DAC_I = 12, DAC_Q = 13, ONE = 14;
   localparam int MOVING = STATES + 2;         // rows that change within a period
   localparam int PIECES = 5;                  // whole substep and up to four split pieces
   localparam int SEGMENTS = SUBSTEPS + 2;
@@ -42,6 +42,8 @@ module qdsm_model (
   real gbw_2[2] = '{250e6, 250e6};
   real g1_iq[BITS], g1_qi[BITS], g2_iq[BITS], g2_qi[BITS];
   real offset[2] = '{0.0, 0.0};
+  real vos_1[2] = '{0.0, 0.0};                 // OTA input offsets, as vgin - vgip at zero output
+  real vos_2[2] = '{0.0, 0.0};
   real delay[2] = '{1e-9, 1e-9};
 
   bit ready = 0;                              // parameters loaded
@@ -59,6 +61,12 @@ module qdsm_model (
   bit  decided[2];
   bit  started = 0;
   logic [6:0] code1_used, code2_used;
+
+  // REPLAY
+  // A testbench replaying a transistor record sets forced, and gives each edge's decisions in
+  // forced_bits before the edge; it may also overwrite z[0] to z[STATES-1] between edges.
+  bit  forced = 0;
+  bit  forced_bits[2];
 
   // PARAMETER FILE
   real loaded[string];
@@ -145,6 +153,8 @@ module qdsm_model (
       a0_2[p] = take({"a0_2", suffix});
       gbw_2[p] = take({"gbw_2", suffix});
       offset[p] = take({"offset", suffix});
+      vos_1[p] = take({"vos_1", suffix});
+      vos_2[p] = take({"vos_2", suffix});
       delay[p] = take({"delay", suffix});
     end
     for (int k = 0; k < BITS; k++) begin
@@ -188,11 +198,13 @@ module qdsm_model (
     system[2 * n][2 * n] -= conductance / capacitance;
   endtask
 
-  task automatic add_ota(int n, real a0, real gbw);
+  // An input offset vos moves the OTA's balance to x = -vos.
+  task automatic add_ota(int n, real a0, real gbw, real vos);
     real unity = 2 * PI * gbw;
     for (int row = 2 * n; row <= 2 * n + 1; row++) begin
       system[row][2 * n] -= unity;
       system[row][2 * n + 1] -= unity / a0;
+      system[row][ONE] -= unity * vos;
     end
   endtask
 
@@ -218,10 +230,10 @@ module qdsm_model (
     add_source(3, DAC_Q, 1, 1 / r_dac2[1], c2[1]);
     add_source(3, 5, -1, bank(g2_iq, second_code), c2[1]);
 
-    add_ota(0, a0_1[0], gbw_1[0]);
-    add_ota(1, a0_1[1], gbw_1[1]);
-    add_ota(2, a0_2[0], gbw_2[0]);
-    add_ota(3, a0_2[1], gbw_2[1]);
+    add_ota(0, a0_1[0], gbw_1[0], vos_1[0]);
+    add_ota(1, a0_1[1], gbw_1[1], vos_1[1]);
+    add_ota(2, a0_2[0], gbw_2[0], vos_2[0]);
+    add_ota(3, a0_2[1], gbw_2[1], vos_2[1]);
 
     system[U_I][SLOPE_I] = 1;
     system[U_Q][SLOPE_Q] = 1;
@@ -410,6 +422,7 @@ module qdsm_model (
     for (int row = 0; row < ORDER; row++) z[row] = 0;
     z[DAC_I] = -vfs;
     z[DAC_Q] = -vfs;
+    z[ONE] = 1;
     plan_period();
     update_matrices();
     ready = 1;
@@ -429,8 +442,13 @@ module qdsm_model (
     in_previous[0] = in_i;
     in_previous[1] = in_q;
     if (code1 !== code1_used || code2 !== code2_used) update_matrices();  // codes set before the parameters
-    decided[0] = -z[5] + offset[0] >= 0;
-    decided[1] = -z[7] + offset[1] >= 0;
+    if (forced) begin
+      decided[0] = forced_bits[0];
+      decided[1] = forced_bits[1];
+    end else begin
+      decided[0] = -z[5] + offset[0] >= 0;
+      decided[1] = -z[7] + offset[1] >= 0;
+    end
     dout_i <= decided[0];
     dout_q <= decided[1];
   end

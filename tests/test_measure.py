@@ -241,3 +241,27 @@ def test_complex_band_negative_density_fails():
     psd[100] = -1
     with pytest.raises(measure.MeasureError, match="negative"):
         measure.complex_band_density(freq, psd, 0.5e6, 2e6, 10e3)
+
+
+def two_pole(a0, f1, f2, freq):
+    s = 1j * freq
+    return -a0 / ((1 + s / f1) * (1 + s / f2))
+
+
+def test_single_pole_equivalent_of_two_poles():
+    freq = np.logspace(1, 10, 901)
+    # a0 1000 with poles at 300 kHz and 500 MHz: unity near 261 MHz, excess phase atan(fu / f2)
+    unity, excess, equivalent = measure.single_pole_equivalent(freq, two_pole(1000, 3e5, 5e8, freq))
+    assert excess == pytest.approx(np.degrees(np.arctan(unity / 5e8)), abs=0.2)
+    assert equivalent == pytest.approx(unity / (1 + unity / 5e8), rel=0.01)
+    # one pole only: no excess, the unity-gain frequency itself
+    unity, excess, equivalent = measure.single_pole_equivalent(freq, two_pole(1000, 3e5, 1e15, freq))
+    assert excess == pytest.approx(0, abs=0.2) and equivalent == pytest.approx(3e8, rel=0.01)
+
+
+def test_single_pole_equivalent_refuses_three_poles_or_no_crossing():
+    freq = np.logspace(1, 10, 901)
+    with pytest.raises(measure.MeasureError):
+        measure.single_pole_equivalent(freq, two_pole(1000, 3e5, 3e7, freq) / (1 + 1j * freq / 3e7))
+    with pytest.raises(measure.MeasureError):
+        measure.single_pole_equivalent(freq, two_pole(0.5, 3e5, 5e8, freq))

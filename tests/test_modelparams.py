@@ -10,10 +10,14 @@ from farsight import held, measure, modelparams, otabench, spice
 COMPARATOR_LOG = "threshold_i_mv = 2.5\nthreshold_q_mv = -1.0\nhysteresis_q_mv = -0.6\noffset_mv = 2.5\nhysteresis_mv = -0.7\n"
 
 
-def comparators_from(monkeypatch, log):
+def from_log(monkeypatch, log, measure):
+    """MEASURE at a corner whose block deck prints LOG."""
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: log)
-    corner = spice.Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "/h.spice", "/n.spice", Path("/nonexistent"))
-    return modelparams.comparators(corner)
+    return measure(spice.Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "/h.spice", "/n.spice", Path("/nonexistent")))
+
+
+def comparators_from(monkeypatch, log):
+    return from_log(monkeypatch, log, modelparams.comparators)
 
 
 def test_offset_is_the_negated_threshold_of_each_path(monkeypatch):
@@ -49,6 +53,7 @@ def test_every_model_parameter_has_a_source():
     measured = set(modelparams.component_names()) | {"fs_hz", "vfs"}
     measured |= {f"{name}_{path}" for path in modelparams.PATHS
                  for name in ("offset", "delay", "a0_1", "gbw_1", "a0_2", "gbw_2")}
+    measured |= set(modelparams.OTA_OFFSETS)
     assert measured == set(model.parameter_names())
 
 
@@ -78,7 +83,8 @@ def test_component_deck_holds_every_ota_output():
 def test_blocks_join_components_and_offsets(monkeypatch):
     monkeypatch.setattr(modelparams, "components", lambda corner: {"r_in_i": 3300.0})
     monkeypatch.setattr(modelparams, "comparators", lambda corner: {"offset_i": 1e-3})
-    assert modelparams.blocks(None) == {"r_in_i": 3300.0, "offset_i": 1e-3}
+    monkeypatch.setattr(modelparams, "ota_offsets", lambda corner: {"vos_1_i": 2e-4})
+    assert modelparams.blocks(None) == {"r_in_i": 3300.0, "offset_i": 1e-3, "vos_1_i": 2e-4}
 
     def failed(corner):
         raise spice.SimulationError("comparators: ngspice failed")
@@ -128,7 +134,17 @@ def test_each_path_takes_its_own_otas(monkeypatch):
                                     (0.7e-9, 0.66e-9), {})
     for (path, stage), (a0, gbw) in OTA_FIGURES.items():
         assert values[f"a0_{stage}_{path}"] == pytest.approx(a0, rel=1e-3)
+        # one pole: no excess phase, and the model's bandwidth is the unity-gain frequency
         assert values[f"gbw_{stage}_{path}"] == pytest.approx(gbw, rel=1e-2)
+
+
+def test_model_takes_the_single_pole_that_lags_as_the_ota(monkeypatch):
+    found = fake_otas(monkeypatch, OTA_FIGURES)
+    found["gbw_eq_2_q"] = 0.6 * found["gbw_2_q"]
+    values = modelparams.parameters(spice.Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "", "", None), found,
+                                    (0.7e-9, 0.66e-9), {})
+    assert values["gbw_2_q"] == pytest.approx(0.6 * 280e6, rel=1e-2)
+    assert values["gbw_2_i"] == pytest.approx(310e6, rel=1e-2)
 
 
 def test_swapped_paths_swap_the_otas(monkeypatch):
@@ -139,7 +155,30 @@ def test_swapped_paths_swap_the_otas(monkeypatch):
 
 
 def test_otas_missing_a_path_fail():
-    found = {"a0_1": 400.0, "gbw_1": 250e6, "a0_2": 300.0, "gbw_2": 310e6}
+    found = {"a0_1": 400.0, "gbw_1": 250e6, "gbw_eq_1": 200e6, "a0_2": 300.0, "gbw_2": 310e6, "gbw_eq_2": 250e6}
     corner = spice.Corner("tt", 1.2, 27, 0.9, 0.3, 0.6, "", "", None)
     with pytest.raises(KeyError, match="a0_1_q"):
         modelparams.parameters(corner, found, (0.7e-9, 0.66e-9), {})
+
+
+OTA_LOG = "vos_1_i_mv = 0.25\nvos_1_q_mv = -0.5\nvos_2_i_mv = 1.0\nvos_2_q_mv = -2.0\n"
+
+
+def ota_offsets_from(monkeypatch, log):
+    return from_log(monkeypatch, log, modelparams.ota_offsets)
+
+
+def test_ota_offsets_in_volts_each_its_own(monkeypatch):
+    assert ota_offsets_from(monkeypatch, OTA_LOG) == pytest.approx(
+        {"vos_1_i": 0.25e-3, "vos_1_q": -0.5e-3, "vos_2_i": 1e-3, "vos_2_q": -2e-3})
+
+
+@pytest.mark.parametrize("log", [
+    OTA_LOG.replace("vos_2_q_mv = -2.0\n", ""),                 # missing
+    OTA_LOG.replace("-2.0", "nan"),                             # not a number
+    OTA_LOG.replace("-2.0", "25"),                              # beyond any OTA's reach
+    OTA_LOG + "vos_1_i_mv = 0.3\n",                             # printed twice
+])
+def test_bad_ota_offsets_fail(monkeypatch, log):
+    with pytest.raises(spice.SimulationError):
+        ota_offsets_from(monkeypatch, log)

@@ -24,7 +24,7 @@ def transient(amplitude=0.5, lag_deg=90.0, low=0.35, high=0.85, supply_ma=5.0):
     q_bits = first_order(amplitude * np.cos(2 * np.pi * modulator.TONE_HZ * n / FS - np.radians(lag_deg)))
     t = np.linspace(0, modulator.FIRST_EDGE + count * modulator.PERIOD, 40 * count)
     index = np.clip(((t - modulator.FIRST_EDGE) // modulator.PERIOD).astype(int), 0, count - 1)
-    data = np.zeros((t.size, 3 + len(modulator.OUTPUTS) + 3))
+    data = np.zeros((t.size, modulator.CURRENTS + 3))
     data[:, 0] = t
     data[:, 1] = np.where(i_bits[index] > 0, 1.2, 0.0)
     data[:, 2] = np.where(q_bits[index] > 0, 1.2, 0.0)
@@ -184,7 +184,7 @@ def test_transient_takes_the_cpu_of_its_own_run(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run_timed", run_timed)
     monkeypatch.setattr(modulator.measure, "read_wrdata", lambda path, columns: transient())
     data, cpu = modulator.transient(typical, (9, 33), options=modulator.TRAN_OPTIONS)
-    assert cpu == 12.5 and data.shape[1] == 3 + len(modulator.OUTPUTS) + 3
+    assert cpu == 12.5 and data.shape[1] == modulator.CURRENTS + 3
     assert f"tran 0.1n {modulator.SETTLE + modulator.RECORD + modulator.PERIOD} 0 5e-10" in decks[0]
     modulator.transient(typical, (9, 33), max_step=0.2e-9)
     assert " 0 2e-10\n" in decks[1]
