@@ -1723,9 +1723,15 @@ integrator's outputs.
   43), so the model now takes each OTA's bandwidth as fu / (1 + tan(excess)) from the same deck
   (``measure.single_pole_equivalent``), with the unity-gain frequency still printed for the OTA
   rows. The best single-pole bandwidth found by a scan of 0.4 to 0.7 times fu read 0.93 % at slow
-  and 1.14 % at fast, so a single pole does not reach the limit there, and the row stays open. A
-  second pole in the model's OTAs, with the state it adds restarted from the record, is the next
-  step.
+  and 1.14 % at fast, so a single pole does not reach the limit there, and the row stays open.
+* A fourth attempt gave each of the model's OTAs a second pole, at fu / tan(excess) from the same
+  gain deck, with an inner node that moves with the OTA's output at each restart. It read 1.89 %
+  at tt, 1.46 % at slow and 2.14 % at fast, worse than one pole at fu, with the model's SNDR within
+  0.1 dB of the one-pole model's. The records behave as if each OTA lagged its input by a time
+  constant, which a lower single pole gives and a second pole at the gain deck's excess phase does
+  not, so the lag's source is not yet known: the DAC current's edge in the loop, the comparator's
+  kick on the second integrator, and the virtual grounds' parasitic capacitance are the candidates
+  left. The model keeps the single-pole equivalent.
 
 OTA offsets in the model
 ------------------------

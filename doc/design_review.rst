@@ -271,8 +271,9 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        the second integrator's outputs as a share of full scale. The limit, 0.9 %, is the replay
        error of the least of the model errors that cost 1 dB of SNDR at tt. With the virtual
        grounds sampled and each OTA at the single pole that lags as it does, the transistors read
-       0.71 % at tt, 0.99 % at slow and 1.30 % at fast. *Open* at slow and fast, in
-       ``signoff/pending``: a second pole in the model's OTAs is the next step.
+       0.71 % at tt, 0.99 % at slow and 1.30 % at fast; a second pole at the OTAs' excess phase
+       read worse. *Open* at slow and fast, in ``signoff/pending``, with the source of the lag
+       still to be found.
      - ``model_replay`` at every corner; ``test_replay.py``; the design notes (model replay).
    * - G4
      - The model left out the OTAs' offsets: 1 mV of DC at its I input took SNDR from 57.9 to
