@@ -1733,6 +1733,15 @@ integrator's outputs.
   kick on the second integrator, and the virtual grounds' parasitic capacitance are the candidates
   left. The model keeps the single-pole equivalent.
 
+* The retimed loop's clock-to-DAC law against overdrive, from ``loop_delay_sweep`` in the last
+  clean-clone sign-off: from 50 mV down to 0.5 mV it moves by 0.5 to 3.1 ps at the six corner and
+  temperature runs and 0.7 to 2.8 ps at the three crossed corners, and from 1 mV down to 10 uV
+  from the comparator's flip point every decision reached DAC1 within 4 ps of its 50 mV value (at
+  slow, -40 C 1.8795 to 1.8838 ns against 1.8830 ns). In the model a delay 0.39 ns longer costs
+  1 dB of SNDR at tt (table above), so the whole law is worth well under 0.05 dB there, and the
+  model keeps each path's delay at 50 mV from the loop-delay bench. Inputs closer to the flip
+  point than 10 uV were not swept, and the model does not carry them.
+
 OTA offsets in the model
 ------------------------
 
