@@ -135,8 +135,11 @@ faults are caught: the bias resistor's length (start-up), a bank bit entered at 
 on one direction (the model's image rejection on its nominal row), the LOAD edge detector on the
 wrong stage (the logic bench) and a gap in the layout (DRC).
 
-`signoff/pending` is empty. The stretch row for 60 dB of model SNDR is printed as missed and gates
-nothing. Outside CI, `make crossed` measured OTA1's unity gain at code 89, slow, -40 C over ten
+`signoff/pending` holds one row, `model_replay`: the modulator bench feeds its own transistor
+decisions through the model, restarting from the transistors' sampled integrator states every 16
+edges, and the model's prediction of the second integrator's outputs misses its 0.9 % limit at
+slow and fast (design notes, model replay). The stretch row for 60 dB of model SNDR is printed as
+missed and gates nothing. Outside CI, `make crossed` measured OTA1's unity gain at code 89, slow, -40 C over ten
 mismatch samples: 202.8 MHz mean with a sigma of 12.7 MHz, four samples under 200 MHz. No row
 gates it, and the design notes keep it.
 
