@@ -1475,6 +1475,170 @@ Model
   about 180,000 times faster.
 * The loop-delay bench took 87 s at tt with 5 ps steps. With a 20 ps maximum step it reads 0.9 ps
   from a 10 ps run in 18 s.
+* The image rejection of one record moves with the tone's phase at the record's start, by 1.7 dB
+  over four phases at tt and by 5.6 dB at slow, so a single record can read the low end of its own
+  scatter. The model bench now runs the tone at 0, 90, 180 and 270 degrees and takes ``irr_db``
+  from the tone and image powers summed over the four records. ``irr_min_db`` is the lowest single
+  record. The SNDR is still read from the record at 0 degrees. Nominal runs (``signoff sim
+  signoff/qdsm.toml model --corner tt`` and ``--corner slow,fast``, ``--samples 0``) read:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - 0 deg
+       - 90 deg
+       - 180 deg
+       - 270 deg
+       - irr_db
+       - irr_min_db
+     * - tt
+       - 60.88
+       - 59.15
+       - 60.73
+       - 60.27
+       - 60.20
+       - 59.15
+     * - slow
+       - 56.01
+       - 61.63
+       - 61.38
+       - 57.71
+       - 58.53
+       - 56.01
+     * - fast
+       - 59.96
+       - 58.17
+       - 59.61
+       - 61.43
+       - 59.64
+       - 58.17
+
+* Offsets land at DC, which lies in the 0 to 2 MHz band. Beside ``sndr_db`` the bench prints
+  ``sndr_nodc_db``, with the window's main lobe at DC left out of the noise as the tone's is, and
+  ``dc_dbfs``, the DC level of I + jQ against a complex magnitude of one. With offsets of 0.05 mV
+  or less the nominal runs above read 56.84, 55.61 and 56.72 dB without DC against 56.83, 55.61
+  and 56.71 dB with it at tt, slow and fast, and DC at -85.8, -83.8 and -85.1 dBFS.
+* Over the ten mismatch seeds at tt (``signoff sim signoff/qdsm.toml model --corner tt
+  --samples 10``) the SNDR without DC stays within 56.47 to 56.89 dB, while ``sndr_db`` spreads
+  from 52.86 to 56.57 dB with the DC level. The SNDR spread of the seeds is therefore the comparator offsets at
+  DC, and the loop's noise moves by less than 0.5 dB. The image rejection over four phases reads
+  52.24 to 60.72 dB, and no single record reads under 51.65 dB.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Seed
+       - Offset I / Q (mV)
+       - sndr_db
+       - sndr_nodc_db
+       - dc_dbfs
+       - irr_db
+       - irr_min_db
+     * - 1
+       - 6.75 / -1.27
+       - 53.63
+       - 56.81
+       - -61.3
+       - 56.21
+       - 55.36
+     * - 2
+       - 1.76 / 3.84
+       - 55.53
+       - 56.85
+       - -66.2
+       - 56.08
+       - 55.20
+     * - 3
+       - -6.40 / -0.40
+       - 54.07
+       - 56.47
+       - -62.6
+       - 56.55
+       - 53.37
+     * - 4
+       - 2.44 / -4.71
+       - 54.79
+       - 56.57
+       - -64.3
+       - 55.91
+       - 54.37
+     * - 5
+       - -4.59 / -0.30
+       - 55.37
+       - 56.69
+       - -65.8
+       - 60.72
+       - 58.95
+     * - 6
+       - -7.03 / -5.06
+       - 52.86
+       - 56.63
+       - -60.0
+       - 52.35
+       - 51.65
+     * - 7
+       - -0.73 / -3.70
+       - 55.73
+       - 56.71
+       - -67.4
+       - 52.24
+       - 51.92
+     * - 8
+       - 0.09 / 3.02
+       - 56.10
+       - 56.89
+       - -69.0
+       - 56.78
+       - 55.05
+     * - 9
+       - 0.19 / -1.90
+       - 56.45
+       - 56.72
+       - -72.9
+       - 52.59
+       - 51.89
+     * - 10
+       - 0.14 / 1.29
+       - 56.57
+       - 56.68
+       - -76.9
+       - 54.03
+       - 53.08
+* Each path now takes its own OTA1 and OTA2 from the ota bench's gain deck at the codes in use.
+  The codes are still chosen with the I path's figures. In the same runs:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - OTA1 A0, I / Q (dB)
+       - OTA1 unity gain, I / Q (MHz)
+       - OTA2 A0, I / Q (dB)
+       - OTA2 unity gain, I / Q (MHz)
+     * - tt
+       - 53.07 / 53.07
+       - 321.3 / 315.5
+       - 55.49 / 55.48
+       - 401.2 / 401.5
+     * - slow
+       - 55.32 / 55.32
+       - 233.5 / 229.6
+       - 58.75 / 58.74
+       - 287.1 / 287.3
+     * - fast
+       - 53.08 / 53.08
+       - 400.3 / 393.0
+       - 55.02 / 55.01
+       - 501.4 / 501.8
+
+  The Q path's OTA1 reaches unity gain 1.6 to 1.8 % lower at every corner. On the schematic of
+  cint1 (``make long`` at tt) both read 432.2 MHz, so the difference is the extracted wire load of
+  the Q virtual grounds. With its own OTAs the model at tt read 56.83 dB against 57.25 dB when Q
+  took the I figures, and 60.88 dB of image rejection at 0 degrees against 60.98 dB. Over the ten
+  seeds at tt OTA1 reaches unity gain at 298.6 to 341.6 MHz on I and 297.1 to 328.0 MHz on Q, and
+  OTA2 at 374.4 to 426.3 and 380.0 to 418.5 MHz. The gains stay within 52.7 to 53.3 dB (OTA1) and
+  55.0 to 56.2 dB (OTA2) on both paths.
 
 Configuration logic and flow
 ----------------------------
