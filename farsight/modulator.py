@@ -331,8 +331,8 @@ KIT_MODELS = ("cornerMOSlv.lib mos_tt", "cornerMOShv.lib mos_tt", "cornerRES.lib
 KIT_OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 CELLS = ("ota", "cmfb", "xbank", "comparator", "retime", "dac", "bias", "clkbuf")
 
-# One record of 1,024 samples reads the model's SNDR anywhere from 55 to 63 dB at tt as the tone's
-# phase moves, so the model runs at eight phases beside the transistors' one.
+# Over one record of 1,024 samples the model's SNDR at tt moves by about 6 dB with the tone's phase,
+# so the model runs at eight phases beside the transistors' one.
 LONG_PHASES_DEG = tuple(range(0, 360, 45))
 
 
