@@ -1639,6 +1639,11 @@ Model
   seeds at tt OTA1 reaches unity gain at 298.6 to 341.6 MHz on I and 297.1 to 328.0 MHz on Q, and
   OTA2 at 374.4 to 426.3 and 380.0 to 418.5 MHz. The gains stay within 52.7 to 53.3 dB (OTA1) and
   55.0 to 56.2 dB (OTA2) on both paths.
+* The Q path's two gain decks and the three added records cost the model bench 3 to 15 s of CPU
+  a run. At tt, nominal (``signoff sim signoff/qdsm.toml model --corner tt --samples 0 -j 1``), two
+  runs took 178.9 and 196.8 s against 175.5 and 181.4 s before, on a machine at a load of 4 to 10.
+  Alone, each Q gain deck of that run takes 10 to 11 s, and the four records take 5.9 to 6.7 s
+  against 1.2 to 1.6 s for one (``model_cpu_s``).
 
 Configuration logic and flow
 ----------------------------
