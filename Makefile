@@ -87,7 +87,8 @@ crossed: setup $(BENCH_INPUTS)
 	    || echo "== ota_top at slow: a run failed or a row was missed"; } | tee -a corners/crossed.log
 	@! grep -q 'a run failed or a row was missed' corners/crossed.log
 
-# whole modulator at tt over 16 us after settling, about 45 min of CPU on one core; not part of check
+# whole modulator at tt over 16 us after settling, and the model beside it, about 65 min of CPU on one
+# core; not part of check
 long: setup netlists $(MODEL_BINARY)
 	$(PYTHON) -m farsight.modulator --record-us 16 --out build/long
 

@@ -171,6 +171,15 @@ Long record
 * With the present comparator and rshunt the 16 us record took 143 s of CPU a simulated
   microsecond and read -0.199 dB and 90.50 degrees (``make long`` within ``make datasheet``, run
   on a fresh clone after ``.ci/run``).
+* The record now also gives the transistors' SNDR, read as the model bench reads its own (the
+  1,024 samples after 0.5 us of settling, 0 to 2 MHz), and the model's SNDR over a record of the
+  same length with the same corner's parameters. The tone is at 1 MHz, as in the deck, and one
+  such record moves by several dB with the tone's phase, so the model runs at eight phases in
+  45 degree steps from the deck's own. ``make long`` at tt (first integrator on its schematic,
+  0.5 ns steps) read 59.12 dB on the transistors and 54.44 to 60.80 dB on the model, with a median
+  of 57.37 dB and 57.87 dB at the deck's own phase. The transient took 3,752 s of CPU (227 s a us)
+  and the whole run 3,913 s, at a load of 2 to 8. Each phase is in the table under "Long record at
+  slow".
 
 First integrator layout
 -----------------------
