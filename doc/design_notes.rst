@@ -1239,6 +1239,50 @@ Long record at slow
   the step failed. The device that triggers it was not found. The transient now holds its steps to
   0.2 ns. The runs with 0.1 and 0.2 ns read -0.22 dB and 89.9 and 89.6 degrees. Whether rshunt
   is still needed with the step limit was not run, so it stays.
+* The modulator bench's command with ``--record-us 16`` under the slow corner of signoff (extracted
+  cint1, 0.5 ns steps, codes 11 and 40) read 56.21 dB on the transistors over the 16 us record, and
+  52.72 to 58.99 dB on the model over records of the same length at eight tone phases, with a
+  median of 55.24 dB and 52.95 dB at the deck's own phase. It also read -0.19 dB, 89.68 degrees,
+  295 mV of headroom and 6.02 mW. The transient took 4,115 s of CPU (249 s a us) and the whole run
+  4,329 s, beside ``make long`` at tt at a load of 2 to 8. The phases of the model are given from
+  the deck's own, in both runs:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - SNDR (dB)
+       - tt
+       - slow
+     * - transistors, 16 us
+       - 59.12
+       - 56.21
+     * - model, 0 deg
+       - 57.87
+       - 52.95
+     * - model, 45 deg
+       - 56.42
+       - 53.00
+     * - model, 90 deg
+       - 57.84
+       - 58.99
+     * - model, 135 deg
+       - 60.80
+       - 52.72
+     * - model, 180 deg
+       - 54.44
+       - 55.97
+     * - model, 225 deg
+       - 59.17
+       - 54.66
+     * - model, 270 deg
+       - 56.90
+       - 57.09
+     * - model, 315 deg
+       - 56.64
+       - 55.82
+     * - model, median
+       - 57.37
+       - 55.24
 
 Fresh clone
 -----------
