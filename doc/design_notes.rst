@@ -1509,9 +1509,9 @@ Model
   one for every load that changed a code. The matrices are now rebuilt when a code changes, after
   the period before that edge has been closed.
 * The model's parameters come from block simulations of its own corner and sample: the OTAs'
-  gain decks of the ota bench at the codes in use (I path; the Q path takes the same figures),
-  one copy of every resistor, capacitor, DAC and bank of the core, the comparator thresholds of
-  both paths, and the loop-delay bench. The first comparator deck ramped both paths in
+  gain decks of the ota bench at the codes in use (each path its own), one copy of every
+  resistor, capacitor, DAC and bank of the core, the comparator thresholds of both paths, and the
+  loop-delay bench. The first comparator deck ramped both paths in
   step. Both comparators met their thresholds at the same edge of the fine pass, and the deck
   stopped on a timestep too small at the reference. With the Q ramp two periods later the deck ran
   at tt, and at slow it stopped the same way at 878 ns. It then took the modulator transient's
