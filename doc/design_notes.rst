@@ -171,6 +171,15 @@ Long record
 * With the present comparator and rshunt the 16 us record took 143 s of CPU a simulated
   microsecond and read -0.199 dB and 90.50 degrees (``make long`` within ``make datasheet``, run
   on a fresh clone after ``.ci/run``).
+* The record now also gives the transistors' SNDR, read as the model bench reads its own (the
+  1,024 samples after 0.5 us of settling, 0 to 2 MHz), and the model's SNDR over a record of the
+  same length with the same corner's parameters. The tone is at 1 MHz, as in the deck, and one
+  such record moves by several dB with the tone's phase, so the model runs at eight phases in
+  45 degree steps from the deck's own. ``make long`` at tt (first integrator on its schematic,
+  0.5 ns steps) read 59.12 dB on the transistors and 54.44 to 60.80 dB on the model, with a median
+  of 57.37 dB and 57.87 dB at the deck's own phase. The transient took 3,752 s of CPU (227 s a us)
+  and the whole run 3,913 s, at a load of 2 to 8. Each phase is in the table under "Long record at
+  slow".
 
 First integrator layout
 -----------------------
@@ -1230,6 +1239,50 @@ Long record at slow
   the step failed. The device that triggers it was not found. The transient now holds its steps to
   0.2 ns. The runs with 0.1 and 0.2 ns read -0.22 dB and 89.9 and 89.6 degrees. Whether rshunt
   is still needed with the step limit was not run, so it stays.
+* The modulator bench's command with ``--record-us 16`` under the slow corner of signoff (extracted
+  cint1, 0.5 ns steps, codes 11 and 40) read 56.21 dB on the transistors over the 16 us record, and
+  52.72 to 58.99 dB on the model over records of the same length at eight tone phases, with a
+  median of 55.24 dB and 52.95 dB at the deck's own phase. It also read -0.19 dB, 89.68 degrees,
+  295 mV of headroom and 6.02 mW. The transient took 4,115 s of CPU (249 s a us) and the whole run
+  4,329 s, beside ``make long`` at tt at a load of 2 to 8. The phases of the model are given from
+  the deck's own, in both runs:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - SNDR (dB)
+       - tt
+       - slow
+     * - transistors, 16 us
+       - 59.12
+       - 56.21
+     * - model, 0 deg
+       - 57.87
+       - 52.95
+     * - model, 45 deg
+       - 56.42
+       - 53.00
+     * - model, 90 deg
+       - 57.84
+       - 58.99
+     * - model, 135 deg
+       - 60.80
+       - 52.72
+     * - model, 180 deg
+       - 54.44
+       - 55.97
+     * - model, 225 deg
+       - 59.17
+       - 54.66
+     * - model, 270 deg
+       - 56.90
+       - 57.09
+     * - model, 315 deg
+       - 56.64
+       - 55.82
+     * - model, median
+       - 57.37
+       - 55.24
 
 Fresh clone
 -----------
@@ -1604,9 +1657,9 @@ Model
   one for every load that changed a code. The matrices are now rebuilt when a code changes, after
   the period before that edge has been closed.
 * The model's parameters come from block simulations of its own corner and sample: the OTAs'
-  gain decks of the ota bench at the codes in use (I path; the Q path takes the same figures),
-  one copy of every resistor, capacitor, DAC and bank of the core, the comparator thresholds of
-  both paths, and the loop-delay bench. The first comparator deck ramped both paths in
+  gain decks of the ota bench at the codes in use (each path its own), one copy of every
+  resistor, capacitor, DAC and bank of the core, the comparator thresholds of both paths, and the
+  loop-delay bench. The first comparator deck ramped both paths in
   step. Both comparators met their thresholds at the same edge of the fine pass, and the deck
   stopped on a timestep too small at the reference. With the Q ramp two periods later the deck ran
   at tt, and at slow it stopped the same way at 878 ns. It then took the modulator transient's
@@ -1623,6 +1676,175 @@ Model
   about 180,000 times faster.
 * The loop-delay bench took 87 s at tt with 5 ps steps. With a 20 ps maximum step it reads 0.9 ps
   from a 10 ps run in 18 s.
+* The image rejection of one record moves with the tone's phase at the record's start, by 1.7 dB
+  over four phases at tt and by 5.6 dB at slow, so a single record can read the low end of its own
+  scatter. The model bench now runs the tone at 0, 90, 180 and 270 degrees and takes ``irr_db``
+  from the tone and image powers summed over the four records. ``irr_min_db`` is the lowest single
+  record. The SNDR is still read from the record at 0 degrees. Nominal runs (``signoff sim
+  signoff/qdsm.toml model --corner tt`` and ``--corner slow,fast``, ``--samples 0``) read:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - 0 deg
+       - 90 deg
+       - 180 deg
+       - 270 deg
+       - irr_db
+       - irr_min_db
+     * - tt
+       - 60.88
+       - 59.15
+       - 60.73
+       - 60.27
+       - 60.20
+       - 59.15
+     * - slow
+       - 56.01
+       - 61.63
+       - 61.38
+       - 57.71
+       - 58.53
+       - 56.01
+     * - fast
+       - 59.96
+       - 58.17
+       - 59.61
+       - 61.43
+       - 59.64
+       - 58.17
+
+* Offsets land at DC, which lies in the 0 to 2 MHz band. Beside ``sndr_db`` the bench prints
+  ``sndr_nodc_db``, with the window's main lobe at DC left out of the noise as the tone's is, and
+  ``dc_dbfs``, the DC level of I + jQ against a complex magnitude of one. With offsets of 0.05 mV
+  or less the nominal runs above read 56.84, 55.61 and 56.72 dB without DC against 56.83, 55.61
+  and 56.71 dB with it at tt, slow and fast, and DC at -85.8, -83.8 and -85.1 dBFS.
+* Over the ten mismatch seeds at tt (``signoff sim signoff/qdsm.toml model --corner tt
+  --samples 10``) the SNDR without DC stays within 56.47 to 56.89 dB, while ``sndr_db`` spreads
+  from 52.86 to 56.57 dB with the DC level. The SNDR spread of the seeds is therefore the comparator offsets at
+  DC, and the loop's noise moves by less than 0.5 dB. The image rejection over four phases reads
+  52.24 to 60.72 dB, and no single record reads under 51.65 dB.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Seed
+       - Offset I / Q (mV)
+       - sndr_db
+       - sndr_nodc_db
+       - dc_dbfs
+       - irr_db
+       - irr_min_db
+     * - 1
+       - 6.75 / -1.27
+       - 53.63
+       - 56.81
+       - -61.3
+       - 56.21
+       - 55.36
+     * - 2
+       - 1.76 / 3.84
+       - 55.53
+       - 56.85
+       - -66.2
+       - 56.08
+       - 55.20
+     * - 3
+       - -6.40 / -0.40
+       - 54.07
+       - 56.47
+       - -62.6
+       - 56.55
+       - 53.37
+     * - 4
+       - 2.44 / -4.71
+       - 54.79
+       - 56.57
+       - -64.3
+       - 55.91
+       - 54.37
+     * - 5
+       - -4.59 / -0.30
+       - 55.37
+       - 56.69
+       - -65.8
+       - 60.72
+       - 58.95
+     * - 6
+       - -7.03 / -5.06
+       - 52.86
+       - 56.63
+       - -60.0
+       - 52.35
+       - 51.65
+     * - 7
+       - -0.73 / -3.70
+       - 55.73
+       - 56.71
+       - -67.4
+       - 52.24
+       - 51.92
+     * - 8
+       - 0.09 / 3.02
+       - 56.10
+       - 56.89
+       - -69.0
+       - 56.78
+       - 55.05
+     * - 9
+       - 0.19 / -1.90
+       - 56.45
+       - 56.72
+       - -72.9
+       - 52.59
+       - 51.89
+     * - 10
+       - 0.14 / 1.29
+       - 56.57
+       - 56.68
+       - -76.9
+       - 54.03
+       - 53.08
+* Each path now takes its own OTA1 and OTA2 from the ota bench's gain deck at the codes in use.
+  The codes are still chosen with the I path's figures. In the same runs:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - OTA1 A0, I / Q (dB)
+       - OTA1 unity gain, I / Q (MHz)
+       - OTA2 A0, I / Q (dB)
+       - OTA2 unity gain, I / Q (MHz)
+     * - tt
+       - 53.07 / 53.07
+       - 321.3 / 315.5
+       - 55.49 / 55.48
+       - 401.2 / 401.5
+     * - slow
+       - 55.32 / 55.32
+       - 233.5 / 229.6
+       - 58.75 / 58.74
+       - 287.1 / 287.3
+     * - fast
+       - 53.08 / 53.08
+       - 400.3 / 393.0
+       - 55.02 / 55.01
+       - 501.4 / 501.8
+
+  The Q path's OTA1 reaches unity gain 1.6 to 1.8 % lower at every corner. On the schematic of
+  cint1 (``make long`` at tt) both read 432.2 MHz, so the difference is the extracted wire load of
+  the Q virtual grounds. With its own OTAs the model at tt read 56.83 dB against 57.25 dB when Q
+  took the I figures, and 60.88 dB of image rejection at 0 degrees against 60.98 dB. Over the ten
+  seeds at tt OTA1 reaches unity gain at 298.6 to 341.6 MHz on I and 297.1 to 328.0 MHz on Q, and
+  OTA2 at 374.4 to 426.3 and 380.0 to 418.5 MHz. The gains stay within 52.7 to 53.3 dB (OTA1) and
+  55.0 to 56.2 dB (OTA2) on both paths.
+* The Q path's two gain decks and the three added records cost the model bench 3 to 15 s of CPU
+  a run. At tt, nominal (``signoff sim signoff/qdsm.toml model --corner tt --samples 0 -j 1``), two
+  runs took 178.9 and 196.8 s against 175.5 and 181.4 s before, on a machine at a load of 4 to 10.
+  Alone, each Q gain deck of that run takes 10 to 11 s, and the four records take 5.9 to 6.7 s
+  against 1.2 to 1.6 s for one (``model_cpu_s``).
 
 Model replay
 ------------
