@@ -1681,7 +1681,8 @@ Model
   scatter. The model bench now runs the tone at 0, 90, 180 and 270 degrees and takes ``irr_db``
   from the tone and image powers summed over the four records. ``irr_min_db`` is the lowest single
   record. The SNDR is still read from the record at 0 degrees. Nominal runs (``signoff sim
-  signoff/qdsm.toml model --corner tt`` and ``--corner slow,fast``, ``--samples 0``) read:
+  signoff/qdsm.toml model --corner tt`` and ``--corner slow,fast``, ``--samples 0``, each OTA
+  still at its unity-gain frequency) read:
 
   .. list-table::
      :header-rows: 1
@@ -1721,7 +1722,9 @@ Model
   or less the nominal runs above read 56.84, 55.61 and 56.72 dB without DC against 56.83, 55.61
   and 56.71 dB with it at tt, slow and fast, and DC at -85.8, -83.8 and -85.1 dBFS.
 * Over the ten mismatch seeds at tt (``signoff sim signoff/qdsm.toml model --corner tt
-  --samples 10``) the SNDR without DC stays within 56.47 to 56.89 dB, while ``sndr_db`` spreads
+  --samples 10``, before the model carried the OTAs' offsets and their single-pole equivalent,
+  which the sections on model replay and OTA offsets below give) the SNDR without DC stays within
+  56.47 to 56.89 dB, while ``sndr_db`` spreads
   from 52.86 to 56.57 dB with the DC level. The SNDR spread of the seeds is therefore the comparator offsets at
   DC, and the loop's noise moves by less than 0.5 dB. The image rejection over four phases reads
   52.24 to 60.72 dB, and no single record reads under 51.65 dB.
