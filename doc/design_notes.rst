@@ -1635,6 +1635,15 @@ model bench's 13 runs), the loop-delay sweep at nine conditions (about 35), the 
 machine would need about 177 / 2, near 90 min of wall time, against CI's 120; that was estimated
 and not run.
 
+The model held to the transistors then added the Q path's two OTA gain decks to every code choice,
+the OTA offset deck, four tone phases in the model bench, the replay and the noise bench's sweep
+of centres (57, 90 and 142 s of CPU at tt, fast and slow). A clean clone of that commit with an
+empty HOME ran ``.ci/run`` in 32.9 min and 200.8 CPU-min (610 % of one core), with
+cint1.toml and crossed.toml in SIGNOFF PASS and qdsm.toml OPEN on the one pending row,
+``model_replay``. Its largest shares were the modulator bench (69.9 min of run time, 1,257 to
+1,283 s of CPU in each transient), the model bench (42.3), the 400 ``ota_match`` samples (19.7),
+the loop-delay sweep (16.1 and 10.3 crossed), the ota benches (22.6) and the noise bench (6.3).
+
 Model
 -----
 

@@ -451,9 +451,11 @@ covers it. A status of *open* means the covering part is not built yet, and the 
        and sample now run once in a sign-off run and are copied for the other, the loop-delay and
        comparator-offset benches run the model's own decks, both comparators are bisected in one
        transient, the heavy block decks run at reltol 1e-3, and the spread row takes the sweep's
-       temperatures. A clean clone took 34.0 min and 176.9 CPU-min. *Open*: 30 min and
-       150 CPU-min are not reached. The three transients take 58 CPU-min, and no tolerance tried
-       ran through at slow with less; a two-core machine would need about 90 min (estimated).
+       temperatures. A clean clone took 34.0 min and 176.9 CPU-min, and 32.9 min and
+       200.8 CPU-min once the model's own decks for the Q path, OTA offsets and replay were added.
+       *Open*: 30 min and 150 CPU-min are not reached. The three transients take 63 CPU-min, and
+       no tolerance tried ran through at slow with less; a two-core machine would need about
+       100 min (estimated).
      - ``.ci/run``, which prints its own wall time and CPU at its end; the cost table in the
        design notes.
    * - H9

@@ -51,11 +51,12 @@ the same figures), `make model`, `make long` and `supply_high` on the same desig
 | OTA1 common-mode phase margin | 67.8 deg | fast, -40 C | at least 45 deg | ota |
 | Reference current after a 1 ms ramp, full load | 12.0 uA | slow, -40 C | at least 5 uA | startup |
 | First-integrator input noise at 85 C (estimate from .noise, clock held) | 24.36 nV/rtHz | slow | at most 25 nV/rtHz | noise |
-| Model SNDR at -6 dBFS | 55.86 dB | slow | at least 54 dB | model |
-| Model image rejection, ten seeds (every sample) | 50.6 dB | tt, seed 10 | at least 40 dB | model |
-| Model against transistors, demodulated amplitude | 0.020 dB | fast | at most 0.5 dB | modulator |
-| Model SNDR, stretch | 55.86 dB, missed | slow | at least 60 dB | model |
-| Model SNDR spread over FC = 0.5 to 4 MHz, stretch | 4.80 dB | slow | at most 6 dB | model |
+| Model SNDR at -6 dBFS | 55.17 dB | slow | at least 54 dB | model |
+| Model image rejection over four tone phases, ten seeds (every sample) | 52.5 dB | tt, seed 7 | at least 40 dB | model |
+| Model against transistors, demodulated amplitude | 0.023 dB | fast | at most 0.5 dB | modulator |
+| Model against transistors, replay of the second integrator over 16 edges (own row, open) | 1.31 %, missed | fast | at most 0.9 % | modulator |
+| Model SNDR, stretch | 55.17 dB, missed | slow | at least 60 dB | model |
+| Model SNDR spread over FC = 0.5 to 4 MHz, stretch | 6.66 dB, missed | fast | at most 6 dB | model |
 | Logic bench failures | 0 | | 0 | logic |
 | Unknown outputs after reset | 0 | | 0 | reset |
 | Flow setup and hold slack, 5 % derate | 1.645 ns, 0.150 ns | slow, fast Liberty | at least 0 | flow |
@@ -110,23 +111,26 @@ Mismatch rows run ten fixed-seed samples at tt:
 | C1 of I against Q (mean ± 3 sigma) | -0.039 % | ±1 % | iq_match |
 | Bank I→Q against Q→I at code 9 (mean ± 3 sigma) | -1.37 % | ±2 % | iq_match |
 | Image rejection implied by those and the skew limit (every sample) | 52.4 dB | at least 46 dB | iq_match |
-| Clock-to-DAC skew between I and Q (every sample) | 9.7 ps | at most 60 ps | loop_delay |
-| Comparator offset (mean ± 3 sigma) | -11.9 mV | ±15 mV | comparator_offset |
+| Clock-to-DAC skew between I and Q (every sample) | 9.3 ps | at most 60 ps | loop_delay |
+| Comparator offset, I path (mean ± 3 sigma) | 13.4 mV | ±15 mV | comparator_offset |
+| Comparator offset, Q path (mean ± 3 sigma) | 10.1 mV | ±15 mV | comparator_offset |
 
 At each corner the modulator bench also printed:
 
 | Corner | Codes | Bank LSB | Loop delay | OTA1 gain, unity gain | Amplitude I, Q | Power | Transient CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 9, 32 | 49.5 kHz | 1.23 ns | 53.1 dB, 321 MHz | -6.23, -6.17 dBFS | 10.85 mW | 1213 s |
-| slow | 11, 40 | 40.2 kHz | 1.88 ns | 55.3 dB, 233 MHz | -6.07, -6.32 dBFS | 6.03 mW | 1231 s |
-| fast | 7, 26 | 60.6 kHz | 0.91 ns | 53.1 dB, 400 MHz | -6.18, -6.20 dBFS | 17.6 mW | 1158 s |
+| tt | 9, 32 | 49.5 kHz | 1.23 ns | 53.1 dB, 321 MHz | -6.23, -6.17 dBFS | 10.85 mW | 1283 s |
+| slow | 11, 40 | 40.2 kHz | 1.88 ns | 55.3 dB, 233 MHz | -6.07, -6.32 dBFS | 6.03 mW | 1264 s |
+| fast | 7, 26 | 60.6 kHz | 0.91 ns | 53.1 dB, 400 MHz | -6.18, -6.20 dBFS | 17.6 mW | 1257 s |
 
 The transient covers 0.5 us of settling and four tone periods (4 us) at 64 MHz with its steps
 held to 0.5 ns. Its CPU is that of the ngspice process alone. The power at 1.32 V comes from the
 bench `supply_high`, which `make datasheet` runs at tt. The model runs the same corner's
 parameters through 2^17 samples in under 2 s of CPU. In the same run the model bench gives
-56.82, 55.86 and 57.12 dB of SNDR at tt, slow and fast, and 50.6 to 63.8 dB of image rejection
-over the ten seeds.
+56.69, 55.17 and 56.12 dB of SNDR at tt, slow and fast, and 52.5 to 61.1 dB of image rejection
+over the ten seeds, averaged over four tone phases. Over the seeds the OTAs' offsets put DC at
+-53 to -44 dBFS, and the SNDR reads 38.7 to 47.8 dB with the DC bin and 56.0 to 56.5 dB without
+it (design notes, OTA offsets in the model).
 
 `signoff run signoff/cint1.toml` draws, checks and extracts the first integrator: zero DRC errors,
 an LVS match, and its complex pole at the code that follows RC within 3.1 % of the coefficient
@@ -143,9 +147,9 @@ missed and gates nothing. Outside CI, `make crossed` measured OTA1's unity gain 
 mismatch samples: 202.8 MHz mean with a sigma of 12.7 MHz, four samples under 200 MHz. No row
 gates it, and the design notes keep it.
 
-`.ci/run` on a fresh clone with an empty HOME took 34.0 min and 177 CPU-min on eight cores,
+`.ci/run` on a fresh clone with an empty HOME took 32.9 min and 201 CPU-min on eight cores,
 against the 30 min and 150 CPU-min that we aim at. The design notes (Cost of a sign-off) list each
-bench's share and what stands in the way. On a two-core machine it would take about 90 min
+bench's share and what stands in the way. On a two-core machine it would take about 100 min
 (estimated, not run).
 
 ## Use
@@ -163,7 +167,7 @@ make check        # netlists, pytest, signoff run on every configuration, then t
 
 Each installs the Python packages of `requirements.txt` first. On a fresh clone with an empty HOME
 `make typ` took 36 min and 27 CPU-min on eight cores that other simulations kept at a load of 11
-(its transient alone takes about 20 min of one core), and `.ci/run` (`make check`) took 34 min on
+(its transient alone takes about 20 min of one core), and `.ci/run` (`make check`) took 33 min on
 eight cores. `make check` never runs more simulators than `nproc`
 gives, and on fewer than four cores it runs the three configurations in turn. `make typ` prints
 both demodulated amplitudes (`amp_i_dbfs`, `amp_q_dbfs`), the lag of Q behind I (`q_lag_deg`) and the codes that it
