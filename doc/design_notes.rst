@@ -1966,6 +1966,14 @@ integrator's outputs.
   not, so the lag's source is not yet known: the DAC current's edge in the loop, the comparator's
   kick on the second integrator, and the virtual grounds' parasitic capacitance are the candidates
   left. The model keeps the single-pole equivalent.
+* A scan on the clean-clone records (32.9 min run), with the model as run and its OTA bandwidths
+  times 0.8 to 1.25 and its loop delays moved by -0.2 to +0.2 ns, found its least errors at 0.1 to
+  0.2 ns more delay: 0.40 % at tt (bandwidths times 1.1, +0.1 ns), 0.32 % at slow (times 0.9,
+  +0.2 ns) and 0.69 % at fast (times 1.25, +0.1 ns). Those pairs are fitted to the records and
+  are not used. They point at the loop delay's definition: the loop-delay bench reads the DAC1
+  current's mid-level crossing into a virtual ground held by 100 Ohm behind C1, where the model's
+  delay is that of an ideal step into an ideal virtual ground. Measuring the DAC current's
+  charge-equivalent delay into an ideal virtual ground is the next attempt.
 
 * The retimed loop's clock-to-DAC law against overdrive, from ``loop_delay_sweep`` in the last
   clean-clone sign-off: from 50 mV down to 0.5 mV it moves by 0.5 to 3.1 ps at the six corner and
