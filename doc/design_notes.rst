@@ -1972,8 +1972,15 @@ integrator's outputs.
   +0.2 ns) and 0.69 % at fast (times 1.25, +0.1 ns). Those pairs are fitted to the records and
   are not used. They point at the loop delay's definition: the loop-delay bench reads the DAC1
   current's mid-level crossing into a virtual ground held by 100 Ohm behind C1, where the model's
-  delay is that of an ideal step into an ideal virtual ground. Measuring the DAC current's
-  charge-equivalent delay into an ideal virtual ground is the next attempt.
+  delay is that of an ideal step into an ideal virtual ground.
+* A fifth attempt measured that delay: the loop-delay deck with each DAC1 port into a 0 V source at
+  the common mode, and the delay of the ideal step that delivers the same charge (the integral of
+  the current from the clock edge to a period later). It read 1.240 to 1.256 ns at tt against
+  1.239 ns at the mid-level crossing, 1.907 to 1.910 against 1.878 ns at slow and 0.900 to
+  0.921 against 0.910 ns at fast: 0.01 to 0.03 ns, not the 0.1 to 0.2 ns of the scan. The DAC's
+  own edge does not hold the missing lag, which therefore lies in the virtual grounds' response
+  (their parasitic and OTA input capacitance, which the model's x has none of, and the OTAs' output
+  stages), to be measured next.
 
 * The retimed loop's clock-to-DAC law against overdrive, from ``loop_delay_sweep`` in the last
   clean-clone sign-off: from 50 mV down to 0.5 mV it moves by 0.5 to 3.1 ps at the six corner and
