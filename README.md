@@ -166,7 +166,7 @@ make check        # netlists, pytest, signoff run on every configuration, then t
 ```
 
 Each installs the Python packages of `requirements.txt` first. On a fresh clone with an empty HOME
-`make typ` took 36 min and 27 CPU-min on eight cores that other simulations kept at a load of 11
+`make typ` took 22.3 min and 22.3 CPU-min on eight cores
 (its transient alone takes about 20 min of one core), and `.ci/run` (`make check`) took 33 min on
 eight cores. `make check` never runs more simulators than `nproc`
 gives, and on fewer than four cores it runs the three configurations in turn. `make typ` prints
