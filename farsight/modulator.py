@@ -279,19 +279,34 @@ def choose_codes(corner):
     return codes, built, otas
 
 
-def model_amplitude(values, corner, codes, record=RECORD):
-    """Demodulated tone of the real-number model under the transistor deck's stimulus and record.
+# THE MODEL UNDER THE DECK'S STIMULUS
+# The deck's 50 Ohm sources add to each Rin, and the model's edges fall where the deck's clock
+# edges do, so the tone's phase at its first edge is that of the deck.
+DECK_PHASE_DEG = 360 * TONE_HZ * FIRST_EDGE
 
-    The deck's 50 Ohm sources add to each Rin, and the model's edges fall where the deck's clock
-    edges do, so the tone's phase at its first edge is that of the deck.
-    """
+
+def deck_parameters(values):
     parameters = dict(values)
     for path in modelparams.PATHS:
         parameters[f"r_in_{path}"] += SOURCE_OHM
-    amplitude = (corner.vrefp - corner.vrefn) * 10 ** (AMPLITUDE_DBFS / 20)
+    return parameters
+
+
+def deck_amplitude(corner):
+    return (corner.vrefp - corner.vrefn) * 10 ** (AMPLITUDE_DBFS / 20)
+
+
+def model_bits(values, corner, codes, record, phase_deg=0.0):
+    """I and Q bits of the real-number model under the transistor deck's stimulus, the tone's phase
+    at the first edge moved by phase_deg."""
     samples = int(round((SETTLE + record) / PERIOD)) + 1
-    i_bits, q_bits = model.run(parameters, amplitude, TONE_HZ, samples, codes, settle=0,
-                               phase_deg=360 * TONE_HZ * FIRST_EDGE)
+    return model.run(deck_parameters(values), deck_amplitude(corner), TONE_HZ, samples, codes, settle=0,
+                     phase_deg=DECK_PHASE_DEG + phase_deg)
+
+
+def model_amplitude(values, corner, codes, record=RECORD):
+    """Demodulated tone of the real-number model under the transistor deck's stimulus and record."""
+    i_bits, q_bits = model_bits(values, corner, codes, record)
     expected = int(round((SETTLE + record) / PERIOD)) - 1
     tone = demod.demodulate(i_bits, q_bits, TONE_HZ, FS, settle=int(round(SETTLE / PERIOD)), expected=expected)
     return tone.amplitude
@@ -321,17 +336,14 @@ def replay(values, corner, codes, data, restart=model.RESTART):
     """The model's loop filter driven by the transistors' own decisions, restarted from their
     sampled states every RESTART edges after settling. Returns the rms error of its prediction at
     the second and at the first integrator's outputs, each as a share of full scale."""
-    parameters = dict(values)
-    for path in modelparams.PATHS:
-        parameters[f"r_in_{path}"] += SOURCE_OHM
     i_bits, q_bits = bitstreams(data, corner)
     states = edge_states(data)
     settle = int(round(SETTLE / PERIOD))
     count = min(len(states), len(i_bits))
     recorded = states[settle:count]
-    amplitude = (corner.vrefp - corner.vrefn) * 10 ** (AMPLITUDE_DBFS / 20)
-    predicted = model.replay(parameters, amplitude, TONE_HZ, codes, i_bits[settle:count], q_bits[settle:count],
-                             recorded, settle=settle, phase_deg=360 * TONE_HZ * FIRST_EDGE, restart=restart)
+    predicted = model.replay(deck_parameters(values), deck_amplitude(corner), TONE_HZ, codes,
+                             i_bits[settle:count], q_bits[settle:count], recorded, settle=settle,
+                             phase_deg=DECK_PHASE_DEG, restart=restart)
     full_scale = corner.vrefp - corner.vrefn
     return (model.replay_error(predicted, recorded, model.SECOND_OUTPUTS, restart, full_scale),
             model.replay_error(predicted, recorded, model.FIRST_OUTPUTS, restart, full_scale))
@@ -420,18 +432,6 @@ def record_sndr_db(i_bits, q_bits, record):
         raise model.RecordError(f"{min(len(i_bits), len(q_bits))} samples, short of the {start + count} "
                                 "of settling and record")
     return model.sndr_db(i_bits[start:start + count] + 1j * q_bits[start:start + count], TONE_HZ)
-
-
-def model_bits(values, corner, codes, record, phase_deg=0.0):
-    """I and Q bits of the real-number model under the transistor deck's stimulus, the tone's phase
-    at the first edge moved by phase_deg."""
-    parameters = dict(values)
-    for path in modelparams.PATHS:
-        parameters[f"r_in_{path}"] += SOURCE_OHM
-    amplitude = (corner.vrefp - corner.vrefn) * 10 ** (AMPLITUDE_DBFS / 20)
-    samples = int(round((SETTLE + record) / PERIOD)) + 1
-    return model.run(parameters, amplitude, TONE_HZ, samples, codes, settle=0,
-                     phase_deg=360 * TONE_HZ * FIRST_EDGE + phase_deg)
 
 
 def model_spread(values, corner, codes, record, phases=LONG_PHASES_DEG):

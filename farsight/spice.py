@@ -195,7 +195,8 @@ def _copy_result(entry, folder, name):
             shutil.copy2(item, folder / item.name[len("out."):])
     log = (entry / "log").read_text(errors="replace")
     (folder / f"{name}.log").write_text(log)
-    (folder / f"{name}.shared").write_text(f"log and output files copied from deck {entry.name}, run once in this sign-off run\n")
+    (folder / f"{name}.shared").write_text(
+        f"log and output files copied from deck {entry.name}, run once in this sign-off run\n")
     return log, float((entry / DONE).read_text())
 
 
