@@ -27,7 +27,8 @@ and resistors rppd.
 ## Results
 
 The figures below were printed by `signoff run` on the three configurations in `.ci/run` on a
-fresh clone with an empty HOME (`make check`), which ended in SIGNOFF PASS for each (tt: 1.2 V,
+fresh clone of commit fd3775f with an empty HOME (`make check`), which ended in SIGNOFF PASS for
+cint1 and crossed and in SIGNOFF OPEN for qdsm, on its one pending row (tt: 1.2 V,
 27 C; slow: ss, 1.08 V, -40 C, wcs passives; fast: ff, 1.32 V, 85 C, bcs passives). The first
 integrator, cint1, is simulated from its extracted layout and the other blocks are schematics
 with estimated wire loads, which is why signoff reports every transistor row as met on the
