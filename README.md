@@ -34,8 +34,10 @@ integrator, cint1, is simulated from its extracted layout and the other blocks a
 with estimated wire loads, which is why signoff reports every transistor row as met on the
 schematic. Worst is over every corner and, for the block rows, over -40 and 85 C at each corner.
 `make datasheet` writes `doc/datasheet.rst` with every row and its source. The committed datasheet
-and its plots come from the last `.ci/run` on a fresh clone (after `ota_match`'s 10 uV step, with
-the same figures), `make model`, `make long` and `supply_high` on the same design.
+and its plots come from an earlier `.ci/run` on a fresh clone (commit 7387c97, `ota_match`'s
+10 uV step), `make model`, `make long` and `supply_high`, and were not regenerated for the model's
+OTA offsets, replay and Q-path OTAs above. The plot of input noise against centre frequency comes
+from `signoff sim signoff/qdsm.toml noise --at temp=85` on every corner.
 
 | Row | Worst | Where | Limit | Bench |
 |---|---|---|---|---|
